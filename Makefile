@@ -1,0 +1,35 @@
+# Cyclic ADC
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+PYTHON ?= python3
+CORNER ?= tt
+
+.PHONY: all sim check test signoff pending plots bench clean
+
+all: check
+
+# Convert the DC levels at one corner and print the codes
+sim:
+	signoff sim signoff/cyclic_adc.toml adc_dc --corner $(CORNER)
+	@grep "adc_dc: conversion" build/signoff/cyclic_adc.sim.adc_dc/spec/adc_dc/$(CORNER)/command.log
+
+# Run one bench at one corner while designing: make bench BENCH=ota_loop CORNER=ss_hot
+bench:
+	signoff sim signoff/cyclic_adc.toml $(BENCH) --corner $(CORNER)
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@set -e; for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config; done
+
+pending:
+	@echo "Open items (signoff/pending):"; cat signoff/pending
+
+check: test signoff pending
+
+plots:
+	$(PYTHON) tools/plots.py
+
+clean:
+	rm -rf build

@@ -1,0 +1,148 @@
+// Cyclic ADC sequencer
+`timescale 1ns/1ps
+
+module sequencer #(
+    parameter int CAL_CONVERSIONS = 16400,
+    parameter int PD_HOLDOFF = 2
+) (
+    input  logic lclk,
+    input  logic pd,
+    input  logic cal,
+    input  logic dh,
+    input  logic dl,
+    output logic run,
+    output logic first0,
+    output logic samp0,
+    output logic samp11,
+    output logic rst,
+    output logic calmode,
+    output logic selp,
+    output logic seln,
+    output logic selz,
+    output logic selh,
+    output logic valid,
+    output logic cal_done,
+    output logic [21:0] digits
+);
+
+    // Conversion kinds, calibration kinds in their interleaved order
+    localparam logic [2:0] KIND_VIN = 3'd0;
+    localparam logic [2:0] KIND_X2_POS = 3'd1;
+    localparam logic [2:0] KIND_X2_NEG = 3'd2;
+    localparam logic [2:0] KIND_X2_ZERO = 3'd3;
+    localparam logic [2:0] KIND_HALF = 3'd4;
+
+    logic [1:0] pd_sync;
+    logic [2:0] cal_sync;
+    logic reset;
+    logic cal_edge;
+
+    logic [3:0] index;
+    logic [3:0] index_next;
+    logic [2:0] kind;
+    logic [2:0] kind_next;
+    logic [1:0] step_now;
+    logic [1:0] cal_step;
+    logic [31:0] cal_left;
+    logic [2:0] holdoff;
+    logic keep;
+    logic x2_now;
+    logic cal_finish;
+    logic [19:0] shift;
+
+    // Synchronise the pins; PD asserts at once and releases on the clock
+    always_ff @(posedge lclk or posedge pd) begin
+        if (pd) pd_sync <= 2'b11;
+        else pd_sync <= {pd_sync[0], 1'b0};
+    end
+
+    assign reset = pd_sync[1];
+
+    always_ff @(posedge lclk) cal_sync <= {cal_sync[1:0], cal};
+
+    assign cal_edge = cal_sync[1] & ~cal_sync[2];
+
+    // Pick the coming clock and the next conversion's kind
+    assign index_next = (index == 4'd11) ? 4'd0 : index + 4'd1;
+    assign step_now = cal_edge ? 2'd0 : cal_step;
+    assign kind_next = (cal_edge || cal_left != 0) ? KIND_X2_POS + {1'b0, step_now} : KIND_VIN;
+    assign x2_now = (kind == KIND_X2_POS) || (kind == KIND_X2_NEG) || (kind == KIND_X2_ZERO);
+    assign cal_finish = !reset && index == 4'd10 && kind != KIND_VIN && cal_left == 0 && !cal_edge;
+
+    // Keep CAL_DONE through PD alone; PD with CAL or a new request clears it
+    always_ff @(posedge lclk) begin
+        if (reset && cal_sync[1]) cal_done <= 1'b0;
+        else if (cal_edge) cal_done <= 1'b0;
+        else if (cal_finish) cal_done <= 1'b1;
+    end
+
+    // Step the conversion
+    always_ff @(posedge lclk or posedge reset) begin
+        if (reset) begin
+            index <= 4'd10;
+            kind <= KIND_VIN;
+            cal_step <= 2'd0;
+            cal_left <= '0;
+            holdoff <= 3'(PD_HOLDOFF);
+            keep <= 1'b0;
+            shift <= '0;
+            digits <= '0;
+            valid <= 1'b0;
+        end else begin
+            index <= index_next;
+            valid <= 1'b0;
+
+            // Store the digit decided in this clock's phase 2; x2 mode forces D1 to 0
+            if (index == 4'd0 && x2_now) shift <= {shift[17:0], 2'b01};
+            else if (index <= 4'd9) shift <= {shift[17:0], dh, dl};
+
+            // Close the conversion after its eleventh digit, and choose the next
+            if (index == 4'd10) begin
+                digits <= {shift, dh, dl};
+                valid <= keep && kind == KIND_VIN && !cal_edge;
+                kind <= kind_next;
+                if (kind_next != KIND_VIN) begin
+                    cal_step <= step_now + 2'd1;
+                    cal_left <= (cal_edge ? 32'(CAL_CONVERSIONS) : cal_left) - 32'd1;
+                    keep <= 1'b0;
+                end else if (holdoff != 0) begin
+                    holdoff <= holdoff - 3'd1;
+                    keep <= 1'b0;
+                end else begin
+                    keep <= 1'b1;
+                end
+            end else if (cal_edge) begin
+                cal_step <= 2'd0;
+                cal_left <= 32'(CAL_CONVERSIONS);
+                keep <= 1'b0;
+            end
+        end
+    end
+
+    // Decode the coming clock for the analog switch decode
+    always_ff @(posedge lclk or posedge reset) begin
+        if (reset) begin
+            run <= 1'b0;
+            first0 <= 1'b0;
+            samp0 <= 1'b0;
+            samp11 <= 1'b0;
+            rst <= 1'b1;
+            calmode <= 1'b0;
+            {selp, seln, selz, selh} <= 4'b0000;
+        end else begin
+            run <= (index_next >= 4'd1) && (index_next <= 4'd10);
+            first0 <= (index_next == 4'd1) && x2_now;
+            samp0 <= (index_next == 4'd0);
+            samp11 <= (index_next == 4'd11);
+            rst <= (index_next == 4'd11) || (index_next == 4'd0);
+            if (index == 4'd10) begin
+                calmode <= kind_next != KIND_VIN;
+                selp <= kind_next == KIND_X2_POS;
+                seln <= kind_next == KIND_X2_NEG;
+                selz <= kind_next == KIND_X2_ZERO;
+                selh <= kind_next == KIND_HALF;
+            end
+        end
+    end
+
+endmodule

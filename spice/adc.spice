@@ -1,0 +1,68 @@
+* Cyclic ADC top level
+* The sequencer runs in Icarus through d_cosim; sequencer.vvp must be built in the working folder.
+.include spice/mdac.spice
+
+.subckt adc vinp vinn vrefp vrefn clk pd cal valid caldone vdd vss
+
+* clocks and bias
+xclk clk ph1 ph2 ph1e ph2e lclk vdd vss clockgen
+xbias pd ib1 ib2 vcmi vdd vss bias
+
+* stage
+xmdac vinp vinn calp caln vrefp vrefn vcm vcmi ph1 ph2 smp smpcal tops amp c1out c2out
++ dacp dacn dacz chtrk chhold orst ib1 outp outn vdd vss mdac
+
+* calibration levels and comparator thresholds
+xcaldac vrefp vrefn selp seln selz selh calp caln thp thn vcm vdd vss caldac
+
+* comparators at +Vref/4 and -Vref/4
+xcmph cinp cinn thp thn cmpclk qh qhb vdd vss comparator
+xcmpl cinp cinn thn thp cmpclk ql qlb vdd vss comparator
+
+* comparator input selectors, LVT gates, 2 kohm is plenty for the comparator gates
+xnres_p outp cmpres cinp vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpres_p outp cmpresb cinp vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnres_n outn cmpres cinn vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpres_n outn cmpresb cinn vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnvin_p vinp cmpvin cinp vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpvin_p vinp cmpvinb cinp vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnvin_n vinn cmpvin cinn vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpvin_n vinn cmpvinb cinn vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xncal_p calp cmpcal cinp vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpcal_p calp cmpcalb cinp vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xncal_n caln cmpcal cinn vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpcal_n caln cmpcalb cinn vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* switch decode
+xdec ph1 ph2 ph1e ph2e run_o first0_o samp0_o samp11_o rst_o
++ calmode_o selp_o seln_o selz_o selh_o valid_o caldone_o qh ql
++ smp smpcal tops amp c1out c2out dacp dacn dacz chtrk chhold orst
++ cmpres cmpresb cmpvin cmpvinb cmpcal cmpcalb cmpclk selp seln selz selh valid caldone vdd vss decode
+
+* sequencer in Icarus; bridges at mid-supply with their delays set
+abr_in [lclk pd cal qh ql] [lclk_d pd_d cal_d qh_d ql_d] seq_in
+adut [lclk_d pd_d cal_d qh_d ql_d]
++ [run_d first0_d samp0_d samp11_d rst_d calmode_d selp_d seln_d selz_d selh_d valid_d caldone_d
++ dig21 dig20 dig19 dig18 dig17 dig16 dig15 dig14 dig13 dig12 dig11
++ dig10 dig9 dig8 dig7 dig6 dig5 dig4 dig3 dig2 dig1 dig0] sequencer
+abr_out [run_d first0_d samp0_d samp11_d rst_d calmode_d selp_d seln_d selz_d selh_d valid_d caldone_d]
++ [run_o first0_o samp0_o samp11_o rst_o calmode_o selp_o seln_o selz_o selh_o valid_o caldone_o] seq_out
+.model seq_in adc_bridge(in_low=0.9 in_high=0.9 rise_delay=20p fall_delay=20p)
+.model sequencer d_cosim simulation="ivlng" sim_args=["sequencer.vvp"] delay=100p
+.model seq_out dac_bridge(out_low=0 out_high=1.8 out_undef=0.9 t_rise=100p t_fall=100p)
+
+* wire estimates
+cw_outp outp vss 30f
+cw_outn outn vss 30f
+cw_cinp cinp vss 15f
+cw_cinn cinn vss 15f
+cw_qh qh vss 10f
+cw_ql ql vss 10f
+cw_ph1 ph1 vss 30f
+cw_ph2 ph2 vss 30f
+cw_ph1e ph1e vss 30f
+cw_ph2e ph2e vss 30f
+cw_lclk lclk vss 20f
+cw_vcm vcm vss 50f
+cw_vcmi vcmi vss 50f
+.ends adc

@@ -1,0 +1,350 @@
+"""Whole-converter DC bench: coefficients from the MDAC block, then one transistor-level run."""
+
+import os
+import re
+import resource
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from tools import correction, logic_power, schedule, vcd  # noqa: E402
+
+PERIOD = schedule.PERIOD
+FIRST_EDGE = 10e-9
+CAL_CONVERSIONS = 4
+
+# Eight DC levels in units of Vref: full scale, and either side of both thresholds
+LEVELS = (0.95, -0.95, 0.26, 0.24, -0.24, -0.26, 0.6, -0.45)
+
+# Calibration conversions in the sequencer's order, with their known inputs
+CAL_KINDS = (("x2_pos", 0.25), ("x2_neg", -0.25), ("x2_zero", 0.0), ("half", 0.5))
+
+# Conversion j samples in bench clocks 3 + 12 j (phase 2) and 4 + 12 j (phase 1)
+FIRST_SAMPLE_CLOCK = 3
+CLOCKS = FIRST_SAMPLE_CLOCK + 12 * (CAL_CONVERSIONS + len(LEVELS))
+
+SEQUENCER_OUTPUTS = ("run_d", "first0_d", "samp0_d", "samp11_d", "rst_d", "calmode_d",
+                     "selp_d", "seln_d", "selz_d", "selh_d", "valid_d", "caldone_d")
+DIGIT_NODES = tuple(f"dig{bit}" for bit in range(21, -1, -1))
+
+
+def main():
+    started = time.time()
+    corner = environment()
+    work = Path(corner["dir"])
+    print(f"adc_dc: corner {corner['name']}, working in {work}", file=sys.stderr)
+
+    build_sequencer(work)
+    gains = block_coefficients(work, corner)
+    wb, wf = correction.coefficients(gains["gain_zero"], gains["gain_dac"])
+    print(f"adc_dc: block gains {gains}", file=sys.stderr)
+
+    run = whole_circuit(work, corner)
+    result = judge(run, wb, wf)
+    logic = logic_power.estimate(work)
+
+    analog_ma = run["supply_ma"]
+    figures = {
+        "max_error_lsb": result["max_error_lsb"],
+        "level_error_lsb": result["level_error_lsb"],
+        "cal_error_lsb": result["cal_error_lsb"],
+        "offset_lsb": result["offset_lsb"],
+        "wb": wb,
+        "wf": wf,
+        "x2_gain_block": gains["gain_zero"],
+        "x2_gain_circuit": result["x2_gain_circuit"],
+        "analog_ma": analog_ma,
+        "logic_ma": logic["current_ma"],
+        "supply_ma": analog_ma + logic["current_ma"],
+        "logic_gap_min_ns": run["logic_gap_ns"],
+        "clocks": CLOCKS,
+        "cpu_s": cpu_seconds(),
+        "wall_s": time.time() - started,
+    }
+    for index, row in enumerate(result["rows"]):
+        print(f"adc_dc: conversion {index} {row}", file=sys.stderr)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+def environment():
+    names = {"name": "SIGNOFF_CORNER", "dir": "SIGNOFF_DIR", "header": "SIGNOFF_HEADER",
+             "netlist": "SIGNOFF_NETLIST", "vdd": "SIGNOFF_VDD", "vrefp": "SIGNOFF_VREFP",
+             "vrefn": "SIGNOFF_VREFN"}
+    missing = [variable for variable in names.values() if not os.environ.get(variable)]
+    if missing:
+        raise SystemExit(f"adc_dc: not run by signoff, missing {' '.join(missing)}")
+    corner = {key: os.environ[variable] for key, variable in names.items()}
+    for key in ("vdd", "vrefp", "vrefn"):
+        corner[key] = float(corner[key])
+    return corner
+
+
+def build_sequencer(work):
+    command = ["iverilog", "-g2012", f"-Psequencer.CAL_CONVERSIONS={CAL_CONVERSIONS}",
+               "-s", "sequencer", "-o", str(work / "sequencer.vvp"), str(ROOT / "rtl" / "sequencer.sv")]
+    subprocess.run(command, check=True)
+
+
+def ngspice(work, deck, name):
+    path = work / f"{name}.sp"
+    path.write_text(deck)
+    log = work / f"{name}.log"
+    with open(log, "w") as handle:
+        done = subprocess.run(["ngspice", "-b", str(path)], cwd=work, stdout=handle,
+                              stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    if done.returncode != 0 or re.search(r"^\s*Error|simulation\(s\) aborted|doAnalyses", text, re.M):
+        raise SystemExit(f"adc_dc: ngspice failed in {name}, see {log}")
+    return text
+
+
+def header(corner):
+    return (f".include {corner['header']}\n.include {corner['netlist']}\n"
+            f".include {ROOT / 'spice' / 'mdac.spice'}\n")
+
+
+def block_coefficients(work, corner):
+    """Stage gains from the MDAC block: x2 gain at +-Vref/4 and DAC gain at +-Vref/2."""
+    vref = corner["vrefp"] - corner["vrefn"]
+    vcm = (corner["vrefp"] + corner["vrefn"]) / 2
+    cases = ((0.25, 0), (-0.25, 0), (0.5, 1), (-0.5, -1))
+    intervals = {name: [] for name in schedule.CONTROLS}
+    clock = 1
+    samples = []
+    readings = []
+    for level, digit in cases:
+        for index in (11, 0, 1):
+            start = FIRST_EDGE + clock * PERIOD
+            for name, spans in schedule.switch_intervals(index, digit, False, start).items():
+                intervals[name] += spans
+            if index == 0:
+                samples.append(start + schedule.PH1E_FALL)
+            if index == 1:
+                readings.append(start + schedule.PH2E_FALL - 0.2e-9)
+            clock += 1
+    stop = FIRST_EDGE + (clock + 1) * PERIOD
+
+    lines = ["* MDAC coefficient run", header(corner)]
+    lines.append(f"vsup vdd 0 {corner['vdd']}")
+    lines.append(f"vrp vrefp_s 0 {corner['vrefp']}\nrrp vrefp_s vrefp 2\ncrp vrefp 0 10n")
+    lines.append(f"vrn vrefn_s 0 {corner['vrefn']}\nrrn vrefn_s vrefn 2\ncrn vrefn 0 10n")
+    inputs = []
+    for number, (level, _) in enumerate(cases):
+        begin = samples[number] - 2.5 * PERIOD
+        inputs.append((begin, level))
+    for side, sign in (("p", 1), ("n", -1)):
+        points = [(0.0, vcm + sign * cases[0][0] * vref / 2)]
+        for begin, level in inputs:
+            points += [(begin, points[-1][1]), (begin + 1e-9, vcm + sign * level * vref / 2)]
+        text = " ".join(f"{when:.5e} {value:.6f}" for when, value in points)
+        lines.append(f"vin{side} vin{side}_s 0 pwl({text})\nrin{side} vin{side}_s vin{side} 50")
+    for name in schedule.CONTROLS:
+        lines.append(f"v{name} {name}_s 0 pwl({schedule.pwl(intervals[name], corner['vdd'], stop)})")
+        lines.append(f"r{name} {name}_s {name} 500")
+    lines.append("vpd pd 0 0")
+    lines.append("xbias pd ib1 ib2 vcmi vdd 0 bias")
+    lines.append("xcal vrefp vrefn 0 0 0 0 calp caln thp thn vcm vdd 0 caldac")
+    lines.append("xmdac vinp vinn calp caln vrefp vrefn vcm vcmi ph1 ph2 smp smpcal tops amp c1out c2out"
+                 " dacp dacn dacz chtrk chhold rst ib1 outp outn vdd 0 mdac")
+    lines.append("xch outp outn thp thn ph2 qh qhb vdd 0 comparator")
+    lines.append("xcl outp outn thn thp ph2 ql qlb vdd 0 comparator")
+    lines.append("rib2 ib2 vdd 10k")
+    lines.append(".control")
+    lines.append(f"tran 20p {stop:.5e}")
+    for number, when in enumerate(readings):
+        lines.append(f"meas tran outp{number} find v(outp) at={when:.6e}")
+        lines.append(f"meas tran outn{number} find v(outn) at={when:.6e}")
+    for number, when in enumerate(samples):
+        lines.append(f"meas tran inp{number} find v(vinp) at={when:.6e}")
+        lines.append(f"meas tran inn{number} find v(vinn) at={when:.6e}")
+    lines.append(f"meas tran refp find v(vrefp) at={readings[0]:.6e}")
+    lines.append(f"meas tran refn find v(vrefn) at={readings[0]:.6e}")
+    names = [f"{kind}{number}" for number in range(4) for kind in ("outp", "outn", "inp", "inn")]
+    for name in names + ["refp", "refn"]:
+        lines.append(f'echo "block {name} $&{name}"')
+    lines.append(".endc\n.end\n")
+    text = ngspice(work, "\n".join(lines), "mdac_block")
+
+    found = dict(re.findall(r"^block (\w+) (\S+)$", text, re.M))
+    values = {}
+    for name in names + ["refp", "refn"]:
+        if name not in found:
+            raise SystemExit(f"adc_dc: block run printed no {name}")
+        values[name] = float(found[name])
+    vref_pins = values["refp"] - values["refn"]
+    out = [(values[f"outp{n}"] - values[f"outn{n}"]) / vref_pins for n in range(4)]
+    inp = [(values[f"inp{n}"] - values[f"inn{n}"]) / vref_pins for n in range(4)]
+    gain_zero = (out[0] - out[1]) / (inp[0] - inp[1])
+    gain_dac = (gain_zero * (inp[2] - inp[3]) - (out[2] - out[3])) / 2
+    return {"gain_zero": gain_zero, "gain_dac": gain_dac, "offset": (out[0] + out[1]) / 2}
+
+
+def whole_circuit(work, corner):
+    """One transistor-level run: four calibration conversions, then the eight levels."""
+    vref = corner["vrefp"] - corner["vrefn"]
+    vcm = (corner["vrefp"] + corner["vrefn"]) / 2
+    vdd = corner["vdd"]
+    stop = FIRST_EDGE + (CLOCKS + 0.9) * PERIOD
+
+    lines = ["* Cyclic ADC DC levels", header(corner), f".include {ROOT / 'spice' / 'adc.spice'}"]
+    lines.append(f"vsup vsup 0 {vdd}\nrsup vsup vdd 1")
+    lines.append(f"vrp vrefp_s 0 {corner['vrefp']}\nrrp vrefp_s vrefp 2\ncrp vrefp 0 10n")
+    lines.append(f"vrn vrefn_s 0 {corner['vrefn']}\nrrn vrefn_s vrefn 2\ncrn vrefn 0 10n")
+    lines.append(f"vclk clk_s 0 pulse(0 {vdd} {FIRST_EDGE:.4e} 100p 100p {PERIOD / 2 - 100e-12:.5e} {PERIOD:.5e})")
+    lines.append("rclk clk_s clk 50")
+    lines.append(f"vpd pd_s 0 pwl(0 0 1n 0 1.2n {vdd} 3n {vdd} 3.2n 0)\nrpd pd_s pd 1k")
+    lines.append(f"vcal cal_s 0 pwl(0 0 3n 0 3.2n {vdd} 400n {vdd} 400.2n 0)\nrcal cal_s cal 1k")
+    for side, sign in (("p", 1), ("n", -1)):
+        points = [(0.0, vcm + sign * LEVELS[0] * vref / 2)]
+        for number, level in enumerate(LEVELS):
+            conversion = CAL_CONVERSIONS + number
+            begin = FIRST_EDGE + (FIRST_SAMPLE_CLOCK + 12 * conversion - 6) * PERIOD
+            points += [(begin, points[-1][1]), (begin + 1e-9, vcm + sign * level * vref / 2)]
+        text = " ".join(f"{when:.5e} {value:.6f}" for when, value in points)
+        lines.append(f"vin{side} vin{side}_s 0 pwl({text})\nrin{side} vin{side}_s vin{side} 50")
+    lines.append("xadc vinp vinn vrefp vrefn clk pd cal valid caldone vdd 0 adc")
+    lines.append("cvalid valid 0 10f\nccaldone caldone 0 10f")
+    probes = ["v(xadc.outp)", "v(xadc.outn)", "v(xadc.ph1e)", "v(xadc.ph2e)", "v(vinp)", "v(vinn)",
+              "v(vrefp)", "v(vrefn)", "i(vsup)"]
+    lines.append(".save " + " ".join(probes))
+    lines.append(".control")
+    lines.append(f"tran 20p {stop:.5e}")
+    lines.append("wrdata analog.txt " + " ".join(probes))
+    digital = " ".join(f"xadc.{name}" for name in SEQUENCER_OUTPUTS + DIGIT_NODES)
+    lines.append(f"eprvcd {digital} > sequencer.vcd")
+    lines.append(".endc\n.end\n")
+    ngspice(work, "\n".join(lines), "adc_dc_run")
+
+    table = np.loadtxt(work / "analog.txt")
+    if table.ndim != 2 or table.shape[1] != 2 * len(probes):
+        raise SystemExit("adc_dc: analog.txt does not hold the probed vectors")
+    data = {"time": table[:, 0]}
+    for column, name in enumerate(["outp", "outn", "ph1e", "ph2e", "vinp", "vinn", "vrefp", "vrefn", "isup"]):
+        data[name] = table[:, 2 * column + 1]
+    changes = vcd.read(work / "sequencer.vcd")
+    changes = {name.split(".", 1)[1]: events for name, events in changes.items()}
+    for name in SEQUENCER_OUTPUTS + DIGIT_NODES:
+        if name not in changes:
+            raise SystemExit(f"adc_dc: sequencer.vcd has no {name}")
+
+    rising = [when for when, level in changes["samp11_d"] if level == "1"]
+    if len(rising) < CAL_CONVERSIONS + len(LEVELS) + 1:
+        raise SystemExit(f"adc_dc: only {len(rising)} conversion starts seen")
+    ph1e_falls = crossings(data["time"], data["ph1e"], vdd / 2, falling=True)
+    ph2e_falls = crossings(data["time"], data["ph2e"], vdd / 2, falling=True)
+    conversions = []
+    for start, end in zip(rising, rising[1:]):
+        kind = conversion_kind(changes, end - 1e-9)
+        word = 0
+        for name in DIGIT_NODES:
+            bit = vcd.value_at(changes[name], end + 1e-9)
+            if bit not in "01":
+                raise SystemExit(f"adc_dc: digit {name} is {bit} at {end:.4e}")
+            word = 2 * word + int(bit)
+        sample_at = [t for t in ph1e_falls if t > start][1]
+        hold_at = [t for t in ph2e_falls if t > start][3] - 0.2e-9
+        vin = (interp(data, "vinp", sample_at) - interp(data, "vinn", sample_at))
+        vref_pins = interp(data, "vrefp", sample_at) - interp(data, "vrefn", sample_at)
+        residue = interp(data, "outp", hold_at) - interp(data, "outn", hold_at)
+        conversions.append({"kind": kind, "word": word, "vin": vin / vref_pins,
+                            "residue": residue / vref_pins, "start": start, "end": end})
+
+    first_level = conversions[CAL_CONVERSIONS]["start"]
+    last_level = conversions[CAL_CONVERSIONS + len(LEVELS) - 1]["end"]
+    window = (data["time"] >= first_level) & (data["time"] <= last_level)
+    supply_ma = -np.trapezoid(data["isup"][window], data["time"][window]) / (last_level - first_level) * 1e3
+
+    phase_edges = np.sort(np.concatenate([
+        crossings(data["time"], data["ph1e"], vdd / 2, falling=True),
+        crossings(data["time"], data["ph1e"], vdd / 2, falling=False),
+        crossings(data["time"], data["ph2e"], vdd / 2, falling=True),
+        crossings(data["time"], data["ph2e"], vdd / 2, falling=False)]))
+    logic_edges = [when for name in SEQUENCER_OUTPUTS for when, _ in changes[name][1:]
+                   if when > 5e-9]
+    return {"conversions": conversions, "supply_ma": supply_ma,
+            "logic_gap_ns": smallest_gap(logic_edges, phase_edges) * 1e9}
+
+
+def conversion_kind(changes, when):
+    selected = [name for name in ("selp_d", "seln_d", "selz_d", "selh_d")
+                if vcd.value_at(changes[name], when) == "1"]
+    calmode = vcd.value_at(changes["calmode_d"], when)
+    if calmode == "0" and not selected:
+        return "vin"
+    if calmode == "1" and len(selected) == 1:
+        return {"selp_d": "x2_pos", "seln_d": "x2_neg", "selz_d": "x2_zero", "selh_d": "half"}[selected[0]]
+    raise SystemExit(f"adc_dc: unclear conversion kind at {when:.4e}: calmode {calmode}, {selected}")
+
+
+def judge(run, wb, wf):
+    """Errors of the calibration and DC conversions, with the offset of the zero conversion."""
+    conversions = run["conversions"][:CAL_CONVERSIONS + len(LEVELS)]
+    expected = [kind for kind, _ in CAL_KINDS] + ["vin"] * len(LEVELS)
+    kinds = [conversion["kind"] for conversion in conversions]
+    if kinds != expected:
+        raise SystemExit(f"adc_dc: conversion order {kinds}, expected {expected}")
+    for conversion in conversions:
+        conversion["estimate"] = correction.estimate(correction.digits_from_word(conversion["word"]), wb, wf)
+    offset = conversions[2]["estimate"]
+
+    rows = []
+    cal_errors = []
+    for conversion, (kind, level) in zip(conversions[:CAL_CONVERSIONS], CAL_KINDS):
+        error = correction.error_lsb(conversion["estimate"] - offset, level)
+        rows.append({"kind": kind, "known": level, "estimate": conversion["estimate"] - offset, "error_lsb": error})
+        if kind != "x2_zero":
+            cal_errors.append(abs(error))
+    level_errors = []
+    for conversion in conversions[CAL_CONVERSIONS:]:
+        error = correction.code_error_lsb(conversion["estimate"] - offset, conversion["vin"])
+        rows.append({"kind": "vin", "vin": conversion["vin"], "code": correction.code(conversion["estimate"] - offset),
+                     "error_lsb": error})
+        level_errors.append(abs(error))
+    x2_gain = (conversions[0]["residue"] - conversions[1]["residue"]) / (CAL_KINDS[0][1] - CAL_KINDS[1][1])
+    return {"rows": rows, "max_error_lsb": max(level_errors + cal_errors),
+            "level_error_lsb": max(level_errors), "cal_error_lsb": max(cal_errors),
+            "offset_lsb": offset * correction.CODES / 2, "x2_gain_circuit": x2_gain}
+
+
+def crossings(times, values, level, falling):
+    """Times at which a waveform crosses a level in one direction, by linear interpolation."""
+    above = values > level
+    if falling:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    else:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    t0, t1 = times[index], times[index + 1]
+    v0, v1 = values[index], values[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def smallest_gap(edges, references):
+    """Smallest distance from any edge to the nearest reference edge."""
+    if len(edges) == 0 or len(references) == 0:
+        raise ValueError("no edges to compare")
+    references = np.sort(np.asarray(references))
+    edges = np.asarray(edges)
+    place = np.clip(np.searchsorted(references, edges), 1, len(references) - 1)
+    gaps = np.minimum(np.abs(edges - references[place - 1]), np.abs(edges - references[place]))
+    return float(gaps.min())
+
+
+def interp(data, name, when):
+    return float(np.interp(when, data["time"], data[name]))
+
+
+def cpu_seconds():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+if __name__ == "__main__":
+    main()

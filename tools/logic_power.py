@@ -1,0 +1,66 @@
+"""Logic supply current at typical, from the synthesised sequencer and OpenSTA's power report."""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+LIBERTY = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
+VOLTS = 1.8
+PERIOD_NS = 41.667
+ACTIVITY = 0.1
+
+
+def estimate(work):
+    """Synthesise rtl/sequencer.sv into work and return the logic's current at 24 MHz."""
+    work = Path(work)
+    if not LIBERTY.is_file():
+        raise SystemExit(f"logic_power: no Liberty at {LIBERTY}")
+    netlist = work / "sequencer_synth.v"
+    script = (f"read_slang {ROOT / 'rtl' / 'sequencer.sv'}\n"
+              f"synth -top sequencer -flatten\n"
+              f"dfflibmap -liberty {LIBERTY}\n"
+              f"abc -liberty {LIBERTY}\n"
+              f"opt_clean\n"
+              f"write_verilog -noattr {netlist}\n")
+    (work / "synth.ys").write_text(script)
+    run(["yosys", "-q", "-s", str(work / "synth.ys")], work / "synth.log")
+    sta = (f"read_liberty {LIBERTY}\n"
+           f"read_verilog {netlist}\n"
+           f"link_design sequencer\n"
+           f"create_clock -name lclk -period {PERIOD_NS} [get_ports lclk]\n"
+           f"set_power_activity -input -activity {ACTIVITY}\n"
+           f"set_load 0.01 [all_outputs]\n"
+           f"report_power\n"
+           f"exit\n")
+    (work / "power.tcl").write_text(sta)
+    text = run(["sta", "-no_init", "-exit", str(work / "power.tcl")], work / "power.log")
+    return parse(text)
+
+
+def parse(text):
+    """Total power from an OpenSTA report_power table, as a current at VOLTS."""
+    match = re.search(r"^Total\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)", text, re.M)
+    if not match:
+        raise SystemExit("logic_power: report_power printed no Total row")
+    try:
+        watts = float(match.group(4))
+    except ValueError:
+        raise SystemExit(f"logic_power: unreadable total {match.group(4)!r}") from None
+    if watts <= 0:
+        raise SystemExit(f"logic_power: total power {watts} W is not positive")
+    return {"power_mw": watts * 1e3, "current_ma": watts / VOLTS * 1e3}
+
+
+def run(command, log):
+    done = subprocess.run(command, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    Path(log).write_text(done.stdout)
+    if done.returncode != 0:
+        raise SystemExit(f"logic_power: {command[0]} failed, see {log}")
+    return done.stdout
+
+
+if __name__ == "__main__":
+    print(estimate(sys.argv[1] if len(sys.argv) > 1 else "."))
