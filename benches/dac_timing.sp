@@ -33,9 +33,9 @@ xcmph cinp cinn thp thn cmpclk qh qhb vdd 0 comparator
 xcmpl cinp cinn thn thp cmpclk ql qlb vdd 0 comparator
 
 * decode, loaded as in the MDAC
-xdec ph1 ph2 ph1e ph2e run low low low low low low low low low low low qh ql
+xdec ph1 ph2 ph1e ph2e run low low low low low qh qhb ql
 + smp smpcal tops amp c1out c2out dacp dacn dacz chtrk chhold orst
-+ cmpres cmpresb cmpvin cmpvinb cmpcal cmpcalb cmpclk selp seln selz selh valid caldone vdd 0 decode
++ cmpres cmpresb cmpvin cmpvinb cmpcal cmpcalb cmpclk vdd 0 decode
 cdp dacp 0 10f
 cdn dacn 0 10f
 cdz dacz 0 10f

@@ -34,6 +34,7 @@ module sequencer #(
 
     logic [1:0] pd_sync;
     logic [2:0] cal_sync;
+    logic [1:0] clear_sync;
     logic reset;
     logic cal_edge;
 
@@ -58,9 +59,16 @@ module sequencer #(
 
     assign reset = pd_sync[1];
 
-    always_ff @(posedge lclk) cal_sync <= {cal_sync[1:0], cal};
+    // Take CAL edges only once PD has fallen, so CAL held through PD reads as a fresh request
+    always_ff @(posedge lclk or posedge pd) begin
+        if (pd) cal_sync <= 3'b000;
+        else cal_sync <= {cal_sync[1:0], cal};
+    end
 
     assign cal_edge = cal_sync[1] & ~cal_sync[2];
+
+    // See CAL during PD on a second synchroniser that PD does not clear
+    always_ff @(posedge lclk) clear_sync <= {clear_sync[0], cal};
 
     // Pick the coming clock and the next conversion's kind
     assign index_next = (index == 4'd11) ? 4'd0 : index + 4'd1;
@@ -71,7 +79,7 @@ module sequencer #(
 
     // Keep CAL_DONE through PD alone; PD with CAL or a new request clears it
     always_ff @(posedge lclk) begin
-        if (reset && cal_sync[1]) cal_done <= 1'b0;
+        if (reset && clear_sync[1]) cal_done <= 1'b0;
         else if (cal_edge) cal_done <= 1'b0;
         else if (cal_finish) cal_done <= 1'b1;
     end

@@ -34,19 +34,18 @@ xncal_n caln cmpcal cinn vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0
 xpcal_n caln cmpcalb cinn vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * switch decode
-xdec ph1 ph2 ph1e ph2e run_o first0_o samp0_o samp11_o rst_o
-+ calmode_o selp_o seln_o selz_o selh_o valid_o caldone_o qh ql
+xdec ph1 ph2 ph1e ph2e run first0 samp0 samp11 rst calmode qh qhb ql
 + smp smpcal tops amp c1out c2out dacp dacn dacz chtrk chhold orst
-+ cmpres cmpresb cmpvin cmpvinb cmpcal cmpcalb cmpclk selp seln selz selh valid caldone vdd vss decode
++ cmpres cmpresb cmpvin cmpvinb cmpcal cmpcalb cmpclk vdd vss decode
 
-* sequencer in Icarus; bridges at mid-supply with their delays set
+* sequencer in Icarus; the output bridges stand for its output cells, with their delays set
 abr_in [lclk pd cal qh ql] [lclk_d pd_d cal_d qh_d ql_d] seq_in
 adut [lclk_d pd_d cal_d qh_d ql_d]
 + [run_d first0_d samp0_d samp11_d rst_d calmode_d selp_d seln_d selz_d selh_d valid_d caldone_d
 + dig21 dig20 dig19 dig18 dig17 dig16 dig15 dig14 dig13 dig12 dig11
 + dig10 dig9 dig8 dig7 dig6 dig5 dig4 dig3 dig2 dig1 dig0] sequencer
 abr_out [run_d first0_d samp0_d samp11_d rst_d calmode_d selp_d seln_d selz_d selh_d valid_d caldone_d]
-+ [run_o first0_o samp0_o samp11_o rst_o calmode_o selp_o seln_o selz_o selh_o valid_o caldone_o] seq_out
++ [run first0 samp0 samp11 rst calmode selp seln selz selh valid caldone] seq_out
 .model seq_in adc_bridge(in_low=0.9 in_high=0.9 rise_delay=20p fall_delay=20p)
 .model sequencer d_cosim simulation="ivlng" sim_args=["sequencer.vvp"] delay=100p
 .model seq_out dac_bridge(out_low=0 out_high=1.8 out_undef=0.9 t_rise=100p t_fall=100p)

@@ -1,68 +1,123 @@
 * Switch decode and drivers
-.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-.subckt decode ph1 ph2 ph1e ph2e logic_run logic_first0 logic_samp0 logic_samp11 logic_rst
-+ logic_calmode logic_selp logic_seln logic_selz logic_selh logic_valid logic_caldone qh ql
+* minimum gates, drain and source areas for 0.42 um and 0.84 um fingers
+.subckt decode_inv a y vdd vss
+xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+.ends decode_inv
+
+* driver inverter, 4x
+.subckt decode_drv a y vdd vss
+xn y a vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3
+.ends decode_drv
+
+.subckt decode_nand2 a b y vdd vss
+xn1 y a mid vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.122 pd=2.26 ps=1.42
+xn2 mid b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.122 as=0.244 pd=1.42 ps=2.26
+xp1 y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xp2 y b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+.ends decode_nand2
+
+.subckt decode_nor2 a b y vdd vss
+xn1 y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xn2 y b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xp1 mid a vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.244 pd=3.94 ps=1.42
+xp2 y b mid vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.244 as=0.487 pd=1.42 ps=3.94
+.ends decode_nor2
+
+.subckt decode_nor3 a b c y vdd vss
+xn1 y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xn2 y b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xn3 y c vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xp1 m1 a vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.731 as=0.365 pd=5.62 ps=2.9
+xp2 m2 b m1 vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.365 as=0.365 pd=2.9 ps=2.9
+xp3 y c m2 vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.365 as=0.731 pd=2.9 ps=5.62
+.ends decode_nor3
+
+* y = !(a & b | c)
+.subckt decode_aoi21 a b c y vdd vss
+xn1 y a mid vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.122 pd=2.26 ps=1.42
+xn2 mid b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.122 as=0.244 pd=1.42 ps=2.26
+xn3 y c vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xp1 top a vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.244 pd=3.94 ps=1.42
+xp2 top b vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.244 pd=3.94 ps=1.42
+xp3 y c top vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.244 as=0.487 pd=1.42 ps=3.94
+.ends decode_aoi21
+
+* y = !(a & b | c & d)
+.subckt decode_aoi22 a b c d y vdd vss
+xn1 y a m1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.122 pd=2.26 ps=1.42
+xn2 m1 b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.122 as=0.244 pd=1.42 ps=2.26
+xn3 y c m2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.122 pd=2.26 ps=1.42
+xn4 m2 d vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.122 as=0.244 pd=1.42 ps=2.26
+xp1 top a vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.244 pd=3.94 ps=1.42
+xp2 top b vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.244 pd=3.94 ps=1.42
+xp3 y c top vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.244 as=0.487 pd=1.42 ps=3.94
+xp4 y d top vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.244 as=0.487 pd=1.42 ps=3.94
+.ends decode_aoi22
+
+* D latch, transparent while g is high; gb is its complement
+.subckt decode_latch d g gb q qb vdd vss
+xtn d g x vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xtp d gb x vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xi1 x qb vdd vss decode_inv
+xi2 qb q vdd vss decode_inv
+* weak feedback through the hold gate
+xfn q gb x vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xfp q g x vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+.ends decode_latch
+
+.subckt decode ph1 ph2 ph1e ph2e run first0 samp0 samp11 rst calmode qh qhb ql
 + smp smpcal tops amp c1out c2out dacp dacn dacz chtrk chhold orst
-+ cmpres cmpresb cmpvin cmpvinb cmpcal cmpcalb cmpclk selp seln selz selh valid caldone vdd vss
++ cmpres cmpresb cmpvin cmpvinb cmpcal cmpcalb cmpclk vdd vss
 
-* logic output cells
-xbrun logic_run vss vss vdd vdd run sky130_fd_sc_hd__buf_1
-xbfirst logic_first0 vss vss vdd vdd first0 sky130_fd_sc_hd__buf_1
-xbsamp0 logic_samp0 vss vss vdd vdd samp0 sky130_fd_sc_hd__buf_1
-xbsamp11 logic_samp11 vss vss vdd vdd samp11 sky130_fd_sc_hd__buf_1
-xbrst logic_rst vss vss vdd vdd rst sky130_fd_sc_hd__buf_1
-xbcal logic_calmode vss vss vdd vdd calmode sky130_fd_sc_hd__buf_1
-xbselp logic_selp vss vss vdd vdd selp sky130_fd_sc_hd__buf_1
-xbseln logic_seln vss vss vdd vdd seln sky130_fd_sc_hd__buf_1
-xbselz logic_selz vss vss vdd vdd selz sky130_fd_sc_hd__buf_1
-xbselh logic_selh vss vss vdd vdd selh sky130_fd_sc_hd__buf_1
-xbvalid logic_valid vss vss vdd vdd valid sky130_fd_sc_hd__buf_2
-xbdone logic_caldone vss vss vdd vdd caldone sky130_fd_sc_hd__buf_2
-
-* mode bits for phase 1, latched while phase 2 is high
-xla_run run ph2 vss vss vdd vdd run_a sky130_fd_sc_hd__dlxtp_1
-xla_first first0 ph2 vss vss vdd vdd first_a sky130_fd_sc_hd__dlxtp_1
-xla_samp samp0 ph2 vss vss vdd vdd samp0_a sky130_fd_sc_hd__dlxtp_1
-xla_rst rst ph2 vss vss vdd vdd rst_a sky130_fd_sc_hd__dlxtp_1
-
-* mode bits for phase 2, latched while phase 1 is high
-xlb_run run ph1 vss vss vdd vdd run_b sky130_fd_sc_hd__dlxtp_1
-xlb_samp samp11 ph1 vss vss vdd vdd samp11_b sky130_fd_sc_hd__dlxtp_1
-xlb_zero samp0 ph1 vss vss vdd vdd samp0_b nonzero_b sky130_fd_sc_hd__dlxbp_1
+* Phase-1 bits come straight from the sequencer: it updates them near the middle of phase 2,
+* 10 ns clear of phase 1 on both sides. Phase-2 bits are latched while phase 1 is high.
+xph1b ph1 ph1b vdd vss decode_inv
+xlrun run ph1 ph1b run_b run_bn vdd vss decode_latch
+xlsamp samp11 ph1 ph1b samp11_b samp11_bn vdd vss decode_latch
+xlzero samp0 ph1 ph1b samp0_b samp0_bn vdd vss decode_latch
 
 * amplify and hold switches
-xamp ph1 run_a vss vss vdd vdd amp sky130_fd_sc_hd__and2_2
-xc2 ph1 run_a ph2 run_b vss vss vdd vdd c2out sky130_fd_sc_hd__a22o_2
-xc1 ph2 run_b vss vss vdd vdd c1out sky130_fd_sc_hd__and2_2
-xtrk ph1e vss vss vdd vdd chtrk sky130_fd_sc_hd__buf_2
-xhold ph2 vss vss vdd vdd chhold sky130_fd_sc_hd__buf_2
-xrst ph1 rst_a vss vss vdd vdd orst sky130_fd_sc_hd__and2_2
+xamp_n ph1 run amp_n vdd vss decode_nand2
+xamp amp_n amp vdd vss decode_drv
+xc2_n ph1 run ph2 run_b c2out_n vdd vss decode_aoi22
+xc2 c2out_n c2out vdd vss decode_drv
+xc1_n ph2 run_b c1out_n vdd vss decode_nand2
+xc1 c1out_n c1out vdd vss decode_drv
+xtrk_n ph1e chtrk_n vdd vss decode_inv
+xtrk chtrk_n chtrk vdd vss decode_drv
+xhold_n ph2 chhold_n vdd vss decode_inv
+xhold chhold_n chhold vdd vss decode_drv
+xrst_n ph1 rst orst_n vdd vss decode_nand2
+xrst orst_n orst vdd vss decode_drv
 
 * sampling, from VIN or from the calibration DAC
-xsel ph2 samp11_b ph1 samp0_a vss vss vdd vdd smpsel sky130_fd_sc_hd__a22o_1
-xsmp calmode smpsel vss vss vdd vdd smp sky130_fd_sc_hd__and2b_2
-xsmpcal calmode smpsel vss vss vdd vdd smpcal sky130_fd_sc_hd__and2_2
-xtops ph2e nonzero_b ph1e samp0_a vss vss vdd vdd tops sky130_fd_sc_hd__a22o_2
+xcal_n calmode cal_n vdd vss decode_inv
+xsel_n ph2 samp11_b ph1 samp0 smpsel_n vdd vss decode_aoi22
+xsmp smpsel_n calmode smp vdd vss decode_nor2
+xsmpcal smpsel_n cal_n smpcal vdd vss decode_nor2
+xtops_n ph2e samp0_bn ph1e samp0 tops_n vdd vss decode_aoi22
+xtops tops_n tops vdd vss decode_drv
 
 * DAC level of the latched digit, open before phase 1 ends
-xen ph1e run_a vss vss vdd vdd dacen sky130_fd_sc_hd__and2_1
-xdp first_a qh vss vss vdd vdd dplus sky130_fd_sc_hd__and2b_1
-xdn ql first_a vss vss vdd vdd dminus sky130_fd_sc_hd__nor2_1
-xdz dplus dminus vss vss vdd vdd dzero sky130_fd_sc_hd__nor2_1
-xdacp dacen dplus vss vss vdd vdd dacp sky130_fd_sc_hd__and2_2
-xdacn dacen dminus vss vss vdd vdd dacn sky130_fd_sc_hd__and2_2
-xdacz dacen dzero vss vss vdd vdd dacz sky130_fd_sc_hd__and2_2
+xen_n ph1e run dacen_n vdd vss decode_nand2
+xdacp dacen_n qhb first0 dacp vdd vss decode_nor3
+xdacn dacen_n ql first0 dacn vdd vss decode_nor3
+xzero_n ql qhb first0 dzero_n vdd vss decode_aoi21
+xdacz dacen_n dzero_n dacz vdd vss decode_nor2
 
 * comparator inputs and strobe
 * VIN stays on the comparators for all of clock 0, so the strobe's kickback lands on a driven node
-xcres run_b vss vss vdd vdd cmpres sky130_fd_sc_hd__buf_2
-xcvin calmode samp0_b vss vss vdd vdd cmpvin sky130_fd_sc_hd__and2b_2
-xccal calmode samp0_b vss vss vdd vdd cmpcal sky130_fd_sc_hd__and2_2
-xcclk ph2 vss vss vdd vdd cmpclk sky130_fd_sc_hd__buf_4
-xiresb cmpres vss vss vdd vdd cmpresb sky130_fd_sc_hd__inv_1
-xivinb cmpvin vss vss vdd vdd cmpvinb sky130_fd_sc_hd__inv_1
-xicalb cmpcal vss vss vdd vdd cmpcalb sky130_fd_sc_hd__inv_1
+xcresb run_b cmpresb vdd vss decode_inv
+xcres cmpresb cmpres vdd vss decode_inv
+xcvin samp0_bn calmode cmpvin vdd vss decode_nor2
+xcvinb cmpvin cmpvinb vdd vss decode_inv
+xccal samp0_bn cal_n cmpcal vdd vss decode_nor2
+xccalb cmpcal cmpcalb vdd vss decode_inv
+xcclk_n ph2 cmpclk_n vdd vss decode_inv
+xcclk cmpclk_n cmpclk vdd vss decode_drv
 
 * wire estimates, 200 um runs to the MDAC switch drivers
 cw_smp smp vss 20f

@@ -1,0 +1,165 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by reviewers who were given only the
+specification and the plan, and a second review of the plan followed. Each row below is a case
+that was worked through the plan and shown to fail, the fix that went into the plan or the
+design, and the run or test that covers it now. "Not built yet" means that the part the case
+concerns does not exist yet; the case then also stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 9 28 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - With the OTA inputs at 0.6 V, a ``pfet_01v8`` pair at ss, -40 C needs its source near
+       1.75 V, above a 1.71 V supply, so the tail leaves saturation.
+     - serious
+     - Inputs held at VCMI of about 0.3 V, sized at ss_cold and 1.71 V.
+     - ``ota_loop`` prints ``tail_headroom_mv``; project row ``tail_headroom`` (min 50 mV) at
+       every corner.
+   * - 2
+     - Regular-threshold transmission gates at mid-rail at ss_cold reach kilohms, too slow for
+       1 pF.
+     - serious
+     - LVT gates sized for Ron of 500 ohm or less from 0.4 to 1.4 V; NMOS alone at VCMI.
+     - ``switch_ron`` sweeps 0.3 to 1.5 V; project row ``switch_ron`` at every corner.
+   * - 3
+     - A decoupled calibration tap behind tens of kilohms droops by a percent when 1 pF is
+       sampled every 500 ns; an undecoupled tap with a 13 ns time constant misses a 40 ns track.
+     - serious
+     - Calibration taps are not decoupled; segments of at least 5,700 um^2 and at most 1 kohm;
+       thresholds come from a separate decoupled string.
+     - ``caldac_levels`` samples each level onto 1 pF per side after a +-0.5 V preset; project
+       row ``caldac_levels`` at every corner.
+   * - 4
+     - x2 mode measures Wb times Wf, so a Wb-first calibration ends about 10 x 2^-12 off, and
+       mirror-image inputs give no dither.
+     - serious
+     - Interleave x2-mode and normal-mode conversions from the first sample; keep stage noise or
+       dither.
+     - The sequencer interleaves +Vref/4, -Vref/4, 0 (x2 mode) and Vref/2 (normal mode). The LMS
+       engine and its bench are not built yet.
+   * - 5
+     - In the hold phase CH alone feeds back (beta about 0.82) into C1 + C2, so a loop with 60
+       degrees in the amplify phase has about 54 degrees there.
+     - serious
+     - Phase margin of 60 degrees or more in every feedback configuration.
+     - ``ota_loop`` reports the lower of the amplify and hold margins (row ``phase_margin``).
+   * - 6
+     - At ss_hot with 1.0 to 1.1 pF of real load the residue reaches 0.05 % at 18.7 to 20.5 ns,
+       against about 15.5 ns available.
+     - serious
+     - OTA sized at ss_hot (gm 1.7 mS or more, slew current 0.18 mA per side).
+     - ``mdac_settling`` at every corner with CH, both comparators, CMFB and wire loads (row
+       ``residue_settling``).
+   * - 7
+     - A fast decision at ff_cold could reach the DAC switches while phase 1 is still on and kick
+       CH.
+     - serious
+     - The DAC decode is gated by the early phase; comparators strobe in phase 2.
+     - ``dac_timing`` with a +1 to -1 digit change at 150 mV overdrive; project row
+       ``dac_timing`` at every corner.
+   * - 8
+     - Coefficients taken from the whole-circuit run itself would hide a slip in the block bench.
+     - serious
+     - ``adc_dc`` first simulates the MDAC block at the corner for Wb and Wf, then corrects the
+       whole circuit's digits with them.
+     - ``tests/test_adc_dc.py``: a 1 % Wb error fails the figure. A 0.5 % error moves the
+       figure by only 1.4 to 1.6 LSB at +-0.95 FS and is a listed miss.
+   * - 9
+     - No logic edge can be 15 ns from every analog edge, and mode lines that change on CLK's
+       rising edge race the decode.
+     - moderate
+     - Logic clock near the middle of phase 2, 5 ns or more from the early phases; mode bits
+       latched in the decode; every bridge delay set.
+     - ``adc_dc`` prints ``logic_gap_min_ns``; project row ``logic_gap`` (min 5 ns).
+   * - 10
+     - The logic runs in d_cosim and draws nothing from the simulated supply.
+     - moderate
+     - The simulated blocks are budgeted at 3.0 mA; the logic's current is estimated and added.
+     - ``adc_dc`` prints ``analog_ma``, ``logic_ma`` and their sum ``supply_ma`` (case 5 of the
+       second review).
+   * - 11
+     - With VOCM 45 mV below VCM at ss_cold, the +-Vref/4 thresholds move to 0.31 to 0.34 Vref.
+     - moderate
+     - VOCM = VCM; threshold taps centred on the residue's common mode.
+     - ``comparator`` prints the threshold measured with the signal pair at VOCM.
+   * - 12
+     - Residues reach +-0.45 V per side at 0.95 FS, where an OTA with 47 dB puts the level 2 LSB
+       off.
+     - moderate
+     - A0 of 52 dB or more at +-0.5 V per side at ss_cold.
+     - ``ota_loop`` prints ``a0_swing_db``; ``adc_dc`` converts +-0.95 FS.
+   * - 13
+     - Power-down wiped the calibration, and VALID resumed before the bias had recovered.
+     - moderate
+     - PD resets the sequencer and VALID only; VALID stays low for two conversions after PD.
+     - The logic bench is not built yet; ``bias_startup`` prints ``pd_recovery_ns``.
+   * - 14
+     - A 10 us ramp may start the core by displacement current alone, and a start-up device that
+       never turns off still passes.
+     - moderate
+     - ``bias_startup`` runs a 10 us ramp, a 1 ms ramp and a PD release; its figure is the
+       smallest reference current and it prints the start-up branch current.
+     - Row ``bias_startup`` and project row ``startup_current``. The planted fault that removes
+       the start-up device is not built yet.
+   * - 15
+     - About 150 CPU-minutes of benches leaves no margin on a 2-core machine.
+     - moderate
+     - ``adc_dc`` kept to 150 clocks and about 8 minutes a corner; no planted fault aims at an
+       ``adc_dc`` row.
+     - ``adc_dc`` prints its own ``cpu_s``.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 9 28 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Updating Wb and Wf by the same error keeps Wb - Wf fixed, so mismatch can never be
+       separated from gain error (6.3 x 2^-12 apart at efg 0.11 % and em -0.2 %).
+     - serious
+     - Update Wb only from x2-mode errors and Wf only from normal-mode errors; run the ``lms``
+       bench with efg and em well above 2^-12 and both signs of em.
+     - Not built yet (LMS engine).
+   * - 2
+     - A crossed select between sequencer and calibration DAC (-Vref/4 delivering +Vref/4) was
+       invisible, since only one x2 conversion ran and no row judged it.
+     - serious
+     - ``adc_dc`` converts +Vref/4, -Vref/4, 0 and Vref/2 through the real selectors in their
+       modes and counts the estimate errors in ``max_error_lsb``.
+     - ``adc_dc`` (12 conversions, 147 clocks); ``tests/test_adc_dc.py`` crosses the selects and
+       must fail.
+   * - 3
+     - One constant efg in the model hides OTA gain that falls from 66 dB to 52 dB across the
+       swing; the model could report 59.5 dB while the transistors give about 52 dB.
+     - serious
+     - Measure the static residue against output level at each corner and give the model that
+       curve.
+     - Not built yet (model).
+   * - 4
+     - CAL_DONE stayed high through a second calibration, and VALID could present calibration
+       results as input codes.
+     - moderate
+     - CAL_DONE clears at every CAL edge and sets only when that calibration completes; VALID
+       stays low from the CAL edge until the first complete VIN conversion after it.
+     - ``rtl/sequencer.sv``; the logic bench that checks it is not built yet.
+   * - 5
+     - The supply-current row compared the simulated blocks alone with 3.5 mA.
+     - moderate
+     - Add the logic's current at typical and fail if its estimate is missing.
+     - ``adc_dc.supply_ma`` = ``analog_ma`` + ``logic_ma``, the latter from OpenSTA's power
+       report on the synthesised sequencer (the flow is not built yet).
