@@ -41,7 +41,7 @@ cdn dacn 0 10f
 cdz dacz 0 10f
 
 .control
-tran 10p 180n
+tran 0.1n 180n 0 0.5n
 let half = {vdd} / 2
 
 * clock 2: phase 1 from 93.3 ns; the new decision lands in its phase 2

@@ -101,8 +101,10 @@ xsmpcal smpsel_n cal_n smpcal vdd vss decode_nor2
 xtops_n ph2e samp0_bn ph1e samp0 tops_n vdd vss decode_aoi22
 xtops tops_n tops vdd vss decode_drv
 
-* DAC level of the latched digit, open before phase 1 ends
-xen_n ph1e run dacen_n vdd vss decode_nand2
+* DAC level of the latched digit, for all of phase 1
+* CH is frozen by the early phase first, so the charge that the DAC gates inject as they open
+* never reaches the held residue. The comparators strobe only in phase 2, after they open.
+xen_n ph1 run dacen_n vdd vss decode_nand2
 xdacp dacen_n qhb first0 dacp vdd vss decode_nor3
 xdacn dacen_n ql first0 dacn vdd vss decode_nor3
 xzero_n ql qhb first0 dzero_n vdd vss decode_aoi21

@@ -7,7 +7,8 @@ def test_amplify_clock_switches():
     on = schedule.switch_intervals(1, 1, False, 0.0)
     assert on["dacp"] and not on["dacn"] and not on["dacz"]
     assert on["amp"] == [(schedule.PH1_RISE, schedule.PH1_FALL)]
-    assert on["dacp"][0][1] < on["amp"][0][1]
+    assert on["dacp"] == on["amp"]
+    assert on["chtrk"][0][1] < on["dacp"][0][1]
     assert on["c1out"][0][0] > on["amp"][0][1]
     assert on["tops"] == [(schedule.PH2_RISE, schedule.PH2E_FALL)]
 

@@ -157,7 +157,7 @@ def block_coefficients(work, corner):
     lines.append("xcl outp outn thn thp ph2 ql qlb vdd 0 comparator")
     lines.append("rib2 ib2 vdd 10k")
     lines.append(".control")
-    lines.append(f"tran 20p {stop:.5e}")
+    lines.append(f"tran 0.1n {stop:.5e} 0 1n")
     for number, when in enumerate(readings):
         lines.append(f"meas tran outp{number} find v(outp) at={when:.6e}")
         lines.append(f"meas tran outn{number} find v(outn) at={when:.6e}")
@@ -199,7 +199,8 @@ def whole_circuit(work, corner):
     lines.append(f"vrn vrefn_s 0 {corner['vrefn']}\nrrn vrefn_s vrefn 2\ncrn vrefn 0 10n")
     lines.append(f"vclk clk_s 0 pulse(0 {vdd} {FIRST_EDGE:.4e} 100p 100p {PERIOD / 2 - 100e-12:.5e} {PERIOD:.5e})")
     lines.append("rclk clk_s clk 50")
-    lines.append(f"vpd pd_s 0 pwl(0 0 1n 0 1.2n {vdd} 3n {vdd} 3.2n 0)\nrpd pd_s pd 1k")
+    # A 0.3 ns PD pulse resets the sequencer; the bias needs 250 ns after a real power-down
+    lines.append(f"vpd pd_s 0 pwl(0 0 1n 0 1.1n {vdd} 1.3n {vdd} 1.4n 0)\nrpd pd_s pd 1k")
     lines.append(f"vcal cal_s 0 pwl(0 0 3n 0 3.2n {vdd} 400n {vdd} 400.2n 0)\nrcal cal_s cal 1k")
     for side, sign in (("p", 1), ("n", -1)):
         points = [(0.0, vcm + sign * LEVELS[0] * vref / 2)]
@@ -214,8 +215,13 @@ def whole_circuit(work, corner):
     probes = ["v(xadc.outp)", "v(xadc.outn)", "v(xadc.ph1e)", "v(xadc.ph2e)", "v(vinp)", "v(vinn)",
               "v(vrefp)", "v(vrefn)", "i(vsup)"]
     lines.append(".save " + " ".join(probes))
+    # The whole run would take 15 minutes at the blocks' reltol; KLU and bypass halve it
+    lines.append(".option reltol=1e-3 klu bypass=1")
     lines.append(".control")
-    lines.append(f"tran 20p {stop:.5e}")
+    # XSPICE devices drop trtol to 1 unless told otherwise, which triples the time points
+    lines.append("set xtrtol=7")
+    lines.append(f"tran 0.2n {stop:.5e} 0 2n")
+    lines.append("rusage totcputime")
     lines.append("wrdata analog.txt " + " ".join(probes))
     digital = " ".join(f"xadc.{name}" for name in SEQUENCER_OUTPUTS + DIGIT_NODES)
     lines.append(f"eprvcd {digital} > sequencer.vcd")

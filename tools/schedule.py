@@ -47,7 +47,7 @@ def switch_intervals(index, digit, calibrating, start):
         on["amp"].append(edges["ph1"])
         on["c2out"] += [edges["ph1"], edges["ph2"]]
         on["c1out"].append(edges["ph2"])
-        on[{1: "dacp", -1: "dacn", 0: "dacz"}[digit]].append(edges["ph1e"])
+        on[{1: "dacp", -1: "dacn", 0: "dacz"}[digit]].append(edges["ph1"])
     if index in (11, 0):
         on["rst"].append(edges["ph1"])
     if index == 11:

@@ -1,0 +1,87 @@
+* Folded-cascode OTA
+.subckt ota inp inn outp outn vcmfb vcmref vcmi ibias vdd vss
+
+* bias diode for the 20 uA reference, shared by the loads and the bias copies
+xmb0 ibias ibias vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=1 nf=4 ad=8.7 as=8.7 pd=61.16 ps=61.16
+
+* sink bias, 20 uA into a diode at the sink density
+xmb1 vbn ibias vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=1 nf=4 ad=8.7 as=8.7 pd=61.16 ps=61.16
+xmb3 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=14.3 l=1 nf=2 ad=2.074 as=2.074 pd=14.88 ps=14.88
+
+* tail bias through its own diode, so the tail can use L = 0.5 um while the loads use 1 um
+xmb7 vbt vbn vss vss sky130_fd_pr__nfet_01v8 w=14.3 l=1 nf=2 ad=2.074 as=2.074 pd=14.88 ps=14.88
+xmb8 vbt vbt vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=0.5 nf=2 ad=4.35 as=4.35 pd=30.58 ps=30.58
+
+* NMOS cascode bias, diode at the cascode density over 20 uA x 10 kohm for the sink Vds
+xmb2 vbnc ibias vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=1 nf=4 ad=8.7 as=8.7 pd=61.16 ps=61.16
+xmb4 vbnc vbnc nr vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xrn nr vss vss sky130_fd_pr__res_high_po w=1 l=30
+
+* PMOS cascode bias, 20 uA x 9 kohm sets the load Vsd near 0.18 V
+xmb5 vbpc vbn vss vss sky130_fd_pr__nfet_01v8 w=14.3 l=1 nf=2 ad=2.074 as=2.074 pd=14.88 ps=14.88
+xmb6 vbpc vbpc pr vdd sky130_fd_pr__pfet_01v8 w=30 l=0.5 nf=2 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xrp vdd pr vss sky130_fd_pr__res_high_po w=1 l=26
+
+* tail 22 x 20 uA, Vsd - Vdsat 0.15 V at ss_cold
+xmt tail vbt vdd vdd sky130_fd_pr__pfet_01v8 w=660 l=0.5 nf=40 ad=95.7 as=95.7 pd=671.6 ps=671.6
+
+* input pair, gm 2.3 mS at ss_hot and Cgg 0.16 pF
+* pfet_01v8 rather than the LVT device, which has a quarter of its gm/gds at this length.
+* With VCMI at 0.3 V the tail still keeps 0.15 V above Vdsat at ss_cold.
+xm1 fn inp tail tail sky130_fd_pr__pfet_01v8 w=100 l=0.3 nf=10 ad=14.5 as=14.5 pd=102.9 ps=102.9
+xm2 fp inn tail tail sky130_fd_pr__pfet_01v8 w=100 l=0.3 nf=10 ad=14.5 as=14.5 pd=102.9 ps=102.9
+
+* fixed sinks, 310 uA each at Vds 0.22 V
+xm3 fn vbn vss vss sky130_fd_pr__nfet_01v8 w=225 l=1 nf=20 ad=32.62 as=32.62 pd=230.8 ps=230.8
+xm4 fp vbn vss vss sky130_fd_pr__nfet_01v8 w=225 l=1 nf=20 ad=32.62 as=32.62 pd=230.8 ps=230.8
+
+* common-mode sinks, a quarter of the fold current, short L for a small vcmfb load
+* Ten 2.4 um units a side match the replica unit below. A single wide device sits in
+* another Vth bin and moves VOCM by 10 to 15 mV.
+xm5_0 fn vcmfb vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.5 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
+xm5_1 fn vcmfb vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.5 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
+xm5_2 fn vcmfb vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.5 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
+xm5_3 fn vcmfb vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.5 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
+xm5_4 fn vcmfb vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.5 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
+xm5_5 fn vcmfb vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.5 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
+xm5_6 fn vcmfb vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.5 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
+xm5_7 fn vcmfb vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.5 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
+xm5_8 fn vcmfb vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.5 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
+xm5_9 fn vcmfb vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.5 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
+xm6_0 fp vcmfb vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.5 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
+xm6_1 fp vcmfb vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.5 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
+xm6_2 fp vcmfb vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.5 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
+xm6_3 fp vcmfb vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.5 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
+xm6_4 fp vcmfb vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.5 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
+xm6_5 fp vcmfb vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.5 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
+xm6_6 fp vcmfb vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.5 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
+xm6_7 fp vcmfb vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.5 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
+xm6_8 fp vcmfb vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.5 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
+xm6_9 fp vcmfb vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.5 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
+
+* NMOS cascodes, L = 1 um for the output resistance
+xm7 outn vbnc fn vss sky130_fd_pr__nfet_01v8 w=100 l=1 nf=10 ad=14.5 as=14.5 pd=102.9 ps=102.9
+xm8 outp vbnc fp vss sky130_fd_pr__nfet_01v8 w=100 l=1 nf=10 ad=14.5 as=14.5 pd=102.9 ps=102.9
+
+* PMOS cascodes, wide for a low Vdsat, so outp reaches 1.4 V at 1.71 V supply
+xm9 outn vbpc pn vdd sky130_fd_pr__pfet_01v8 w=300 l=0.5 nf=20 ad=43.5 as=43.5 pd=305.8 ps=305.8
+xm10 outp vbpc pp vdd sky130_fd_pr__pfet_01v8 w=300 l=0.5 nf=20 ad=43.5 as=43.5 pd=305.8 ps=305.8
+
+* PMOS loads, 11 x 20 uA, L = 1 um at low density for a small Vdsat and a high ro
+xm11 pn ibias vdd vdd sky130_fd_pr__pfet_01v8 w=660 l=1 nf=40 ad=95.7 as=95.7 pd=671.6 ps=671.6
+xm12 pp ibias vdd vdd sky130_fd_pr__pfet_01v8 w=660 l=1 nf=40 ad=95.7 as=95.7 pd=671.6 ps=671.6
+
+* common-mode reference, a tenth of one output branch with its CM sink diode-connected,
+* so vcmref is the vcmfb level at which the currents balance
+xmrt rtail vbt vdd vdd sky130_fd_pr__pfet_01v8 w=33 l=0.5 nf=2 ad=4.785 as=4.785 pd=33.58 ps=33.58
+xmr1 rfn vcmi rtail rtail sky130_fd_pr__pfet_01v8 w=10 l=0.3 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmr3 rfn vbn vss vss sky130_fd_pr__nfet_01v8 w=22.5 l=1 nf=2 ad=3.262 as=3.262 pd=23.08 ps=23.08
+xmr5 rfn vcmref vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.5 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
+xmr7 vcmref vbnc rfn vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmr9 vcmref vbpc rpn vdd sky130_fd_pr__pfet_01v8 w=30 l=0.5 nf=2 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xmr11 rpn ibias vdd vdd sky130_fd_pr__pfet_01v8 w=66 l=1 nf=4 ad=9.57 as=9.57 pd=67.16 ps=67.16
+
+* decoupling for the CMFB refresh charge
+xcd1 vcmref vss sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75
+xcd2 vcmref vss sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75
+.ends ota
