@@ -1,5 +1,6 @@
 """Whole-converter DC bench: coefficients from the MDAC block, then one transistor-level run."""
 
+import json
 import os
 import re
 import resource
@@ -69,6 +70,7 @@ def main():
     }
     for index, row in enumerate(result["rows"]):
         print(f"adc_dc: conversion {index} {row}", file=sys.stderr)
+    (work / "conversions.json").write_text(json.dumps({"rows": result["rows"], "figures": figures}, indent=1, default=float))
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 
