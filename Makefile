@@ -10,12 +10,12 @@ all: check
 
 # Convert the DC levels at one corner and print the codes
 sim:
-	signoff sim signoff/cyclic_adc.toml adc_dc --corner $(CORNER)
+	signoff sim signoff/cyclic_adc.toml adc_dc --corner $(CORNER) --samples 0
 	@grep "adc_dc: conversion" build/signoff/cyclic_adc.sim.adc_dc/spec/adc_dc/$(CORNER)/command.log
 
 # Run one bench at one corner while designing: make bench BENCH=ota_loop CORNER=ss_hot
 bench:
-	signoff sim signoff/cyclic_adc.toml $(BENCH) --corner $(CORNER)
+	signoff sim signoff/cyclic_adc.toml $(BENCH) --corner $(CORNER) --samples 0
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -28,8 +28,9 @@ pending:
 
 check: test signoff pending
 
+# Redraw the datasheet plots from the last whole sign-off run at tt
 plots:
-	$(PYTHON) tools/plots.py
+	$(PYTHON) tools/plots.py build/signoff/cyclic_adc/spec/adc_dc/tt
 
 clean:
 	rm -rf build

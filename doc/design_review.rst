@@ -62,7 +62,9 @@ concerns does not exist yet; the case then also stands in ``signoff/pending``.
      - A fast decision at ff_cold could reach the DAC switches while phase 1 is still on and kick
        CH.
      - serious
-     - The DAC decode is gated by the early phase; comparators strobe in phase 2.
+     - Comparators strobe only in phase 2, after the DAC gates have opened with phase 1. The
+       DAC decode is gated by phase 1 rather than the early phase, so that CH is frozen first
+       (see ``doc/failures/mdac-hold-transfer.md``).
      - ``dac_timing`` with a +1 to -1 digit change at 150 mV overdrive; project row
        ``dac_timing`` at every corner.
    * - 8

@@ -2,7 +2,6 @@
 # Delay and regeneration tables from the SKY130 models
 
 import argparse
-import csv
 import math
 import pathlib
 import subprocess
@@ -78,22 +77,11 @@ def read_wrdata(path, names):
     path = pathlib.Path(path)
     if not path.exists():
         raise FileNotFoundError(f"{path}: no simulation output")
-    rows = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    if len(rows) < 3:
-        raise ValueError(f"{path}: too few lines")
-    header = rows[0]
-    try:
-        values = np.array([[float(item) for item in row] for row in rows[1:]])
-    except ValueError as error:
-        raise ValueError(f"{path}: not a number table ({error})") from None
-    if values.ndim != 2 or values.shape[1] != len(header):
-        raise ValueError(f"{path}: {len(header)} names but rows of another width")
-    if not np.all(np.isfinite(values)):
-        raise ValueError(f"{path}: values that are not finite")
-    missing = [name for name in names if name not in header]
+    table = gmid.read_sweep(path)
+    missing = [name for name in names if name not in table]
     if missing:
         raise ValueError(f"{path}: no columns {missing}")
-    return values[:, 0], {name: values[:, header.index(name)] for name in names}
+    return next(iter(table.values())), {name: table[name] for name in names}
 
 
 def mos(name, drain, gate, source, body, device, width):
@@ -205,15 +193,7 @@ def run_corner(name, out_dir):
         rows[k]["tpd_fall_ps"] = fall * 1e12
         rows[k]["tpd_worst_ps"] = worst(rows[k]["tpd_rise_ps"], rows[k]["tpd_fall_ps"])
 
-    out_dir.mkdir(parents=True, exist_ok=True)
-    path = out_dir / f"delay_{name}.csv"
-    with open(path, "w", newline="") as handle:
-        writer = csv.DictWriter(handle, fieldnames=COLUMNS)
-        writer.writeheader()
-        for row in rows:
-            writer.writerow({key: (f"{value:.4g}" if isinstance(value, float) else value)
-                             for key, value in row.items()})
-    return path
+    return gmid.write_table(out_dir / f"delay_{name}.csv", COLUMNS, rows, 4)
 
 
 def main():

@@ -174,13 +174,17 @@ def run_corner(name, out_dir):
             for row in rows:
                 row.update(device=device, l_um=length)
             table.extend(rows)
-    out_dir.mkdir(parents=True, exist_ok=True)
-    path = out_dir / f"gmid_{name}.csv"
+    return write_table(out_dir / f"gmid_{name}.csv", COLUMNS, table, 5)
+
+
+def write_table(path, columns, rows, digits):
+    """Write rows of a table as CSV, floats to a number of significant digits."""
+    path.parent.mkdir(parents=True, exist_ok=True)
     with open(path, "w", newline="") as handle:
-        writer = csv.DictWriter(handle, fieldnames=COLUMNS)
+        writer = csv.DictWriter(handle, fieldnames=columns)
         writer.writeheader()
-        for row in table:
-            writer.writerow({key: (f"{value:.5g}" if isinstance(value, float) else value)
+        for row in rows:
+            writer.writerow({key: (f"{value:.{digits}g}" if isinstance(value, float) else value)
                              for key, value in row.items()})
     return path
 

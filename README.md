@@ -33,7 +33,41 @@ The top netlist is `spice/adc.spice` (subcircuit `adc`). Its sequencer presents 
 
 ## Results
 
-RESULTS_TABLE
+All figures are from `signoff run signoff/cyclic_adc.toml` on 2026-12-20 (verdict SIGNOFF OPEN), simulated from the schematics with estimated wire loads; no layout exists yet. "Pending" rows stand in `signoff/pending` with their reason.
+
+| Row | Limit | Figure | Where | Status |
+|---|---|---|---|---|
+| dc_levels_typical: eight DC levels, corrected error | 2 LSB | 0.55 LSB | tt | met |
+| dc_levels: the same at every corner | 2 LSB | 1.24 LSB | ss_cold (tt 0.55, ss_hot 0.75, ff_cold 1.12) | met |
+| dc_levels_mismatch: 4 fixed-seed samples | 2 LSB | 0.79 LSB | tt sample 3 | met |
+| supply_current: VDD current while converting | 3.5 mA | 1.177 mA (1.113 simulated, 0.064 logic estimate) | tt | met |
+| residue_settling: 4 ns before φ1 ends | 0.05 % FS | 0.014 % FS | ss_hot | met |
+| phase_margin: lower of amplify and hold loops | 60 deg | 79.5 deg | ff_cold | met |
+| cm_phase_margin: CMFB loop | 45 deg | 85.0 deg | ss_cold | met |
+| comparator_decision: 5 mV overdrive | 4 ns | 0.58 ns | ss_hot | met |
+| bias_startup: smallest reference after three start-ups | 5 uA | 14.2 uA | ss_cold | met |
+| sndr, model_agreement, dnl, inl | see `signoff/cyclic_adc.limits.toml` | not measured | model | pending: the model is not built |
+| lms_wb, lms_wf, lms_samples | | not measured | logic | pending: the LMS engine is not built |
+| logic_bench, logic_reset | | not measured | logic | pending: the logic bench is not built |
+| flow_setup_slack, flow_hold_slack, flow_violations | | not measured | flow | pending: the flow is not built |
+
+The project adds its own rows. All are met except one.
+
+| Row | Limit | Figure | Where | Status |
+|---|---|---|---|---|
+| switch_ron: MDAC gate Ron, 0.4 to 1.4 V | 500 ohm | 416 ohm | ss_cold | met |
+| caldac_levels: levels sampled onto 1 pF | 0.05 % | 0.0044 % | ss_cold | met |
+| startup_current: start-up branch once running | 0.2 uA | 0.016 uA | tt | met |
+| tail_headroom: OTA tail Vsd - Vdsat | 50 mV | 150 mV | ss_cold | met |
+| ota_swing_gain: OTA gain at +-0.5 V per side | 52 dB | 44.4 dB | ss_hot | pending (`doc/failures/ota-swing-gain-ss-hot.md`) |
+| comparator_threshold: +Vref/4 threshold | 187.5 to 312.5 mV | 249.1 mV | ff_cold | met |
+| dac_timing: DAC gates after a +1 to -1 digit change | 0.1 V | 0.010 V | ss_hot | met |
+| nonoverlap_min, nonoverlap_max: φ1 to φ2 gap | 0.5 to 1 ns | 0.53 to 0.92 ns | ff_cold, ss_cold | met |
+| early_lead: φ1e and φ2e ahead of their phases | 0.15 ns | 0.17 ns | ff_cold | met |
+| logic_clock_gap, logic_gap: logic edges to early-phase edges | 5 ns | 6.83 ns (clock generator), 5.51 ns (whole circuit) | ss_cold, ff_cold | met |
+| analog_current: simulated blocks | 3.0 mA | 1.113 mA | tt | met |
+
+The whole-circuit bench `adc_dc` runs 147 clocks. It took 372 to 443 s of CPU time a corner in `signoff sim` runs with two to five runs sharing the machine, and 463 to 540 s in the sign-off run, where eight runs share it. The datasheet, `doc/datasheet.md`, has the figures of every corner.
 
 ## Tools
 

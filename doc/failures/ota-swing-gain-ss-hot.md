@@ -10,4 +10,4 @@ At ss_hot the supply is 1.71 V, and with OUTP at 1.4 V the PMOS load and its cas
 
 ## Effect and status
 
-The gain drop adds a bend to the residue near full scale at ss_hot only. The whole converter still converts the eight DC levels within 0.75 LSB there (`adc_dc`, ss_hot), because the +-0.95 FS levels put the first residue at 0.9 V differential, short of the 1 V where the gain falls most. The row stays pending with its figure. A fix needs more headroom at the top, for example a lower VOCM with VCM, or a load bias that tracks temperature.
+The gain drop adds a bend to the residue near full scale at ss_hot only. The whole converter still converts the eight DC levels within 0.75 LSB there (`adc_dc`, ss_hot). The +-0.95 FS levels put the first residue at 0.9 V differential (0.45 V per side), just inside the +-0.5 V per side at which the figure is read; no sweep of the residue against output level has been run yet. The row stays pending with its figure. A fix needs more headroom at the top, for example a lower VOCM with VCM, or a load bias that tracks temperature.

@@ -1,0 +1,71 @@
+# Cyclic ADC datasheet
+
+The converter samples a 2 Vpp differential input once and resolves it in ten residue cycles of one 1.5-bit MDAC, giving eleven redundant digits D1 to D11 every twelve clocks. At 24 MHz that is 2 MS/s. All figures here are from transistor-level simulation of the schematics with estimated wire loads (no layout exists yet), run by `signoff run signoff/cyclic_adc.toml` on 2026-12-20 unless a row says otherwise.
+
+## Operation
+
+Clock high is the amplify phase φ1 and clock low the hold and sample phase φ2. A clock generator makes non-overlapping φ1 and φ2, early phases φ1e and φ2e that fall 0.17 to 0.40 ns ahead of them, and a logic clock that rises near the middle of φ2.
+
+| Clock | φ1 | φ2 |
+|---|---|---|
+| 11 and 0 | OTA reset; C1 and C2 track VIN (or a calibration level) until φ1e of clock 0 | comparators strobe on the input in clock 0 and give D1 |
+| 1 to 10 | C2 in feedback, C1 on the DAC level of D(k), CH tracks the residue until φ1e | CH flips into the feedback path and holds V(k), C1 and C2 sample it, the comparators give D(k+1) |
+
+CH is frozen by φ1e before the DAC and amplify switches open with φ1, so their charge never reaches the held residue. The sequencer updates its mode bits at the logic clock, at least 5 ns from every early-phase edge, and the decode latches the bits for φ2 while φ1 is high.
+
+## Transfer function and correction
+
+With voltages in units of Vref = VREFP - VREFN, the stage gives
+
+V(k) = (1 - efg) [(2 + em) V(k-1) - (1 + em) D(k)],  D(k) = +1 above +Vref/4, -1 below -Vref/4, else 0.
+
+The input estimate is
+
+Vin = Wf · Σ Wb^(k-1) D(k) for k = 1 to 10, plus Wb^10 · D(11) / 2, less the estimate of the zero calibration input,
+
+with Wb = 1 / [(1 - efg)(2 + em)] and Wf = (1 + em) / (2 + em), and CODE = 512 (1 + Vin), rounded and clipped to 0 to 1023. The calibration DAC supplies +Vref/4, -Vref/4 and 0 for x2-mode conversions (D1 forced to 0) and +Vref/2 for normal-mode conversions.
+
+## Results
+
+| Figure | tt | ss_hot | ss_cold | ff_cold | Limit |
+|---|---|---|---|---|---|
+| DC levels, largest corrected error (LSB) | 0.55 | 0.75 | 1.24 | 1.12 | 2 |
+| DC levels, 4 mismatch samples at tt (LSB) | 0.55 to 0.79 | | | | 2 |
+| VDD current while converting (mA) | 1.177 | 1.129 | 0.800 | 1.209 | 3.5 at tt |
+| Wb from the MDAC block | 0.50243 | 0.50172 | 0.50313 | 0.50332 | |
+| Wf from the MDAC block | 0.50048 | 0.50025 | 0.50042 | 0.50087 | |
+| x2 gain, block / whole circuit | 1.9903 / 1.9931 | 1.9932 / 1.9964 | 1.9876 / 1.9928 | 1.9868 / 1.9936 | |
+| Residue settling 4 ns before φ1 ends (% FS) | 0.0027 | 0.0141 | 0.0019 | 0.0009 | 0.05 |
+| OTA phase margin, lower of amplify and hold (deg) | 81.2 | 82.9 | 82.3 | 79.5 | 60 |
+| Common-mode loop phase margin (deg) | 86.5 | 85.2 | 85.0 | 87.1 | 45 |
+| OTA gain at VOCM / at +-0.5 V per side (dB) | 64.7 / 58.0 | 64.7 / 44.4 | 68.4 / 57.5 | 64.9 / 61.2 | 52 at swing |
+| Comparator decision at 5 mV (ns) | 0.45 | 0.58 | 0.55 | 0.34 | 4 |
+| Bias reference after start-up (uA) | 21.1 | 19.8 | 14.2 | 22.2 | 5 |
+| Calibration level error on 1 pF (%) | 0.0022 | 0.0039 | 0.0044 | 0.0013 | 0.05 |
+| Largest switch Ron, 0.4 to 1.4 V (ohm) | 193 | 282 | 416 | 129 | 500 |
+| Logic edge to early-phase gap (ns) | 7.57 | 7.19 | 6.30 | 5.51 | 5 |
+| `adc_dc` CPU time (s) | 463 | 479 | 540 | 538 | |
+
+![Corrected error of the eight DC levels and the calibration conversions at tt](dc_errors.png)
+
+![Differential residue through the first DC-level conversion at tt](residue.png)
+
+## Supply current
+
+The whole-circuit run draws VDD current for every transistor-level block. The sequencer runs in Icarus and draws nothing in ngspice, so its current is estimated from OpenSTA's power report on the sequencer synthesised by Yosys onto the kit's standard cells at the typical corner, 24 MHz and an input activity of 0.1 (`tools/logic_power.py`), and added. The place-and-route flow is not built yet, so this is a pre-layout estimate.
+
+| Part | Current at tt (mA) |
+|---|---|
+| Simulated blocks (`adc_dc.analog_ma`) | 1.113 |
+| Sequencer estimate (`adc_dc.logic_ma`) | 0.064 |
+| Total (`adc_dc.supply_ma`) | 1.177 |
+
+The reference pins carry the calibration strings' current, about 0.2 mA from VREFP, which is not part of the VDD figure.
+
+## Noise
+
+Noise has not been estimated yet. ngspice devices are silent in transient, so the whole-circuit figures above contain no noise.
+
+## Not characterised yet
+
+The SNDR, DNL and INL rows belong to the real-number model, and the calibration rows to the LMS engine; neither is built yet. There is no layout yet, so no figure here is from an extracted netlist. The kit's standard-cell netlists used in the clock generator carry no drain and source areas, so its delays are somewhat optimistic. These parts are listed in `signoff/pending`.
