@@ -60,7 +60,7 @@ The whole-circuit run draws VDD current for every transistor-level block. The se
 | Sequencer estimate (`adc_dc.logic_ma`) | 0.064 |
 | Total (`adc_dc.supply_ma`) | 1.177 |
 
-The reference pins carry the calibration strings' current, about 0.2 mA from VREFP, which is not part of the VDD figure.
+The reference pins also carry the two resistor strings' current, which is not part of the VDD figure. It is computed, not simulated here: 1 V across the strings' 4.84 kohm in parallel at tt is about 0.2 mA from VREFP.
 
 ## Noise
 
