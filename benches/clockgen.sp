@@ -7,6 +7,7 @@ vclk clksource 0 pulse(0 {vdd} 5n {tedge} {tedge} {period/2-tedge} {period})
 rclk clksource clk 50
 vdd vdd 0 {vdd}
 vload vload 0 {vdd}
+.include spice/clockgen.spice
 xclockgen clk ph1 ph2 ph1e ph2e lclk vdd 0 clockgen
 
 * fifteen kit gate inputs (inv_1: n 0.65 um, p 1 um) and 50 fF of wire

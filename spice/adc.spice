@@ -1,6 +1,7 @@
 * Cyclic ADC top level
 * The sequencer runs in Icarus through d_cosim; sequencer.vvp must be built in the working folder.
 .include spice/mdac.spice
+.include spice/clockgen.spice
 
 .subckt adc vinp vinn vrefp vrefn clk pd cal valid caldone vdd vss
 
@@ -39,7 +40,10 @@ xdec ph1 ph2 ph1e ph2e run first0 samp0 samp11 rst calmode qh qhb ql
 + smp smpcal tops amp c1out c2out dacp dacn dacz chtrk chhold orst
 + cmpres cmpresb cmpvin cmpvinb cmpcal cmpcalb cmpclk vdd vss decode
 
-* sequencer in Icarus; the output bridges stand for its output cells, with their delays set
+* sequencer in Icarus; the bridges stand for its input and output cells at the run's supply
+* The co-simulation delay is at least the transient's largest step (2 ns). With a shorter delay
+* ngspice must cut a step that Icarus has already run past, and a failed retry then falls behind
+* Icarus's time, which d_cosim cannot undo.
 abr_in [lclk pd cal qh ql] [lclk_d pd_d cal_d qh_d ql_d] seq_in
 adut [lclk_d pd_d cal_d qh_d ql_d]
 + [run_d first0_d samp0_d samp11_d rst_d calmode_d selp_d seln_d selz_d selh_d valid_d caldone_d
@@ -47,9 +51,9 @@ adut [lclk_d pd_d cal_d qh_d ql_d]
 + dig10 dig9 dig8 dig7 dig6 dig5 dig4 dig3 dig2 dig1 dig0] sequencer
 abr_out [run_d first0_d samp0_d samp11_d rst_d calmode_d selp_d seln_d selz_d selh_d valid_d caldone_d]
 + [run first0 samp0 samp11 rst calmode selp seln selz selh valid caldone] seq_out
-.model seq_in adc_bridge(in_low=0.9 in_high=0.9 rise_delay=20p fall_delay=20p)
-.model sequencer d_cosim simulation="ivlng" sim_args=["sequencer.vvp"] delay=100p
-.model seq_out dac_bridge(out_low=0 out_high=1.8 out_undef=0.9 t_rise=100p t_fall=100p)
+.model seq_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=20p fall_delay=20p)
+.model sequencer d_cosim simulation="ivlng" sim_args=["sequencer.vvp"] delay=2n
+.model seq_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p)
 
 * wire estimates
 cw_outp outp vss 30f

@@ -1,6 +1,7 @@
 * Non-overlapping clock generator
-.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .subckt clockgen clk ph1 ph2 ph1e ph2e lclk vdd vss
+
+* kit cells come from the run's cell netlist, simulated from their extracted layout
 
 * input clock, both polarities
 xclockinv clk vss vss vdd vdd clock_b sky130_fd_sc_hd__clkinv_2
@@ -37,31 +38,25 @@ xdrivee1 early1 vss vss vdd vdd ph1e sky130_fd_sc_hd__buf_4
 xdrivee2 early2 vss vss vdd vdd ph2e sky130_fd_sc_hd__buf_4
 
 * non-overlap delay from the driven outputs
-* Six inverters and the wire give 0.53 ns at ff_cold, 0.92 ns at ss_cold.
+* Two inverters and the wire give 0.54 ns at ff_cold and 0.96 ns at ss_cold with the
+* kit cells simulated from their extracted layout.
 xback1a ph1 vss vss vdd vdd back1a sky130_fd_sc_hd__inv_1
-xback1b back1a vss vss vdd vdd back1b sky130_fd_sc_hd__inv_1
-xback1c back1b vss vss vdd vdd back1c sky130_fd_sc_hd__inv_1
-xback1d back1c vss vss vdd vdd back1d sky130_fd_sc_hd__inv_1
-xback1e back1d vss vss vdd vdd back1e sky130_fd_sc_hd__inv_1
-xback1f back1e vss vss vdd vdd feedback1 sky130_fd_sc_hd__inv_1
+xback1b back1a vss vss vdd vdd feedback1 sky130_fd_sc_hd__inv_1
 xback2a ph2 vss vss vdd vdd back2a sky130_fd_sc_hd__inv_1
-xback2b back2a vss vss vdd vdd back2b sky130_fd_sc_hd__inv_1
-xback2c back2b vss vss vdd vdd back2c sky130_fd_sc_hd__inv_1
-xback2d back2c vss vss vdd vdd back2d sky130_fd_sc_hd__inv_1
-xback2e back2d vss vss vdd vdd back2e sky130_fd_sc_hd__inv_1
-xback2f back2e vss vss vdd vdd feedback2 sky130_fd_sc_hd__inv_1
+xback2b back2a vss vss vdd vdd feedback2 sky130_fd_sc_hd__inv_1
 * wire estimate back to the set gates 5 fF
 cwire1 feedback1 vss 5f
 cwire2 feedback2 vss 5f
 
-* logic clock delay, 37 kohm and 0.2 pF
-* The rising edge lands 8.5 ns (ff_cold) to 14.7 ns (ss_cold) after clk falls.
+* logic clock delay, 37 kohm and 0.17 pF
+* The rising edge lands 7.3 ns (ff_cold) to 12.9 ns (ss_cold) after clk falls. The sequencer's
+* outputs follow 2 ns later, so they stay more than 5 ns from both ends of phase 2.
 xrcdrive clock_b vss vss vdd vdd rc0 sky130_fd_sc_hd__buf_1
 xrc1 rc0 rc1 vss sky130_fd_pr__res_high_po w=1 l=28
 xrc2 rc1 rc2 vss sky130_fd_pr__res_high_po w=1 l=28
 xrc3 rc2 rc3 vss sky130_fd_pr__res_high_po w=1 l=28
 xrc4 rc3 rc vss sky130_fd_pr__res_high_po w=1 l=28
-xrccap rc vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xrccap rc vss sky130_fd_pr__cap_mim_m3_1 w=9 l=9
 
 * Schmitt restore of the slow RC edge
 * Hysteresis keeps supply bounce from the drivers off the logic clock.

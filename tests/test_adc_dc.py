@@ -88,3 +88,72 @@ def test_outside_signoff_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     with pytest.raises(SystemExit):
         adc_dc.environment()
+
+
+def test_gain_gap_is_symmetric_and_in_percent():
+    assert adc_dc.gain_gap_pct(2.0, 2.002) == pytest.approx(0.1)
+    assert adc_dc.gain_gap_pct(2.0, 1.998) == pytest.approx(0.1)
+    assert adc_dc.gain_gap_pct(1.99, 1.99) == 0
+
+
+def test_gain_gap_rejects_a_missing_gain():
+    with pytest.raises(ValueError):
+        adc_dc.gain_gap_pct(0.0, 1.99)
+
+
+@pytest.mark.parametrize("text", ["0.5,abc", "1.2", "0.3,,0.1"])
+def test_garbled_levels_fail(text):
+    with pytest.raises(SystemExit):
+        adc_dc.chosen_levels(text)
+
+
+def test_levels_default_and_override():
+    assert adc_dc.chosen_levels(None) == adc_dc.LEVELS
+    assert adc_dc.chosen_levels("0.1, -0.35") == (0.1, -0.35)
+    assert adc_dc.clock_count(adc_dc.LEVELS) == 147
+
+
+def test_cosim_delay_covers_the_step():
+    assert adc_dc.check_cosim_delay() >= adc_dc.MAX_STEP
+
+
+def block_waveforms(gain, dac, offset, swap_phases=False):
+    """Block-run vectors with known gains: four cases of three clocks each."""
+    period, first = adc_dc.PERIOD, adc_dc.FIRST_EDGE
+    time = np.linspace(0, first + 13 * period, 40001)
+    data = {"time": time, "vrefp": np.full_like(time, 1.4), "vrefn": np.full_like(time, 0.4)}
+    phase = (time - first) % period
+    ph1e = np.where(phase < period / 2 - 0.6e-9, 1.8, 0.0)
+    ph2e = np.where((phase > period / 2 + 0.6e-9) | (phase < 0.3e-9), 1.8, 0.0)
+    data["ph1e"], data["ph2e"] = (ph2e, ph1e) if swap_phases else (ph1e, ph2e)
+    vin = np.zeros_like(time)
+    vod = np.zeros_like(time)
+    levels = (0.25, -0.25, 0.5, -0.5)
+    outs = (gain * 0.25 + offset, -gain * 0.25 + offset, gain * 0.5 - dac, -gain * 0.5 + dac)
+    for number in range(4):
+        span = (time >= first + 3 * number * period) & (time < first + (3 * number + 3) * period)
+        vin[span] = levels[number]
+        held = (time >= first + (3 * number + 2) * period) & (time < first + (3 * number + 3.2) * period)
+        vod[held] = outs[number]
+    data["vinp"], data["vinn"] = 0.9 + vin / 2, 0.9 - vin / 2
+    data["outp"], data["outn"] = 0.9 + vod / 2, 0.9 - vod / 2
+    return data
+
+
+def test_block_gains_known_answer():
+    gains = adc_dc.block_gains(block_waveforms(1.99, 0.997, 0.001), 1.8, 4)
+    assert gains["gain_zero"] == pytest.approx(1.99, rel=1e-6)
+    assert gains["gain_dac"] == pytest.approx(0.997, rel=1e-6)
+    assert gains["offset"] == pytest.approx(0.001, abs=1e-9)
+
+
+def test_block_gains_with_swapped_phases_are_wrong():
+    gains = adc_dc.block_gains(block_waveforms(1.99, 0.997, 0.001, swap_phases=True), 1.8, 4)
+    assert abs(gains["gain_zero"] - 1.99) > 0.1
+
+
+def test_block_gains_without_edges_fail():
+    data = block_waveforms(1.99, 0.997, 0.0)
+    data["ph2e"] = np.zeros_like(data["time"])
+    with pytest.raises(SystemExit):
+        adc_dc.block_gains(data, 1.8, 4)

@@ -44,3 +44,28 @@ def test_pwl_levels():
 def test_bad_schedule_fails(bad):
     with pytest.raises(ValueError):
         bad()
+
+
+def test_mode_bits_follow_the_conversion():
+    assert schedule.mode_bits(0, True) == {"run": False, "first0": False, "samp0": True,
+                                           "samp11": False, "rst": True, "calmode": False}
+    assert schedule.mode_bits(1, True)["first0"] and not schedule.mode_bits(1, False)["first0"]
+    assert schedule.mode_bits(10, False)["run"] and not schedule.mode_bits(11, False)["run"]
+
+
+def test_mode_pwl_sets_each_clock_in_the_phase_2_before_it():
+    lines = schedule.mode_pwl([(11, False), (0, False), (1, True)], 1.8, 10e-9)
+    points = [float(item) for item in lines["run"].split()]
+    times, levels = points[0::2], points[1::2]
+    # run rises for the third clock, set in the second clock's phase 2
+    rise = 10e-9 + 1.5 * schedule.PERIOD + schedule.MODE_DELAY
+    assert levels[-1] == 1.8 and times[-2] == pytest.approx(rise) and times[-1] > rise
+    assert 10e-9 + schedule.PERIOD < rise < 10e-9 + 2 * schedule.PERIOD
+    first0 = [float(item) for item in lines["first0"].split()][1::2]
+    assert first0[-1] == 1.8
+    assert [float(item) for item in lines["samp0"].split()][1::2][-1] == 0.0
+
+
+def test_mode_pwl_rejects_a_bad_index():
+    with pytest.raises(ValueError):
+        schedule.mode_pwl([(12, False)], 1.8, 10e-9)

@@ -23,12 +23,16 @@ CAL_CONVERSIONS = 4
 # Eight DC levels in units of Vref: full scale, and either side of both thresholds
 LEVELS = (0.95, -0.95, 0.26, 0.24, -0.24, -0.26, 0.6, -0.45)
 
+# Simulator settings shared by the block run and the whole-circuit run
+# KLU and bypass keep the whole run near 7 CPU-minutes; reltol 1e-4 or Gear integration doubles it.
+OPTIONS = ".option reltol=1e-3 klu bypass=1"
+MAX_STEP = 2e-9
+
 # Calibration conversions in the sequencer's order, with their known inputs
 CAL_KINDS = (("x2_pos", 0.25), ("x2_neg", -0.25), ("x2_zero", 0.0), ("half", 0.5))
 
 # Conversion j samples in bench clocks 3 + 12 j (phase 2) and 4 + 12 j (phase 1)
 FIRST_SAMPLE_CLOCK = 3
-CLOCKS = FIRST_SAMPLE_CLOCK + 12 * (CAL_CONVERSIONS + len(LEVELS))
 
 SEQUENCER_OUTPUTS = ("run_d", "first0_d", "samp0_d", "samp11_d", "rst_d", "calmode_d",
                      "selp_d", "seln_d", "selz_d", "selh_d", "valid_d", "caldone_d")
@@ -38,6 +42,7 @@ DIGIT_NODES = tuple(f"dig{bit}" for bit in range(21, -1, -1))
 def main():
     started = time.time()
     corner = environment()
+    levels = chosen_levels(os.environ.get("ADC_DC_LEVELS"))
     work = Path(corner["dir"])
     print(f"adc_dc: corner {corner['name']}, working in {work}", file=sys.stderr)
 
@@ -46,8 +51,9 @@ def main():
     wb, wf = correction.coefficients(gains["gain_zero"], gains["gain_dac"])
     print(f"adc_dc: block gains {gains}", file=sys.stderr)
 
-    run = whole_circuit(work, corner)
-    result = judge(run, wb, wf)
+    check_cosim_delay()
+    run = whole_circuit(work, corner, levels)
+    result = judge(run, wb, wf, levels)
     logic = logic_power.estimate(work)
 
     analog_ma = run["supply_ma"]
@@ -60,11 +66,12 @@ def main():
         "wf": wf,
         "x2_gain_block": gains["gain_zero"],
         "x2_gain_circuit": result["x2_gain_circuit"],
+        "x2_gain_gap_pct": gain_gap_pct(gains["gain_zero"], result["x2_gain_circuit"]),
         "analog_ma": analog_ma,
         "logic_ma": logic["current_ma"],
         "supply_ma": analog_ma + logic["current_ma"],
         "logic_gap_min_ns": run["logic_gap_ns"],
-        "clocks": CLOCKS,
+        "clocks": clock_count(levels),
         "cpu_s": cpu_seconds(),
         "wall_s": time.time() - started,
     }
@@ -113,87 +120,91 @@ def header(corner):
 
 
 def block_coefficients(work, corner):
-    """Stage gains from the MDAC block: x2 gain at +-Vref/4 and DAC gain at +-Vref/2."""
+    """Stage gains from the MDAC block: x2 gain at +-Vref/4 and DAC gain at +-Vref/2.
+
+    The block runs with the converter's own clock generator and switch decode, and the
+    sequencer's mode bits come from sources. Ideal control edges gave an x2 gain 0.25 % below
+    the whole circuit's at ff_cold.
+    """
     vref = corner["vrefp"] - corner["vrefn"]
     vcm = (corner["vrefp"] + corner["vrefn"]) / 2
-    cases = ((0.25, 0), (-0.25, 0), (0.5, 1), (-0.5, -1))
-    intervals = {name: [] for name in schedule.CONTROLS}
-    clock = 1
-    samples = []
-    readings = []
-    for level, digit in cases:
-        for index in (11, 0, 1):
-            start = FIRST_EDGE + clock * PERIOD
-            for name, spans in schedule.switch_intervals(index, digit, False, start).items():
-                intervals[name] += spans
-            if index == 0:
-                samples.append(start + schedule.PH1E_FALL)
-            if index == 1:
-                readings.append(start + schedule.PH2E_FALL - 0.2e-9)
-            clock += 1
-    stop = FIRST_EDGE + (clock + 1) * PERIOD
+    vdd = corner["vdd"]
+    cases = ((0.25, True), (-0.25, True), (0.5, False), (-0.5, False))
+    clocks = [(index, x2) for _, x2 in cases for index in (11, 0, 1)]
+    stop = FIRST_EDGE + (len(clocks) + 0.9) * PERIOD
 
-    lines = ["* MDAC coefficient run", header(corner)]
-    lines.append(f"vsup vdd 0 {corner['vdd']}")
+    lines = ["* MDAC coefficient run", header(corner), f".include {ROOT / 'spice' / 'clockgen.spice'}"]
+    lines.append(f"vsup vdd 0 {vdd}")
     lines.append(f"vrp vrefp_s 0 {corner['vrefp']}\nrrp vrefp_s vrefp 2\ncrp vrefp 0 10n")
     lines.append(f"vrn vrefn_s 0 {corner['vrefn']}\nrrn vrefn_s vrefn 2\ncrn vrefn 0 10n")
-    inputs = []
-    for number, (level, _) in enumerate(cases):
-        begin = samples[number] - 2.5 * PERIOD
-        inputs.append((begin, level))
+    lines.append(f"vclk clk_s 0 pulse(0 {vdd} {FIRST_EDGE:.4e} 100p 100p {PERIOD / 2 - 100e-12:.5e} {PERIOD:.5e})")
+    lines.append("rclk clk_s clk 50")
+    for name, text in schedule.mode_pwl(clocks, vdd, FIRST_EDGE).items():
+        lines.append(f"v{name} {name}_s 0 pwl({text})\nr{name} {name}_s {name} 2k")
     for side, sign in (("p", 1), ("n", -1)):
         points = [(0.0, vcm + sign * cases[0][0] * vref / 2)]
-        for begin, level in inputs:
+        for number, (level, _) in enumerate(cases[1:], start=1):
+            begin = FIRST_EDGE + (3 * number - 0.5) * PERIOD
             points += [(begin, points[-1][1]), (begin + 1e-9, vcm + sign * level * vref / 2)]
         text = " ".join(f"{when:.5e} {value:.6f}" for when, value in points)
         lines.append(f"vin{side} vin{side}_s 0 pwl({text})\nrin{side} vin{side}_s vin{side} 50")
-    for name in schedule.CONTROLS:
-        lines.append(f"v{name} {name}_s 0 pwl({schedule.pwl(intervals[name], corner['vdd'], stop)})")
-        lines.append(f"r{name} {name}_s {name} 500")
+    lines.append("xclk clk ph1 ph2 ph1e ph2e lclk vdd 0 clockgen")
+    lines.append("xdec ph1 ph2 ph1e ph2e run first0 samp0 samp11 rst calmode qh qhb ql"
+                 " smp smpcal tops amp c1out c2out dacp dacn dacz chtrk chhold orst"
+                 " cmpres cmpresb cmpvin cmpvinb cmpcal cmpcalb cmpclk vdd 0 decode")
     lines.append("vpd pd 0 0")
     lines.append("xbias pd ib1 ib2 vcmi vdd 0 bias")
     lines.append("xcal vrefp vrefn 0 0 0 0 calp caln thp thn vcm vdd 0 caldac")
     lines.append("xmdac vinp vinn calp caln vrefp vrefn vcm vcmi ph1 ph2 smp smpcal tops amp c1out c2out"
-                 " dacp dacn dacz chtrk chhold rst ib1 outp outn vdd 0 mdac")
-    lines.append("xch outp outn thp thn ph2 qh qhb vdd 0 comparator")
-    lines.append("xcl outp outn thn thp ph2 ql qlb vdd 0 comparator")
+                 " dacp dacn dacz chtrk chhold orst ib1 outp outn vdd 0 mdac")
+    # The comparators read VIN, so D1 is +1 and -1 for the +-Vref/2 cases
+    lines.append("xch vinp vinn thp thn cmpclk qh qhb vdd 0 comparator")
+    lines.append("xcl vinp vinn thn thp cmpclk ql qlb vdd 0 comparator")
     lines.append("rib2 ib2 vdd 10k")
-    lines.append(".control")
-    lines.append(f"tran 0.1n {stop:.5e} 0 1n")
-    for number, when in enumerate(readings):
-        lines.append(f"meas tran outp{number} find v(outp) at={when:.6e}")
-        lines.append(f"meas tran outn{number} find v(outn) at={when:.6e}")
-    for number, when in enumerate(samples):
-        lines.append(f"meas tran inp{number} find v(vinp) at={when:.6e}")
-        lines.append(f"meas tran inn{number} find v(vinn) at={when:.6e}")
-    lines.append(f"meas tran refp find v(vrefp) at={readings[0]:.6e}")
-    lines.append(f"meas tran refn find v(vrefn) at={readings[0]:.6e}")
-    names = [f"{kind}{number}" for number in range(4) for kind in ("outp", "outn", "inp", "inn")]
-    for name in names + ["refp", "refn"]:
-        lines.append(f'echo "block {name} $&{name}"')
+    probes = ["v(outp)", "v(outn)", "v(vinp)", "v(vinn)", "v(vrefp)", "v(vrefn)", "v(ph1e)", "v(ph2e)"]
+    lines.append(".save " + " ".join(probes))
+    lines += transient(stop)
+    lines.append("wrdata block.txt " + " ".join(probes))
     lines.append(".endc\n.end\n")
-    text = ngspice(work, "\n".join(lines), "mdac_block")
+    ngspice(work, "\n".join(lines), "mdac_block")
 
-    found = dict(re.findall(r"^block (\w+) (\S+)$", text, re.M))
-    values = {}
-    for name in names + ["refp", "refn"]:
-        if name not in found:
-            raise SystemExit(f"adc_dc: block run printed no {name}")
-        values[name] = float(found[name])
-    vref_pins = values["refp"] - values["refn"]
-    out = [(values[f"outp{n}"] - values[f"outn{n}"]) / vref_pins for n in range(4)]
-    inp = [(values[f"inp{n}"] - values[f"inn{n}"]) / vref_pins for n in range(4)]
+    table = np.loadtxt(work / "block.txt")
+    if table.ndim != 2 or table.shape[1] != 2 * len(probes):
+        raise SystemExit("adc_dc: block.txt does not hold the probed vectors")
+    data = {"time": table[:, 0]}
+    for column, name in enumerate(["outp", "outn", "vinp", "vinn", "vrefp", "vrefn", "ph1e", "ph2e"]):
+        data[name] = table[:, 2 * column + 1]
+    return block_gains(data, vdd, len(cases))
+
+
+def block_gains(data, vdd, count):
+    """x2 and DAC gains from the block run: cases of clocks 11, 0 and 1, read in clock 1's phase 2."""
+    ph1e_falls = crossings(data["time"], data["ph1e"], vdd / 2, falling=True)
+    ph2e_falls = crossings(data["time"], data["ph2e"], vdd / 2, falling=True)
+    out = []
+    inp = []
+    for number in range(count):
+        sampled = FIRST_EDGE + (3 * number + 1) * PERIOD
+        held = FIRST_EDGE + (3 * number + 2.5) * PERIOD
+        sample_at = [when for when in ph1e_falls if when > sampled]
+        hold_at = [when for when in ph2e_falls if when > held]
+        if not sample_at or not hold_at:
+            raise SystemExit(f"adc_dc: block case {number} has no sampling or hold edge")
+        sample_at, hold_at = sample_at[0], hold_at[0] - 0.2e-9
+        vref_pins = interp(data, "vrefp", hold_at) - interp(data, "vrefn", hold_at)
+        out.append((interp(data, "outp", hold_at) - interp(data, "outn", hold_at)) / vref_pins)
+        inp.append((interp(data, "vinp", sample_at) - interp(data, "vinn", sample_at)) / vref_pins)
     gain_zero = (out[0] - out[1]) / (inp[0] - inp[1])
     gain_dac = (gain_zero * (inp[2] - inp[3]) - (out[2] - out[3])) / 2
     return {"gain_zero": gain_zero, "gain_dac": gain_dac, "offset": (out[0] + out[1]) / 2}
 
 
-def whole_circuit(work, corner):
-    """One transistor-level run: four calibration conversions, then the eight levels."""
+def whole_circuit(work, corner, levels):
+    """One transistor-level run: four calibration conversions, then the DC levels."""
     vref = corner["vrefp"] - corner["vrefn"]
     vcm = (corner["vrefp"] + corner["vrefn"]) / 2
     vdd = corner["vdd"]
-    stop = FIRST_EDGE + (CLOCKS + 0.9) * PERIOD
+    stop = FIRST_EDGE + (clock_count(levels) + 0.9) * PERIOD
 
     lines = ["* Cyclic ADC DC levels", header(corner), f".include {ROOT / 'spice' / 'adc.spice'}"]
     lines.append(f"vsup vsup 0 {vdd}\nrsup vsup vdd 1")
@@ -205,8 +216,8 @@ def whole_circuit(work, corner):
     lines.append(f"vpd pd_s 0 pwl(0 0 1n 0 1.1n {vdd} 1.3n {vdd} 1.4n 0)\nrpd pd_s pd 1k")
     lines.append(f"vcal cal_s 0 pwl(0 0 3n 0 3.2n {vdd} 400n {vdd} 400.2n 0)\nrcal cal_s cal 1k")
     for side, sign in (("p", 1), ("n", -1)):
-        points = [(0.0, vcm + sign * LEVELS[0] * vref / 2)]
-        for number, level in enumerate(LEVELS):
+        points = [(0.0, vcm + sign * levels[0] * vref / 2)]
+        for number, level in enumerate(levels):
             conversion = CAL_CONVERSIONS + number
             begin = FIRST_EDGE + (FIRST_SAMPLE_CLOCK + 12 * conversion - 6) * PERIOD
             points += [(begin, points[-1][1]), (begin + 1e-9, vcm + sign * level * vref / 2)]
@@ -217,12 +228,7 @@ def whole_circuit(work, corner):
     probes = ["v(xadc.outp)", "v(xadc.outn)", "v(xadc.ph1e)", "v(xadc.ph2e)", "v(vinp)", "v(vinn)",
               "v(vrefp)", "v(vrefn)", "i(vsup)"]
     lines.append(".save " + " ".join(probes))
-    # The whole run would take 15 minutes at the blocks' reltol; KLU and bypass halve it
-    lines.append(".option reltol=1e-3 klu bypass=1")
-    lines.append(".control")
-    # XSPICE devices drop trtol to 1 unless told otherwise, which triples the time points
-    lines.append("set xtrtol=7")
-    lines.append(f"tran 0.2n {stop:.5e} 0 2n")
+    lines += transient(stop)
     lines.append("rusage totcputime")
     lines.append("wrdata analog.txt " + " ".join(probes))
     digital = " ".join(f"xadc.{name}" for name in SEQUENCER_OUTPUTS + DIGIT_NODES)
@@ -243,7 +249,7 @@ def whole_circuit(work, corner):
             raise SystemExit(f"adc_dc: sequencer.vcd has no {name}")
 
     rising = [when for when, level in changes["samp11_d"] if level == "1"]
-    if len(rising) < CAL_CONVERSIONS + len(LEVELS) + 1:
+    if len(rising) < CAL_CONVERSIONS + len(levels) + 1:
         raise SystemExit(f"adc_dc: only {len(rising)} conversion starts seen")
     ph1e_falls = crossings(data["time"], data["ph1e"], vdd / 2, falling=True)
     ph2e_falls = crossings(data["time"], data["ph2e"], vdd / 2, falling=True)
@@ -265,7 +271,7 @@ def whole_circuit(work, corner):
                             "residue": residue / vref_pins, "start": start, "end": end})
 
     first_level = conversions[CAL_CONVERSIONS]["start"]
-    last_level = conversions[CAL_CONVERSIONS + len(LEVELS) - 1]["end"]
+    last_level = conversions[CAL_CONVERSIONS + len(levels) - 1]["end"]
     window = (data["time"] >= first_level) & (data["time"] <= last_level)
     supply_ma = -np.trapezoid(data["isup"][window], data["time"][window]) / (last_level - first_level) * 1e3
 
@@ -280,6 +286,41 @@ def whole_circuit(work, corner):
             "logic_gap_ns": smallest_gap(logic_edges, phase_edges) * 1e9}
 
 
+def transient(stop):
+    """Control lines of a transient run, the same for the block and the whole circuit."""
+    # XSPICE devices drop trtol to 1 unless told otherwise, which triples the time points
+    return [OPTIONS, ".control", "set xtrtol=7", f"tran 0.2n {stop:.5e} 0 {MAX_STEP:.3e}"]
+
+
+def clock_count(levels):
+    return FIRST_SAMPLE_CLOCK + 12 * (CAL_CONVERSIONS + len(levels))
+
+
+def chosen_levels(text):
+    """DC levels in units of Vref: the bench's eight, or a comma-separated list."""
+    if text is None or not text.strip():
+        return LEVELS
+    try:
+        levels = tuple(float(item) for item in text.split(","))
+    except ValueError:
+        raise SystemExit(f"adc_dc: ADC_DC_LEVELS is not a list of numbers: {text!r}")
+    if not all(-1 < level < 1 for level in levels):
+        raise SystemExit(f"adc_dc: ADC_DC_LEVELS must lie inside +-1 Vref: {text!r}")
+    return levels
+
+
+def check_cosim_delay():
+    """The sequencer's co-simulation delay must cover the largest transient step."""
+    text = (ROOT / "spice" / "adc.spice").read_text()
+    found = re.search(r"^\.model sequencer d_cosim .*\bdelay=([0-9.]+)([pn])\b", text, re.M)
+    if not found:
+        raise SystemExit("adc_dc: spice/adc.spice sets no d_cosim delay for the sequencer")
+    delay = float(found.group(1)) * {"p": 1e-12, "n": 1e-9}[found.group(2)]
+    if delay < MAX_STEP:
+        raise SystemExit(f"adc_dc: d_cosim delay {delay:.3g} s is shorter than the {MAX_STEP:.3g} s step")
+    return delay
+
+
 def conversion_kind(changes, when):
     selected = [name for name in ("selp_d", "seln_d", "selz_d", "selh_d")
                 if vcd.value_at(changes[name], when) == "1"]
@@ -291,10 +332,10 @@ def conversion_kind(changes, when):
     raise SystemExit(f"adc_dc: unclear conversion kind at {when:.4e}: calmode {calmode}, {selected}")
 
 
-def judge(run, wb, wf):
+def judge(run, wb, wf, levels=LEVELS):
     """Errors of the calibration and DC conversions, with the offset of the zero conversion."""
-    conversions = run["conversions"][:CAL_CONVERSIONS + len(LEVELS)]
-    expected = [kind for kind, _ in CAL_KINDS] + ["vin"] * len(LEVELS)
+    conversions = run["conversions"][:CAL_CONVERSIONS + len(levels)]
+    expected = [kind for kind, _ in CAL_KINDS] + ["vin"] * len(levels)
     kinds = [conversion["kind"] for conversion in conversions]
     if kinds != expected:
         raise SystemExit(f"adc_dc: conversion order {kinds}, expected {expected}")
@@ -319,6 +360,13 @@ def judge(run, wb, wf):
     return {"rows": rows, "max_error_lsb": max(level_errors + cal_errors),
             "level_error_lsb": max(level_errors), "cal_error_lsb": max(cal_errors),
             "offset_lsb": offset * correction.CODES / 2, "x2_gain_circuit": x2_gain}
+
+
+def gain_gap_pct(block, circuit):
+    """Distance of the circuit's x2 gain from the block's, in percent of the block's."""
+    if block <= 0 or circuit <= 0:
+        raise ValueError(f"x2 gains must be positive: {block}, {circuit}")
+    return abs(circuit - block) / block * 100
 
 
 def crossings(times, values, level, falling):

@@ -70,3 +70,36 @@ def pwl(intervals, high, stop):
     if points[-1][0] < stop:
         points.append((stop, 0.0))
     return " ".join(f"{time:.5e} {level:g}" for time, level in points)
+
+
+# Sequencer outputs that set up each clock of a conversion
+MODE_BITS = ("run", "first0", "samp0", "samp11", "rst", "calmode")
+
+# The outputs change this long after the clock's falling edge: the logic clock and the
+# co-simulation delay at tt
+MODE_DELAY = 11.5e-9
+
+
+def mode_bits(index, x2):
+    """Levels of the sequencer's mode bits for clock `index` of a VIN conversion."""
+    if index not in range(12):
+        raise ValueError(f"clock index {index} out of range")
+    return {"run": 1 <= index <= 10, "first0": index == 1 and x2, "samp0": index == 0,
+            "samp11": index == 11, "rst": index in (11, 0), "calmode": False}
+
+
+def mode_pwl(clocks, high, first_edge):
+    """PWL text of each mode bit for a list of (index, x2) clocks.
+
+    Clock k starts at first_edge + k PERIOD, and its bits are set in the phase 2 before it.
+    """
+    points = {name: [(0.0, 0.0)] for name in MODE_BITS}
+    for number, (index, x2) in enumerate(clocks):
+        when = first_edge + (number - 1) * PERIOD + PERIOD / 2 + MODE_DELAY
+        for name, level in mode_bits(index, x2).items():
+            value = high if level else 0.0
+            if when <= points[name][-1][0]:
+                points[name][-1] = (points[name][-1][0], value)
+            elif value != points[name][-1][1]:
+                points[name] += [(when, points[name][-1][1]), (when + RISE, value)]
+    return {name: " ".join(f"{time:.5e} {level:g}" for time, level in line) for name, line in points.items()}
