@@ -11,14 +11,9 @@ rrn vrn_s vrefn 50
 vcm vcm_s 0 {(vrefp+vrefn)/2}
 rcm vcm_s vcm 2k
 ccm vcm 0 2p
-* VCMI from the bias block
-vci vcmi_s 0 0.3
-rci vcmi_s vcmi 500
-cci vcmi 0 2p
-
-* bias block stand-in
-ib ibias 0 20u
-rb ibias 0 1meg
+* bias block, running
+vpd pd 0 0
+xbias pd ibias ib2 vcmi vdd 0 bias
 
 * full-scale input, so that dacp gives the 1 V differential residue
 vip vip_s 0 {vrefp}

@@ -17,10 +17,9 @@ rrn vrn_s vrefn 50
 vcm vcm_s 0 {(vrefp+vrefn)/2}
 rcm vcm_s vcm 2k
 ccm vcm 0 2p
-* VCMI from the bias block
-vci vcmi_s 0 0.3
-rci vcmi_s vcmi 500
-cci vcmi 0 2p
+* own bias block
+vpd pd 0 0
+xbias pd ibias ib2 vcmi vdd 0 bias
 
 * static controls
 vamp amp_s 0 {amp*vdd}
@@ -48,8 +47,6 @@ xarray vcm vcm vcm vcm vrefp vrefn vcm vcmi off off tops amp c1out c2out
 + off off dacz chtrk chhold off xp xn outp outn vdd 0 mdac_array
 xota yn yp outp outn cmy vcmref vcmi ibias vdd 0 ota
 xcmfb outp outn vcm vcmref cmx ph1 ph2 vdd 0 cmfb
-ib ibias 0 20u
-rb ibias 0 1meg
 * comparator inputs 2 x 20 fF and 30 fF wire per output
 cop outp 0 70f
 con outn 0 70f
@@ -92,16 +89,15 @@ ici 0 cci_x dc 0 ac 1
 
 * open-loop gain at three differential outputs, held by a DC feedback filter
 .subckt openloop outp outn vdd vcm vod=0
-vci vcmi 0 0.3
+vpd pd 0 0
+xbias pd ibias ib2 vcmi vdd 0 bias
 xota inp inn outp outn vcmfb vcmref vcmi ibias vdd 0 ota
-ib ibias 0 20u
-rb ibias 0 1meg
 efb fbd 0 value={v(outp)-v(outn)-vod}
 rfb fbd fbf 1g
 cfb fbf 0 1
 vac ac 0 dc 0 ac 1
-einp inp 0 value={0.3 - 0.5*v(fbf) + 0.5*v(ac)}
-einn inn 0 value={0.3 + 0.5*v(fbf) - 0.5*v(ac)}
+einp inp 0 value={v(vcmi) - 0.5*v(fbf) + 0.5*v(ac)}
+einn inn 0 value={v(vcmi) + 0.5*v(fbf) - 0.5*v(ac)}
 ecm cmerr 0 value={(v(outp)+v(outn))/2 - v(vcm)}
 rcf cmerr cmflt 1g
 ccf cmflt 0 1
