@@ -68,7 +68,7 @@ xsdnp c1bp vrefn dacn dacn_b vdd vss mdac_tg_ref
 xsdzp c1bp vcm dacz dacz_b vdd vss mdac_tg
 * hold capacitor
 xshtp chbp chtrk vcmi vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xshhp chbp chhold sump vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xshhp chbp chhold sump vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * reset
 xsrp sump rst vcmi vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * wire estimates 10 fF on plates and summing node
@@ -103,7 +103,7 @@ xsdpn c1bn vrefn dacp dacp_b vdd vss mdac_tg_ref
 xsdnn c1bn vrefp dacn dacn_b vdd vss mdac_tg_ref
 xsdzn c1bn vcm dacz dacz_b vdd vss mdac_tg
 xshtn chbn chtrk vcmi vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xshhn chbn chhold sumn vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xshhn chbn chhold sumn vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsrn sumn rst vcmi vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 cwc1bn c1bn vss 10f
 cwc2bn c2bn vss 10f

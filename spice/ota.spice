@@ -12,15 +12,16 @@ xmb3 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=14.3 l=1 nf=2 ad=2.074 as=2.074 p
 xmb7 vbt vbn vss vss sky130_fd_pr__nfet_01v8 w=14.3 l=1 nf=2 ad=2.074 as=2.074 pd=14.88 ps=14.88
 xmb8 vbt vbt vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=0.5 nf=2 ad=4.35 as=4.35 pd=30.58 ps=30.58
 
-* NMOS cascode bias, diode at the cascode density over 20 uA x 10 kohm for the sink Vds
+* NMOS cascode bias, 20 uA x 5.7 kohm under the diode leaves the sinks 60 mV over Vdsat
 xmb2 vbnc ibias vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=1 nf=4 ad=8.7 as=8.7 pd=61.16 ps=61.16
 xmb4 vbnc vbnc nr vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xrn nr vss vss sky130_fd_pr__res_high_po w=1 l=30
+xrn nr vss vss sky130_fd_pr__res_high_po w=1 l=17
 
-* PMOS cascode bias, 20 uA x 9 kohm sets the load Vsd near 0.18 V
+* PMOS cascode bias, 20 uA x 4.5 kohm keeps the load 30 to 50 mV over Vdsat
+* The split gives the cascodes the rest of the 0.31 V above OUTP = 1.4 V at 1.71 V.
 xmb5 vbpc vbn vss vss sky130_fd_pr__nfet_01v8 w=14.3 l=1 nf=2 ad=2.074 as=2.074 pd=14.88 ps=14.88
 xmb6 vbpc vbpc pr vdd sky130_fd_pr__pfet_01v8 w=30 l=0.5 nf=2 ad=4.35 as=4.35 pd=30.58 ps=30.58
-xrp vdd pr vss sky130_fd_pr__res_high_po w=1 l=26
+xrp vdd pr vss sky130_fd_pr__res_high_po w=1 l=13
 
 * tail 22 x 20 uA, Vsd - Vdsat 0.15 V at ss_cold
 xmt tail vbt vdd vdd sky130_fd_pr__pfet_01v8 w=660 l=0.5 nf=40 ad=95.7 as=95.7 pd=671.6 ps=671.6
@@ -59,13 +60,13 @@ xm6_7 fp vcmfb vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.5 nf=1 ad=0.696 as=0.69
 xm6_8 fp vcmfb vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.5 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
 xm6_9 fp vcmfb vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.5 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
 
-* NMOS cascodes, L = 1 um for the output resistance
-xm7 outn vbnc fn vss sky130_fd_pr__nfet_01v8 w=100 l=1 nf=10 ad=14.5 as=14.5 pd=102.9 ps=102.9
-xm8 outp vbnc fp vss sky130_fd_pr__nfet_01v8 w=100 l=1 nf=10 ad=14.5 as=14.5 pd=102.9 ps=102.9
+* NMOS cascodes, L = 1 um for the output resistance, wide for a low Vdsat at 85 C
+xm7 outn vbnc fn vss sky130_fd_pr__nfet_01v8 w=300 l=1 nf=30 ad=43.5 as=43.5 pd=308.7 ps=308.7
+xm8 outp vbnc fp vss sky130_fd_pr__nfet_01v8 w=300 l=1 nf=30 ad=43.5 as=43.5 pd=308.7 ps=308.7
 
-* PMOS cascodes, wide for a low Vdsat, so outp reaches 1.4 V at 1.71 V supply
-xm9 outn vbpc pn vdd sky130_fd_pr__pfet_01v8 w=300 l=0.5 nf=20 ad=43.5 as=43.5 pd=305.8 ps=305.8
-xm10 outp vbpc pp vdd sky130_fd_pr__pfet_01v8 w=300 l=0.5 nf=20 ad=43.5 as=43.5 pd=305.8 ps=305.8
+* PMOS cascodes, wide for a low Vdsat, so outp reaches 1.4 V at 1.71 V supply and 85 C
+xm9 outn vbpc pn vdd sky130_fd_pr__pfet_01v8 w=900 l=0.5 nf=60 ad=130.5 as=130.5 pd=917.4 ps=917.4
+xm10 outp vbpc pp vdd sky130_fd_pr__pfet_01v8 w=900 l=0.5 nf=60 ad=130.5 as=130.5 pd=917.4 ps=917.4
 
 * PMOS loads, 11 x 20 uA, L = 1 um at low density for a small Vdsat and a high ro
 xm11 pn ibias vdd vdd sky130_fd_pr__pfet_01v8 w=660 l=1 nf=40 ad=95.7 as=95.7 pd=671.6 ps=671.6
@@ -77,8 +78,8 @@ xmrt rtail vbt vdd vdd sky130_fd_pr__pfet_01v8 w=33 l=0.5 nf=2 ad=4.785 as=4.785
 xmr1 rfn vcmi rtail rtail sky130_fd_pr__pfet_01v8 w=10 l=0.3 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmr3 rfn vbn vss vss sky130_fd_pr__nfet_01v8 w=22.5 l=1 nf=2 ad=3.262 as=3.262 pd=23.08 ps=23.08
 xmr5 rfn vcmref vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.5 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
-xmr7 vcmref vbnc rfn vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmr9 vcmref vbpc rpn vdd sky130_fd_pr__pfet_01v8 w=30 l=0.5 nf=2 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xmr7 vcmref vbnc rfn vss sky130_fd_pr__nfet_01v8 w=30 l=1 nf=2 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xmr9 vcmref vbpc rpn vdd sky130_fd_pr__pfet_01v8 w=90 l=0.5 nf=6 ad=13.05 as=13.05 pd=91.74 ps=91.74
 xmr11 rpn ibias vdd vdd sky130_fd_pr__pfet_01v8 w=66 l=1 nf=4 ad=9.57 as=9.57 pd=67.16 ps=67.16
 
 * decoupling for the CMFB refresh charge
