@@ -25,51 +25,43 @@ xbias pd ibias ib2 vcmi vdd 0 bias
 * input levels through 50 ohm, one a conversion
 vip vip_s 0 pwl(2.000n {(vrefp+vrefn)/2+0*(vrefp-vrefn)/2} 3.000n {(vrefp+vrefn)/2+0*(vrefp-vrefn)/2}
 + 127.000n {(vrefp+vrefn)/2+0*(vrefp-vrefn)/2}
-+ 128.000n {(vrefp+vrefn)/2+0.9*(vrefp-vrefn)/2}
-+ 377.000n {(vrefp+vrefn)/2+0.9*(vrefp-vrefn)/2}
-+ 378.000n {(vrefp+vrefn)/2+0.7*(vrefp-vrefn)/2}
-+ 627.000n {(vrefp+vrefn)/2+0.7*(vrefp-vrefn)/2}
++ 128.000n {(vrefp+vrefn)/2+0.8*(vrefp-vrefn)/2}
++ 377.000n {(vrefp+vrefn)/2+0.8*(vrefp-vrefn)/2}
++ 378.000n {(vrefp+vrefn)/2+0.55*(vrefp-vrefn)/2}
++ 627.000n {(vrefp+vrefn)/2+0.55*(vrefp-vrefn)/2}
 + 628.000n {(vrefp+vrefn)/2-0.45*(vrefp-vrefn)/2}
 + 877.000n {(vrefp+vrefn)/2-0.45*(vrefp-vrefn)/2}
-+ 878.000n {(vrefp+vrefn)/2+0.4*(vrefp-vrefn)/2}
-+ 1127.000n {(vrefp+vrefn)/2+0.4*(vrefp-vrefn)/2}
-+ 1128.000n {(vrefp+vrefn)/2-0.25*(vrefp-vrefn)/2}
-+ 1377.000n {(vrefp+vrefn)/2-0.25*(vrefp-vrefn)/2}
-+ 1378.000n {(vrefp+vrefn)/2+0.1*(vrefp-vrefn)/2}
-+ 1627.000n {(vrefp+vrefn)/2+0.1*(vrefp-vrefn)/2}
-+ 1628.000n {(vrefp+vrefn)/2+0.3*(vrefp-vrefn)/2}
-+ 1877.000n {(vrefp+vrefn)/2+0.3*(vrefp-vrefn)/2}
-+ 1878.000n {(vrefp+vrefn)/2-0.35*(vrefp-vrefn)/2}
-+ 2127.000n {(vrefp+vrefn)/2-0.35*(vrefp-vrefn)/2}
-+ 2128.000n {(vrefp+vrefn)/2+0.45*(vrefp-vrefn)/2}
-+ 2377.000n {(vrefp+vrefn)/2+0.45*(vrefp-vrefn)/2}
-+ 2378.000n {(vrefp+vrefn)/2-0.6*(vrefp-vrefn)/2}
-+ 2627.000n {(vrefp+vrefn)/2-0.6*(vrefp-vrefn)/2}
-+ 2628.000n {(vrefp+vrefn)/2-0.95*(vrefp-vrefn)/2})
++ 878.000n {(vrefp+vrefn)/2-0.2*(vrefp-vrefn)/2}
++ 1127.000n {(vrefp+vrefn)/2-0.2*(vrefp-vrefn)/2}
++ 1128.000n {(vrefp+vrefn)/2+0.15*(vrefp-vrefn)/2}
++ 1377.000n {(vrefp+vrefn)/2+0.15*(vrefp-vrefn)/2}
++ 1378.000n {(vrefp+vrefn)/2-0.35*(vrefp-vrefn)/2}
++ 1627.000n {(vrefp+vrefn)/2-0.35*(vrefp-vrefn)/2}
++ 1628.000n {(vrefp+vrefn)/2+0.4*(vrefp-vrefn)/2}
++ 1877.000n {(vrefp+vrefn)/2+0.4*(vrefp-vrefn)/2}
++ 1878.000n {(vrefp+vrefn)/2-0.6*(vrefp-vrefn)/2}
++ 2127.000n {(vrefp+vrefn)/2-0.6*(vrefp-vrefn)/2}
++ 2128.000n {(vrefp+vrefn)/2-0.95*(vrefp-vrefn)/2})
 rip vip_s vinp 50
 vin vin_s 0 pwl(2.000n {(vrefp+vrefn)/2+0*(vrefp-vrefn)/2} 3.000n {(vrefp+vrefn)/2+0*(vrefp-vrefn)/2}
 + 127.000n {(vrefp+vrefn)/2+0*(vrefp-vrefn)/2}
-+ 128.000n {(vrefp+vrefn)/2-0.9*(vrefp-vrefn)/2}
-+ 377.000n {(vrefp+vrefn)/2-0.9*(vrefp-vrefn)/2}
-+ 378.000n {(vrefp+vrefn)/2-0.7*(vrefp-vrefn)/2}
-+ 627.000n {(vrefp+vrefn)/2-0.7*(vrefp-vrefn)/2}
++ 128.000n {(vrefp+vrefn)/2-0.8*(vrefp-vrefn)/2}
++ 377.000n {(vrefp+vrefn)/2-0.8*(vrefp-vrefn)/2}
++ 378.000n {(vrefp+vrefn)/2-0.55*(vrefp-vrefn)/2}
++ 627.000n {(vrefp+vrefn)/2-0.55*(vrefp-vrefn)/2}
 + 628.000n {(vrefp+vrefn)/2+0.45*(vrefp-vrefn)/2}
 + 877.000n {(vrefp+vrefn)/2+0.45*(vrefp-vrefn)/2}
-+ 878.000n {(vrefp+vrefn)/2-0.4*(vrefp-vrefn)/2}
-+ 1127.000n {(vrefp+vrefn)/2-0.4*(vrefp-vrefn)/2}
-+ 1128.000n {(vrefp+vrefn)/2+0.25*(vrefp-vrefn)/2}
-+ 1377.000n {(vrefp+vrefn)/2+0.25*(vrefp-vrefn)/2}
-+ 1378.000n {(vrefp+vrefn)/2-0.1*(vrefp-vrefn)/2}
-+ 1627.000n {(vrefp+vrefn)/2-0.1*(vrefp-vrefn)/2}
-+ 1628.000n {(vrefp+vrefn)/2-0.3*(vrefp-vrefn)/2}
-+ 1877.000n {(vrefp+vrefn)/2-0.3*(vrefp-vrefn)/2}
-+ 1878.000n {(vrefp+vrefn)/2+0.35*(vrefp-vrefn)/2}
-+ 2127.000n {(vrefp+vrefn)/2+0.35*(vrefp-vrefn)/2}
-+ 2128.000n {(vrefp+vrefn)/2-0.45*(vrefp-vrefn)/2}
-+ 2377.000n {(vrefp+vrefn)/2-0.45*(vrefp-vrefn)/2}
-+ 2378.000n {(vrefp+vrefn)/2+0.6*(vrefp-vrefn)/2}
-+ 2627.000n {(vrefp+vrefn)/2+0.6*(vrefp-vrefn)/2}
-+ 2628.000n {(vrefp+vrefn)/2+0.95*(vrefp-vrefn)/2})
++ 878.000n {(vrefp+vrefn)/2+0.2*(vrefp-vrefn)/2}
++ 1127.000n {(vrefp+vrefn)/2+0.2*(vrefp-vrefn)/2}
++ 1128.000n {(vrefp+vrefn)/2-0.15*(vrefp-vrefn)/2}
++ 1377.000n {(vrefp+vrefn)/2-0.15*(vrefp-vrefn)/2}
++ 1378.000n {(vrefp+vrefn)/2+0.35*(vrefp-vrefn)/2}
++ 1627.000n {(vrefp+vrefn)/2+0.35*(vrefp-vrefn)/2}
++ 1628.000n {(vrefp+vrefn)/2-0.4*(vrefp-vrefn)/2}
++ 1877.000n {(vrefp+vrefn)/2-0.4*(vrefp-vrefn)/2}
++ 1878.000n {(vrefp+vrefn)/2+0.6*(vrefp-vrefn)/2}
++ 2127.000n {(vrefp+vrefn)/2+0.6*(vrefp-vrefn)/2}
++ 2128.000n {(vrefp+vrefn)/2+0.95*(vrefp-vrefn)/2})
 rin vin_s vinn 50
 
 * controls as the decode drives them, 100 ps edges through 500 ohm
@@ -109,15 +101,7 @@ vph1 ph1_s 0 pwl(0.000n 0 2.600n 0 2.700n {vdd} 22.533n {vdd} 22.633n 0 44.267n 
 + 2147.630n 0 2169.270n 0 2169.370n {vdd} 2189.200n {vdd} 2189.300n 0 2210.930n 0
 + 2211.030n {vdd} 2230.870n {vdd} 2230.970n 0 2252.600n 0 2252.700n {vdd} 2272.530n {vdd}
 + 2272.630n 0 2294.270n 0 2294.370n {vdd} 2314.200n {vdd} 2314.300n 0 2335.930n 0
-+ 2336.030n {vdd} 2355.870n {vdd} 2355.970n 0 2377.600n 0 2377.700n {vdd} 2397.530n {vdd}
-+ 2397.630n 0 2419.270n 0 2419.370n {vdd} 2439.200n {vdd} 2439.300n 0 2460.930n 0
-+ 2461.030n {vdd} 2480.870n {vdd} 2480.970n 0 2502.600n 0 2502.700n {vdd} 2522.530n {vdd}
-+ 2522.630n 0 2544.270n 0 2544.370n {vdd} 2564.200n {vdd} 2564.300n 0 2585.930n 0
-+ 2586.030n {vdd} 2605.870n {vdd} 2605.970n 0 2627.600n 0 2627.700n {vdd} 2647.530n {vdd}
-+ 2647.630n 0 2669.270n 0 2669.370n {vdd} 2689.200n {vdd} 2689.300n 0 2710.930n 0
-+ 2711.030n {vdd} 2730.870n {vdd} 2730.970n 0 2752.600n 0 2752.700n {vdd} 2772.530n {vdd}
-+ 2772.630n 0 2794.270n 0 2794.370n {vdd} 2814.200n {vdd} 2814.300n 0 2835.930n 0
-+ 2836.030n {vdd} 2855.870n {vdd} 2855.970n 0 2877.000n 0)
++ 2336.030n {vdd} 2355.870n {vdd} 2355.970n 0 2377.000n 0)
 rph1 ph1_s ph1 500
 vph2 ph2_s 0 pwl(0.000n 0 23.433n 0 23.533n {vdd} 43.367n {vdd} 43.467n 0 65.100n 0 65.200n {vdd}
 + 85.033n {vdd} 85.133n 0 106.767n 0 106.867n {vdd} 126.700n {vdd} 126.800n 0 148.433n 0
@@ -155,15 +139,7 @@ vph2 ph2_s 0 pwl(0.000n 0 23.433n 0 23.533n {vdd} 43.367n {vdd} 43.467n 0 65.100
 + 2168.470n 0 2190.100n 0 2190.200n {vdd} 2210.030n {vdd} 2210.130n 0 2231.770n 0
 + 2231.870n {vdd} 2251.700n {vdd} 2251.800n 0 2273.430n 0 2273.530n {vdd} 2293.370n {vdd}
 + 2293.470n 0 2315.100n 0 2315.200n {vdd} 2335.030n {vdd} 2335.130n 0 2356.770n 0
-+ 2356.870n {vdd} 2376.700n {vdd} 2376.800n 0 2398.430n 0 2398.530n {vdd} 2418.370n {vdd}
-+ 2418.470n 0 2440.100n 0 2440.200n {vdd} 2460.030n {vdd} 2460.130n 0 2481.770n 0
-+ 2481.870n {vdd} 2501.700n {vdd} 2501.800n 0 2523.430n 0 2523.530n {vdd} 2543.370n {vdd}
-+ 2543.470n 0 2565.100n 0 2565.200n {vdd} 2585.030n {vdd} 2585.130n 0 2606.770n 0
-+ 2606.870n {vdd} 2626.700n {vdd} 2626.800n 0 2648.430n 0 2648.530n {vdd} 2668.370n {vdd}
-+ 2668.470n 0 2690.100n 0 2690.200n {vdd} 2710.030n {vdd} 2710.130n 0 2731.770n 0
-+ 2731.870n {vdd} 2751.700n {vdd} 2751.800n 0 2773.430n 0 2773.530n {vdd} 2793.370n {vdd}
-+ 2793.470n 0 2815.100n 0 2815.200n {vdd} 2835.030n {vdd} 2835.130n 0 2856.770n 0
-+ 2856.870n {vdd} 2876.700n {vdd} 2876.800n 0 2877.000n 0)
++ 2356.870n {vdd} 2376.700n {vdd} 2376.800n 0 2377.000n 0)
 rph2 ph2_s ph2 500
 vsmp smp_s 0 pwl(0.000n 0 23.433n 0 23.533n {vdd} 43.367n {vdd} 43.467n 0 44.267n 0 44.367n {vdd}
 + 64.200n {vdd} 64.300n 0 148.433n 0 148.533n {vdd} 168.367n {vdd} 168.467n 0 169.267n 0
@@ -177,12 +153,9 @@ vsmp smp_s 0 pwl(0.000n 0 23.433n 0 23.533n {vdd} 43.367n {vdd} 43.467n 0 44.267
 + 1648.530n {vdd} 1668.370n {vdd} 1668.470n 0 1669.270n 0 1669.370n {vdd} 1689.200n {vdd}
 + 1689.300n 0 1898.430n 0 1898.530n {vdd} 1918.370n {vdd} 1918.470n 0 1919.270n 0
 + 1919.370n {vdd} 1939.200n {vdd} 1939.300n 0 2148.430n 0 2148.530n {vdd} 2168.370n {vdd}
-+ 2168.470n 0 2169.270n 0 2169.370n {vdd} 2189.200n {vdd} 2189.300n 0 2398.430n 0
-+ 2398.530n {vdd} 2418.370n {vdd} 2418.470n 0 2419.270n 0 2419.370n {vdd} 2439.200n {vdd}
-+ 2439.300n 0 2648.430n 0 2648.530n {vdd} 2668.370n {vdd} 2668.470n 0 2669.270n 0
-+ 2669.370n {vdd} 2689.200n {vdd} 2689.300n 0 2877.000n 0)
++ 2168.470n 0 2169.270n 0 2169.370n {vdd} 2189.200n {vdd} 2189.300n 0 2377.000n 0)
 rsmp smp_s smp 500
-vsmpcal smpcal_s 0 pwl(0.000n 0 2877.000n 0)
+vsmpcal smpcal_s 0 pwl(0.000n 0 2377.000n 0)
 rsmpcal smpcal_s smpcal 500
 vtops tops_s 0 pwl(0.000n 0 23.433n 0 23.533n {vdd} 43.067n {vdd} 43.167n 0 44.267n 0 44.367n {vdd}
 + 63.900n {vdd} 64.000n 0 106.767n 0 106.867n {vdd} 126.400n {vdd} 126.500n 0 148.433n 0
@@ -220,15 +193,7 @@ vtops tops_s 0 pwl(0.000n 0 23.433n 0 23.533n {vdd} 43.067n {vdd} 43.167n 0 44.2
 + 2168.170n 0 2169.270n 0 2169.370n {vdd} 2188.900n {vdd} 2189.000n 0 2231.770n 0
 + 2231.870n {vdd} 2251.400n {vdd} 2251.500n 0 2273.430n 0 2273.530n {vdd} 2293.070n {vdd}
 + 2293.170n 0 2315.100n 0 2315.200n {vdd} 2334.730n {vdd} 2334.830n 0 2356.770n 0
-+ 2356.870n {vdd} 2376.400n {vdd} 2376.500n 0 2398.430n 0 2398.530n {vdd} 2418.070n {vdd}
-+ 2418.170n 0 2419.270n 0 2419.370n {vdd} 2438.900n {vdd} 2439.000n 0 2481.770n 0
-+ 2481.870n {vdd} 2501.400n {vdd} 2501.500n 0 2523.430n 0 2523.530n {vdd} 2543.070n {vdd}
-+ 2543.170n 0 2565.100n 0 2565.200n {vdd} 2584.730n {vdd} 2584.830n 0 2606.770n 0
-+ 2606.870n {vdd} 2626.400n {vdd} 2626.500n 0 2648.430n 0 2648.530n {vdd} 2668.070n {vdd}
-+ 2668.170n 0 2669.270n 0 2669.370n {vdd} 2688.900n {vdd} 2689.000n 0 2731.770n 0
-+ 2731.870n {vdd} 2751.400n {vdd} 2751.500n 0 2773.430n 0 2773.530n {vdd} 2793.070n {vdd}
-+ 2793.170n 0 2815.100n 0 2815.200n {vdd} 2834.730n {vdd} 2834.830n 0 2856.770n 0
-+ 2856.870n {vdd} 2876.400n {vdd} 2876.500n 0 2877.000n 0)
++ 2356.870n {vdd} 2376.400n {vdd} 2376.500n 0 2377.000n 0)
 rtops tops_s tops 500
 vamp amp_s 0 pwl(0.000n 0 85.933n 0 86.033n {vdd} 105.867n {vdd} 105.967n 0 210.933n 0 211.033n {vdd}
 + 230.867n {vdd} 230.967n 0 252.600n 0 252.700n {vdd} 272.533n {vdd} 272.633n 0 294.267n 0
@@ -253,13 +218,7 @@ vamp amp_s 0 pwl(0.000n 0 85.933n 0 86.033n {vdd} 105.867n {vdd} 105.967n 0 210.
 + 2044.370n {vdd} 2064.200n {vdd} 2064.300n 0 2085.930n 0 2086.030n {vdd} 2105.870n {vdd}
 + 2105.970n 0 2210.930n 0 2211.030n {vdd} 2230.870n {vdd} 2230.970n 0 2252.600n 0
 + 2252.700n {vdd} 2272.530n {vdd} 2272.630n 0 2294.270n 0 2294.370n {vdd} 2314.200n {vdd}
-+ 2314.300n 0 2335.930n 0 2336.030n {vdd} 2355.870n {vdd} 2355.970n 0 2460.930n 0
-+ 2461.030n {vdd} 2480.870n {vdd} 2480.970n 0 2502.600n 0 2502.700n {vdd} 2522.530n {vdd}
-+ 2522.630n 0 2544.270n 0 2544.370n {vdd} 2564.200n {vdd} 2564.300n 0 2585.930n 0
-+ 2586.030n {vdd} 2605.870n {vdd} 2605.970n 0 2710.930n 0 2711.030n {vdd} 2730.870n {vdd}
-+ 2730.970n 0 2752.600n 0 2752.700n {vdd} 2772.530n {vdd} 2772.630n 0 2794.270n 0
-+ 2794.370n {vdd} 2814.200n {vdd} 2814.300n 0 2835.930n 0 2836.030n {vdd} 2855.870n {vdd}
-+ 2855.970n 0 2877.000n 0)
++ 2314.300n 0 2335.930n 0 2336.030n {vdd} 2355.870n {vdd} 2355.970n 0 2377.000n 0)
 ramp amp_s amp 500
 vc1out c1out_s 0 pwl(0.000n 0 106.767n 0 106.867n {vdd} 126.700n {vdd} 126.800n 0 231.767n 0 231.867n {vdd}
 + 251.700n {vdd} 251.800n 0 273.433n 0 273.533n {vdd} 293.367n {vdd} 293.467n 0 315.100n 0
@@ -284,13 +243,7 @@ vc1out c1out_s 0 pwl(0.000n 0 106.767n 0 106.867n {vdd} 126.700n {vdd} 126.800n 
 + 2065.200n {vdd} 2085.030n {vdd} 2085.130n 0 2106.770n 0 2106.870n {vdd} 2126.700n {vdd}
 + 2126.800n 0 2231.770n 0 2231.870n {vdd} 2251.700n {vdd} 2251.800n 0 2273.430n 0
 + 2273.530n {vdd} 2293.370n {vdd} 2293.470n 0 2315.100n 0 2315.200n {vdd} 2335.030n {vdd}
-+ 2335.130n 0 2356.770n 0 2356.870n {vdd} 2376.700n {vdd} 2376.800n 0 2481.770n 0
-+ 2481.870n {vdd} 2501.700n {vdd} 2501.800n 0 2523.430n 0 2523.530n {vdd} 2543.370n {vdd}
-+ 2543.470n 0 2565.100n 0 2565.200n {vdd} 2585.030n {vdd} 2585.130n 0 2606.770n 0
-+ 2606.870n {vdd} 2626.700n {vdd} 2626.800n 0 2731.770n 0 2731.870n {vdd} 2751.700n {vdd}
-+ 2751.800n 0 2773.430n 0 2773.530n {vdd} 2793.370n {vdd} 2793.470n 0 2815.100n 0
-+ 2815.200n {vdd} 2835.030n {vdd} 2835.130n 0 2856.770n 0 2856.870n {vdd} 2876.700n {vdd}
-+ 2876.800n 0 2877.000n 0)
++ 2335.130n 0 2356.770n 0 2356.870n {vdd} 2376.700n {vdd} 2376.800n 0 2377.000n 0)
 rc1out c1out_s c1out 500
 vc2out c2out_s 0 pwl(0.000n 0 85.933n 0 86.033n {vdd} 105.867n {vdd} 105.967n 0 106.767n 0 106.867n {vdd}
 + 126.700n {vdd} 126.800n 0 210.933n 0 211.033n {vdd} 230.867n {vdd} 230.967n 0 231.767n 0
@@ -339,52 +292,36 @@ vc2out c2out_s 0 pwl(0.000n 0 85.933n 0 86.033n {vdd} 105.867n {vdd} 105.967n 0 
 + 2272.530n {vdd} 2272.630n 0 2273.430n 0 2273.530n {vdd} 2293.370n {vdd} 2293.470n 0
 + 2294.270n 0 2294.370n {vdd} 2314.200n {vdd} 2314.300n 0 2315.100n 0 2315.200n {vdd}
 + 2335.030n {vdd} 2335.130n 0 2335.930n 0 2336.030n {vdd} 2355.870n {vdd} 2355.970n 0
-+ 2356.770n 0 2356.870n {vdd} 2376.700n {vdd} 2376.800n 0 2460.930n 0 2461.030n {vdd}
-+ 2480.870n {vdd} 2480.970n 0 2481.770n 0 2481.870n {vdd} 2501.700n {vdd} 2501.800n 0
-+ 2502.600n 0 2502.700n {vdd} 2522.530n {vdd} 2522.630n 0 2523.430n 0 2523.530n {vdd}
-+ 2543.370n {vdd} 2543.470n 0 2544.270n 0 2544.370n {vdd} 2564.200n {vdd} 2564.300n 0
-+ 2565.100n 0 2565.200n {vdd} 2585.030n {vdd} 2585.130n 0 2585.930n 0 2586.030n {vdd}
-+ 2605.870n {vdd} 2605.970n 0 2606.770n 0 2606.870n {vdd} 2626.700n {vdd} 2626.800n 0
-+ 2710.930n 0 2711.030n {vdd} 2730.870n {vdd} 2730.970n 0 2731.770n 0 2731.870n {vdd}
-+ 2751.700n {vdd} 2751.800n 0 2752.600n 0 2752.700n {vdd} 2772.530n {vdd} 2772.630n 0
-+ 2773.430n 0 2773.530n {vdd} 2793.370n {vdd} 2793.470n 0 2794.270n 0 2794.370n {vdd}
-+ 2814.200n {vdd} 2814.300n 0 2815.100n 0 2815.200n {vdd} 2835.030n {vdd} 2835.130n 0
-+ 2835.930n 0 2836.030n {vdd} 2855.870n {vdd} 2855.970n 0 2856.770n 0 2856.870n {vdd}
-+ 2876.700n {vdd} 2876.800n 0 2877.000n 0)
++ 2356.770n 0 2356.870n {vdd} 2376.700n {vdd} 2376.800n 0 2377.000n 0)
 rc2out c2out_s c2out 500
 vdacp dacp_s 0 pwl(0.000n 0 210.933n 0 211.033n {vdd} 230.867n {vdd} 230.967n 0 252.600n 0 252.700n {vdd}
-+ 272.533n {vdd} 272.633n 0 294.267n 0 294.367n {vdd} 314.200n {vdd} 314.300n 0 460.933n 0
-+ 461.033n {vdd} 480.867n {vdd} 480.967n 0 502.600n 0 502.700n {vdd} 522.533n {vdd}
-+ 522.633n 0 960.933n 0 961.033n {vdd} 980.867n {vdd} 980.967n 0 1585.930n 0
-+ 1586.030n {vdd} 1605.870n {vdd} 1605.970n 0 1752.600n 0 1752.700n {vdd} 1772.530n {vdd}
-+ 1772.630n 0 2002.600n 0 2002.700n {vdd} 2022.530n {vdd} 2022.630n 0 2252.600n 0
-+ 2252.700n {vdd} 2272.530n {vdd} 2272.630n 0 2294.270n 0 2294.370n {vdd} 2314.200n {vdd}
-+ 2314.300n 0 2335.930n 0 2336.030n {vdd} 2355.870n {vdd} 2355.970n 0 2877.000n 0)
++ 272.533n {vdd} 272.633n 0 460.933n 0 461.033n {vdd} 480.867n {vdd} 480.967n 0 585.933n 0
++ 586.033n {vdd} 605.867n {vdd} 605.967n 0 1085.930n 0 1086.030n {vdd} 1105.870n {vdd}
++ 1105.970n 0 1294.270n 0 1294.370n {vdd} 1314.200n {vdd} 1314.300n 0 1502.600n 0
++ 1502.700n {vdd} 1522.530n {vdd} 1522.630n 0 1752.600n 0 1752.700n {vdd} 1772.530n {vdd}
++ 1772.630n 0 1794.270n 0 1794.370n {vdd} 1814.200n {vdd} 1814.300n 0 2377.000n 0)
 rdacp dacp_s dacp 500
-vdacn dacn_s 0 pwl(0.000n 0 585.933n 0 586.033n {vdd} 605.867n {vdd} 605.967n 0 752.600n 0 752.700n {vdd}
-+ 772.533n {vdd} 772.633n 0 794.267n 0 794.367n {vdd} 814.200n {vdd} 814.300n 0 835.933n 0
-+ 836.033n {vdd} 855.867n {vdd} 855.967n 0 1085.930n 0 1086.030n {vdd} 1105.870n {vdd}
-+ 1105.970n 0 1252.600n 0 1252.700n {vdd} 1272.530n {vdd} 1272.630n 0 1960.930n 0
-+ 1961.030n {vdd} 1980.870n {vdd} 1980.970n 0 2085.930n 0 2086.030n {vdd} 2105.870n {vdd}
-+ 2105.970n 0 2460.930n 0 2461.030n {vdd} 2480.870n {vdd} 2480.970n 0 2585.930n 0
-+ 2586.030n {vdd} 2605.870n {vdd} 2605.970n 0 2710.930n 0 2711.030n {vdd} 2730.870n {vdd}
-+ 2730.970n 0 2752.600n 0 2752.700n {vdd} 2772.530n {vdd} 2772.630n 0 2794.270n 0
-+ 2794.370n {vdd} 2814.200n {vdd} 2814.300n 0 2835.930n 0 2836.030n {vdd} 2855.870n {vdd}
-+ 2855.970n 0 2877.000n 0)
+vdacn dacn_s 0 pwl(0.000n 0 752.600n 0 752.700n {vdd} 772.533n {vdd} 772.633n 0 794.267n 0 794.367n {vdd}
++ 814.200n {vdd} 814.300n 0 835.933n 0 836.033n {vdd} 855.867n {vdd} 855.967n 0
++ 1002.600n 0 1002.700n {vdd} 1022.530n {vdd} 1022.630n 0 1460.930n 0 1461.030n {vdd}
++ 1480.870n {vdd} 1480.970n 0 1585.930n 0 1586.030n {vdd} 1605.870n {vdd} 1605.970n 0
++ 1960.930n 0 1961.030n {vdd} 1980.870n {vdd} 1980.970n 0 2085.930n 0 2086.030n {vdd}
++ 2105.870n {vdd} 2105.970n 0 2210.930n 0 2211.030n {vdd} 2230.870n {vdd} 2230.970n 0
++ 2252.600n 0 2252.700n {vdd} 2272.530n {vdd} 2272.630n 0 2294.270n 0 2294.370n {vdd}
++ 2314.200n {vdd} 2314.300n 0 2335.930n 0 2336.030n {vdd} 2355.870n {vdd} 2355.970n 0
++ 2377.000n 0)
 rdacn dacn_s dacn 500
-vdacz dacz_s 0 pwl(0.000n 0 85.933n 0 86.033n {vdd} 105.867n {vdd} 105.967n 0 335.933n 0 336.033n {vdd}
-+ 355.867n {vdd} 355.967n 0 544.267n 0 544.367n {vdd} 564.200n {vdd} 564.300n 0 710.933n 0
-+ 711.033n {vdd} 730.867n {vdd} 730.967n 0 1002.600n 0 1002.700n {vdd} 1022.530n {vdd}
-+ 1022.630n 0 1044.270n 0 1044.370n {vdd} 1064.200n {vdd} 1064.300n 0 1210.930n 0
-+ 1211.030n {vdd} 1230.870n {vdd} 1230.970n 0 1294.270n 0 1294.370n {vdd} 1314.200n {vdd}
-+ 1314.300n 0 1335.930n 0 1336.030n {vdd} 1355.870n {vdd} 1355.970n 0 1460.930n 0
-+ 1461.030n {vdd} 1480.870n {vdd} 1480.970n 0 1502.600n 0 1502.700n {vdd} 1522.530n {vdd}
-+ 1522.630n 0 1544.270n 0 1544.370n {vdd} 1564.200n {vdd} 1564.300n 0 1710.930n 0
-+ 1711.030n {vdd} 1730.870n {vdd} 1730.970n 0 1794.270n 0 1794.370n {vdd} 1814.200n {vdd}
-+ 1814.300n 0 1835.930n 0 1836.030n {vdd} 1855.870n {vdd} 1855.970n 0 2044.270n 0
-+ 2044.370n {vdd} 2064.200n {vdd} 2064.300n 0 2210.930n 0 2211.030n {vdd} 2230.870n {vdd}
-+ 2230.970n 0 2502.600n 0 2502.700n {vdd} 2522.530n {vdd} 2522.630n 0 2544.270n 0
-+ 2544.370n {vdd} 2564.200n {vdd} 2564.300n 0 2877.000n 0)
+vdacz dacz_s 0 pwl(0.000n 0 85.933n 0 86.033n {vdd} 105.867n {vdd} 105.967n 0 294.267n 0 294.367n {vdd}
++ 314.200n {vdd} 314.300n 0 335.933n 0 336.033n {vdd} 355.867n {vdd} 355.967n 0 502.600n 0
++ 502.700n {vdd} 522.533n {vdd} 522.633n 0 544.267n 0 544.367n {vdd} 564.200n {vdd}
++ 564.300n 0 710.933n 0 711.033n {vdd} 730.867n {vdd} 730.967n 0 960.933n 0 961.033n {vdd}
++ 980.867n {vdd} 980.967n 0 1044.270n 0 1044.370n {vdd} 1064.200n {vdd} 1064.300n 0
++ 1210.930n 0 1211.030n {vdd} 1230.870n {vdd} 1230.970n 0 1252.600n 0 1252.700n {vdd}
++ 1272.530n {vdd} 1272.630n 0 1335.930n 0 1336.030n {vdd} 1355.870n {vdd} 1355.970n 0
++ 1544.270n 0 1544.370n {vdd} 1564.200n {vdd} 1564.300n 0 1710.930n 0 1711.030n {vdd}
++ 1730.870n {vdd} 1730.970n 0 1835.930n 0 1836.030n {vdd} 1855.870n {vdd} 1855.970n 0
++ 2002.600n 0 2002.700n {vdd} 2022.530n {vdd} 2022.630n 0 2044.270n 0 2044.370n {vdd}
++ 2064.200n {vdd} 2064.300n 0 2377.000n 0)
 rdacz dacz_s dacz 500
 vchtrk chtrk_s 0 pwl(0.000n 0 2.600n 0 2.700n {vdd} 22.233n {vdd} 22.333n 0 44.267n 0 44.367n {vdd}
 + 63.900n {vdd} 64.000n 0 85.933n 0 86.033n {vdd} 105.567n {vdd} 105.667n 0 127.600n 0
@@ -422,15 +359,7 @@ vchtrk chtrk_s 0 pwl(0.000n 0 2.600n 0 2.700n {vdd} 22.233n {vdd} 22.333n 0 44.2
 + 2147.330n 0 2169.270n 0 2169.370n {vdd} 2188.900n {vdd} 2189.000n 0 2210.930n 0
 + 2211.030n {vdd} 2230.570n {vdd} 2230.670n 0 2252.600n 0 2252.700n {vdd} 2272.230n {vdd}
 + 2272.330n 0 2294.270n 0 2294.370n {vdd} 2313.900n {vdd} 2314.000n 0 2335.930n 0
-+ 2336.030n {vdd} 2355.570n {vdd} 2355.670n 0 2377.600n 0 2377.700n {vdd} 2397.230n {vdd}
-+ 2397.330n 0 2419.270n 0 2419.370n {vdd} 2438.900n {vdd} 2439.000n 0 2460.930n 0
-+ 2461.030n {vdd} 2480.570n {vdd} 2480.670n 0 2502.600n 0 2502.700n {vdd} 2522.230n {vdd}
-+ 2522.330n 0 2544.270n 0 2544.370n {vdd} 2563.900n {vdd} 2564.000n 0 2585.930n 0
-+ 2586.030n {vdd} 2605.570n {vdd} 2605.670n 0 2627.600n 0 2627.700n {vdd} 2647.230n {vdd}
-+ 2647.330n 0 2669.270n 0 2669.370n {vdd} 2688.900n {vdd} 2689.000n 0 2710.930n 0
-+ 2711.030n {vdd} 2730.570n {vdd} 2730.670n 0 2752.600n 0 2752.700n {vdd} 2772.230n {vdd}
-+ 2772.330n 0 2794.270n 0 2794.370n {vdd} 2813.900n {vdd} 2814.000n 0 2835.930n 0
-+ 2836.030n {vdd} 2855.570n {vdd} 2855.670n 0 2877.000n 0)
++ 2336.030n {vdd} 2355.570n {vdd} 2355.670n 0 2377.000n 0)
 rchtrk chtrk_s chtrk 500
 vchhold chhold_s 0 pwl(0.000n 0 23.433n 0 23.533n {vdd} 43.367n {vdd} 43.467n 0 65.100n 0 65.200n {vdd}
 + 85.033n {vdd} 85.133n 0 106.767n 0 106.867n {vdd} 126.700n {vdd} 126.800n 0 148.433n 0
@@ -468,15 +397,7 @@ vchhold chhold_s 0 pwl(0.000n 0 23.433n 0 23.533n {vdd} 43.367n {vdd} 43.467n 0 
 + 2168.470n 0 2190.100n 0 2190.200n {vdd} 2210.030n {vdd} 2210.130n 0 2231.770n 0
 + 2231.870n {vdd} 2251.700n {vdd} 2251.800n 0 2273.430n 0 2273.530n {vdd} 2293.370n {vdd}
 + 2293.470n 0 2315.100n 0 2315.200n {vdd} 2335.030n {vdd} 2335.130n 0 2356.770n 0
-+ 2356.870n {vdd} 2376.700n {vdd} 2376.800n 0 2398.430n 0 2398.530n {vdd} 2418.370n {vdd}
-+ 2418.470n 0 2440.100n 0 2440.200n {vdd} 2460.030n {vdd} 2460.130n 0 2481.770n 0
-+ 2481.870n {vdd} 2501.700n {vdd} 2501.800n 0 2523.430n 0 2523.530n {vdd} 2543.370n {vdd}
-+ 2543.470n 0 2565.100n 0 2565.200n {vdd} 2585.030n {vdd} 2585.130n 0 2606.770n 0
-+ 2606.870n {vdd} 2626.700n {vdd} 2626.800n 0 2648.430n 0 2648.530n {vdd} 2668.370n {vdd}
-+ 2668.470n 0 2690.100n 0 2690.200n {vdd} 2710.030n {vdd} 2710.130n 0 2731.770n 0
-+ 2731.870n {vdd} 2751.700n {vdd} 2751.800n 0 2773.430n 0 2773.530n {vdd} 2793.370n {vdd}
-+ 2793.470n 0 2815.100n 0 2815.200n {vdd} 2835.030n {vdd} 2835.130n 0 2856.770n 0
-+ 2856.870n {vdd} 2876.700n {vdd} 2876.800n 0 2877.000n 0)
++ 2356.870n {vdd} 2376.700n {vdd} 2376.800n 0 2377.000n 0)
 rchhold chhold_s chhold 500
 vrst rst_s 0 pwl(0.000n 0 2.600n 0 2.700n {vdd} 22.533n {vdd} 22.633n 0 44.267n 0 44.367n {vdd}
 + 64.200n {vdd} 64.300n 0 127.600n 0 127.700n {vdd} 147.533n {vdd} 147.633n 0 169.267n 0
@@ -490,10 +411,7 @@ vrst rst_s 0 pwl(0.000n 0 2.600n 0 2.700n {vdd} 22.533n {vdd} 22.633n 0 44.267n 
 + 1627.700n {vdd} 1647.530n {vdd} 1647.630n 0 1669.270n 0 1669.370n {vdd} 1689.200n {vdd}
 + 1689.300n 0 1877.600n 0 1877.700n {vdd} 1897.530n {vdd} 1897.630n 0 1919.270n 0
 + 1919.370n {vdd} 1939.200n {vdd} 1939.300n 0 2127.600n 0 2127.700n {vdd} 2147.530n {vdd}
-+ 2147.630n 0 2169.270n 0 2169.370n {vdd} 2189.200n {vdd} 2189.300n 0 2377.600n 0
-+ 2377.700n {vdd} 2397.530n {vdd} 2397.630n 0 2419.270n 0 2419.370n {vdd} 2439.200n {vdd}
-+ 2439.300n 0 2627.600n 0 2627.700n {vdd} 2647.530n {vdd} 2647.630n 0 2669.270n 0
-+ 2669.370n {vdd} 2689.200n {vdd} 2689.300n 0 2877.000n 0)
++ 2147.630n 0 2169.270n 0 2169.370n {vdd} 2189.200n {vdd} 2189.300n 0 2377.000n 0)
 rrst rst_s rst 500
 
 xmdac vinp vinn calp caln vrefp vrefn vcm vcmi ph1 ph2 smp smpcal tops amp c1out c2out
@@ -506,7 +424,7 @@ con outn 0 70f
 .control
 set num_threads=1
 save v(outp) v(outn) v(vinp) v(vinn) v(vrefp) v(vrefn)
-tran 0.1n 2877.000n 0 0.25n
+tran 0.1n 2377.000n 0 0.25n
 
 * read inputs and held residues in units of Vref
 let vod = v(outp) - v(outn)
@@ -603,40 +521,18 @@ meas tran r9_3 find vod at=2334.533n
 let r9_3 = r9_3 / vref_pins
 meas tran r9_4 find vod at=2376.200n
 let r9_4 = r9_4 / vref_pins
-meas tran in10 find vid at=2438.900n
-let in10 = in10 / vref_pins
-meas tran r10_1 find vod at=2501.200n
-let r10_1 = r10_1 / vref_pins
-meas tran r10_2 find vod at=2542.867n
-let r10_2 = r10_2 / vref_pins
-meas tran r10_3 find vod at=2584.533n
-let r10_3 = r10_3 / vref_pins
-meas tran r10_4 find vod at=2626.200n
-let r10_4 = r10_4 / vref_pins
-meas tran in11 find vid at=2688.900n
-let in11 = in11 / vref_pins
-meas tran r11_1 find vod at=2751.200n
-let r11_1 = r11_1 / vref_pins
-meas tran r11_2 find vod at=2792.867n
-let r11_2 = r11_2 / vref_pins
-meas tran r11_3 find vod at=2834.533n
-let r11_3 = r11_3 / vref_pins
-meas tran r11_4 find vod at=2876.200n
-let r11_4 = r11_4 / vref_pins
 
 * fit first x2
-let first_x2_z_x = vector(5)
-let first_x2_z_y = vector(5)
+let first_x2_z_x = vector(4)
+let first_x2_z_y = vector(4)
 let first_x2_z_x[0] = in3
 let first_x2_z_y[0] = r3_1
-let first_x2_z_x[1] = in5
-let first_x2_z_y[1] = r5_1
-let first_x2_z_x[2] = in6
-let first_x2_z_y[2] = r6_1
+let first_x2_z_x[1] = in4
+let first_x2_z_y[1] = r4_1
+let first_x2_z_x[2] = in5
+let first_x2_z_y[2] = r5_1
 let first_x2_z_x[3] = in7
 let first_x2_z_y[3] = r7_1
-let first_x2_z_x[4] = in9
-let first_x2_z_y[4] = r9_1
 let first_x2_z_dx = first_x2_z_x - mean(first_x2_z_x)
 let first_x2_z_dy = first_x2_z_y - mean(first_x2_z_y)
 let gain_first_x2 = (mean(first_x2_z_dx * first_x2_z_dy) * length(first_x2_z_x)) / (mean(first_x2_z_dx * first_x2_z_dx) * length(first_x2_z_x))
@@ -647,22 +543,20 @@ let fit_first_x2 = first_x2_z_peak / gain_first_x2 * 512
 * fit first normal
 let first_normal_n_x = vector(3)
 let first_normal_n_y = vector(3)
-let first_normal_n_x[0] = in8
-let first_normal_n_y[0] = r8_1
-let first_normal_n_x[1] = in10
-let first_normal_n_y[1] = r10_1
-let first_normal_n_x[2] = in11
-let first_normal_n_y[2] = r11_1
+let first_normal_n_x[0] = in6
+let first_normal_n_y[0] = r6_1
+let first_normal_n_x[1] = in8
+let first_normal_n_y[1] = r8_1
+let first_normal_n_x[2] = in9
+let first_normal_n_y[2] = r9_1
 let first_normal_n_dx = first_normal_n_x - mean(first_normal_n_x)
 let first_normal_n_dy = first_normal_n_y - mean(first_normal_n_y)
-let first_normal_p_x = vector(3)
-let first_normal_p_y = vector(3)
+let first_normal_p_x = vector(2)
+let first_normal_p_y = vector(2)
 let first_normal_p_x[0] = in1
 let first_normal_p_y[0] = r1_1
 let first_normal_p_x[1] = in2
 let first_normal_p_y[1] = r2_1
-let first_normal_p_x[2] = in4
-let first_normal_p_y[2] = r4_1
 let first_normal_p_dx = first_normal_p_x - mean(first_normal_p_x)
 let first_normal_p_dy = first_normal_p_y - mean(first_normal_p_y)
 let gain_first_normal = (mean(first_normal_n_dx * first_normal_n_dy) * length(first_normal_n_x) + mean(first_normal_p_dx * first_normal_p_dy) * length(first_normal_p_x)) / (mean(first_normal_n_dx * first_normal_n_dx) * length(first_normal_n_x) + mean(first_normal_p_dx * first_normal_p_dx) * length(first_normal_p_x))
@@ -675,34 +569,30 @@ let fit_first_normal = first_normal_peak0 / gain_first_normal * 512
 let dac_first_normal = (first_normal_n_c - first_normal_p_c) / 2
 
 * fit later x2
-let later_x2_z_x = vector(13)
-let later_x2_z_y = vector(13)
-let later_x2_z_x[0] = r1_3
-let later_x2_z_y[0] = r1_4
-let later_x2_z_x[1] = r2_2
-let later_x2_z_y[1] = r2_3
-let later_x2_z_x[2] = r4_1
-let later_x2_z_y[2] = r4_2
-let later_x2_z_x[3] = r4_2
-let later_x2_z_y[3] = r4_3
-let later_x2_z_x[4] = r5_2
-let later_x2_z_y[4] = r5_3
-let later_x2_z_x[5] = r5_3
-let later_x2_z_y[5] = r5_4
-let later_x2_z_x[6] = r6_1
-let later_x2_z_y[6] = r6_2
+let later_x2_z_x = vector(11)
+let later_x2_z_y = vector(11)
+let later_x2_z_x[0] = r1_2
+let later_x2_z_y[0] = r1_3
+let later_x2_z_x[1] = r1_3
+let later_x2_z_y[1] = r1_4
+let later_x2_z_x[2] = r2_1
+let later_x2_z_y[2] = r2_2
+let later_x2_z_x[3] = r2_2
+let later_x2_z_y[3] = r2_3
+let later_x2_z_x[4] = r4_2
+let later_x2_z_y[4] = r4_3
+let later_x2_z_x[5] = r5_1
+let later_x2_z_y[5] = r5_2
+let later_x2_z_x[6] = r5_3
+let later_x2_z_y[6] = r5_4
 let later_x2_z_x[7] = r6_2
 let later_x2_z_y[7] = r6_3
-let later_x2_z_x[8] = r7_2
-let later_x2_z_y[8] = r7_3
-let later_x2_z_x[9] = r7_3
-let later_x2_z_y[9] = r7_4
+let later_x2_z_x[8] = r7_3
+let later_x2_z_y[8] = r7_4
+let later_x2_z_x[9] = r8_1
+let later_x2_z_y[9] = r8_2
 let later_x2_z_x[10] = r8_2
 let later_x2_z_y[10] = r8_3
-let later_x2_z_x[11] = r10_1
-let later_x2_z_y[11] = r10_2
-let later_x2_z_x[12] = r10_2
-let later_x2_z_y[12] = r10_3
 let later_x2_z_dx = later_x2_z_x - mean(later_x2_z_x)
 let later_x2_z_dy = later_x2_z_y - mean(later_x2_z_y)
 let gain_later_x2 = (mean(later_x2_z_dx * later_x2_z_dy) * length(later_x2_z_x)) / (mean(later_x2_z_dx * later_x2_z_dx) * length(later_x2_z_x))
@@ -711,52 +601,44 @@ let later_x2_z_peak = vecmax(abs(later_x2_z_dy - gain_later_x2 * later_x2_z_dx))
 let fit_later_x2 = later_x2_z_peak / gain_later_x2 * 512
 
 * fit later normal
-let later_normal_n_x = vector(11)
-let later_normal_n_y = vector(11)
-let later_normal_n_x[0] = r2_3
-let later_normal_n_y[0] = r2_4
-let later_normal_n_x[1] = r3_1
-let later_normal_n_y[1] = r3_2
-let later_normal_n_x[2] = r3_2
-let later_normal_n_y[2] = r3_3
-let later_normal_n_x[3] = r3_3
-let later_normal_n_y[3] = r3_4
-let later_normal_n_x[4] = r4_3
-let later_normal_n_y[4] = r4_4
-let later_normal_n_x[5] = r5_1
-let later_normal_n_y[5] = r5_2
-let later_normal_n_x[6] = r8_3
-let later_normal_n_y[6] = r8_4
-let later_normal_n_x[7] = r10_3
-let later_normal_n_y[7] = r10_4
-let later_normal_n_x[8] = r11_1
-let later_normal_n_y[8] = r11_2
-let later_normal_n_x[9] = r11_2
-let later_normal_n_y[9] = r11_3
-let later_normal_n_x[10] = r11_3
-let later_normal_n_y[10] = r11_4
+let later_normal_n_x = vector(9)
+let later_normal_n_y = vector(9)
+let later_normal_n_x[0] = r3_1
+let later_normal_n_y[0] = r3_2
+let later_normal_n_x[1] = r3_2
+let later_normal_n_y[1] = r3_3
+let later_normal_n_x[2] = r3_3
+let later_normal_n_y[2] = r3_4
+let later_normal_n_x[3] = r4_1
+let later_normal_n_y[3] = r4_2
+let later_normal_n_x[4] = r6_3
+let later_normal_n_y[4] = r6_4
+let later_normal_n_x[5] = r8_3
+let later_normal_n_y[5] = r8_4
+let later_normal_n_x[6] = r9_1
+let later_normal_n_y[6] = r9_2
+let later_normal_n_x[7] = r9_2
+let later_normal_n_y[7] = r9_3
+let later_normal_n_x[8] = r9_3
+let later_normal_n_y[8] = r9_4
 let later_normal_n_dx = later_normal_n_x - mean(later_normal_n_x)
 let later_normal_n_dy = later_normal_n_y - mean(later_normal_n_y)
-let later_normal_p_x = vector(9)
-let later_normal_p_y = vector(9)
+let later_normal_p_x = vector(7)
+let later_normal_p_y = vector(7)
 let later_normal_p_x[0] = r1_1
 let later_normal_p_y[0] = r1_2
-let later_normal_p_x[1] = r1_2
-let later_normal_p_y[1] = r1_3
-let later_normal_p_x[2] = r2_1
-let later_normal_p_y[2] = r2_2
-let later_normal_p_x[3] = r6_3
-let later_normal_p_y[3] = r6_4
-let later_normal_p_x[4] = r7_1
-let later_normal_p_y[4] = r7_2
-let later_normal_p_x[5] = r8_1
-let later_normal_p_y[5] = r8_2
-let later_normal_p_x[6] = r9_1
-let later_normal_p_y[6] = r9_2
-let later_normal_p_x[7] = r9_2
-let later_normal_p_y[7] = r9_3
-let later_normal_p_x[8] = r9_3
-let later_normal_p_y[8] = r9_4
+let later_normal_p_x[1] = r2_3
+let later_normal_p_y[1] = r2_4
+let later_normal_p_x[2] = r4_3
+let later_normal_p_y[2] = r4_4
+let later_normal_p_x[3] = r5_2
+let later_normal_p_y[3] = r5_3
+let later_normal_p_x[4] = r6_1
+let later_normal_p_y[4] = r6_2
+let later_normal_p_x[5] = r7_1
+let later_normal_p_y[5] = r7_2
+let later_normal_p_x[6] = r7_2
+let later_normal_p_y[6] = r7_3
 let later_normal_p_dx = later_normal_p_x - mean(later_normal_p_x)
 let later_normal_p_dy = later_normal_p_y - mean(later_normal_p_y)
 let gain_later_normal = (mean(later_normal_n_dx * later_normal_n_dy) * length(later_normal_n_x) + mean(later_normal_p_dx * later_normal_p_dy) * length(later_normal_p_x)) / (mean(later_normal_n_dx * later_normal_n_dx) * length(later_normal_n_x) + mean(later_normal_p_dx * later_normal_p_dx) * length(later_normal_p_x))

@@ -12,12 +12,12 @@ xmb3 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=14.3 l=1 nf=2 ad=2.074 as=2.074 p
 xmb7 vbt vbn vss vss sky130_fd_pr__nfet_01v8 w=14.3 l=1 nf=2 ad=2.074 as=2.074 pd=14.88 ps=14.88
 xmb8 vbt vbt vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=0.5 nf=2 ad=4.35 as=4.35 pd=30.58 ps=30.58
 
-* NMOS cascode bias, 20 uA x 5.7 kohm under the diode leaves the sinks 60 mV over Vdsat
+* NMOS cascode bias, 20 uA x 5.8 kohm under the diode leaves the sinks 60 to 85 mV over Vdsat
 xmb2 vbnc ibias vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=1 nf=4 ad=8.7 as=8.7 pd=61.16 ps=61.16
 xmb4 vbnc vbnc nr vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xrn nr vss vss sky130_fd_pr__res_high_po w=1 l=17
 
-* PMOS cascode bias, 20 uA x 4.5 kohm keeps the load 30 to 50 mV over Vdsat
+* PMOS cascode bias, 20 uA x 4.5 kohm keeps the loads 35 to 60 mV over Vdsat
 * The split gives the cascodes the rest of the 0.31 V above OUTP = 1.4 V at 1.71 V.
 xmb5 vbpc vbn vss vss sky130_fd_pr__nfet_01v8 w=14.3 l=1 nf=2 ad=2.074 as=2.074 pd=14.88 ps=14.88
 xmb6 vbpc vbpc pr vdd sky130_fd_pr__pfet_01v8 w=30 l=0.5 nf=2 ad=4.35 as=4.35 pd=30.58 ps=30.58
@@ -32,9 +32,9 @@ xmt tail vbt vdd vdd sky130_fd_pr__pfet_01v8 w=660 l=0.5 nf=40 ad=95.7 as=95.7 p
 xm1 fn inp tail tail sky130_fd_pr__pfet_01v8 w=100 l=0.3 nf=10 ad=14.5 as=14.5 pd=102.9 ps=102.9
 xm2 fp inn tail tail sky130_fd_pr__pfet_01v8 w=100 l=0.3 nf=10 ad=14.5 as=14.5 pd=102.9 ps=102.9
 
-* fixed sinks, 310 uA each at Vds 0.22 V
-xm3 fn vbn vss vss sky130_fd_pr__nfet_01v8 w=225 l=1 nf=20 ad=32.62 as=32.62 pd=230.8 ps=230.8
-xm4 fp vbn vss vss sky130_fd_pr__nfet_01v8 w=225 l=1 nf=20 ad=32.62 as=32.62 pd=230.8 ps=230.8
+* fixed sinks, 275 uA each
+xm3 fn vbn vss vss sky130_fd_pr__nfet_01v8 w=197 l=1 nf=20 ad=28.57 as=28.57 pd=202.8 ps=202.8
+xm4 fp vbn vss vss sky130_fd_pr__nfet_01v8 w=197 l=1 nf=20 ad=28.57 as=28.57 pd=202.8 ps=202.8
 
 * common-mode sinks, a quarter of the fold current, short L for a small vcmfb load
 * Ten 2.4 um units a side match the replica unit below. A single wide device sits in
@@ -68,19 +68,21 @@ xm8 outp vbnc fp vss sky130_fd_pr__nfet_01v8 w=300 l=1 nf=30 ad=43.5 as=43.5 pd=
 xm9 outn vbpc pn vdd sky130_fd_pr__pfet_01v8 w=900 l=0.5 nf=60 ad=130.5 as=130.5 pd=917.4 ps=917.4
 xm10 outp vbpc pp vdd sky130_fd_pr__pfet_01v8 w=900 l=0.5 nf=60 ad=130.5 as=130.5 pd=917.4 ps=917.4
 
-* PMOS loads, 11 x 20 uA, L = 1 um at low density for a small Vdsat and a high ro
-xm11 pn ibias vdd vdd sky130_fd_pr__pfet_01v8 w=660 l=1 nf=40 ad=95.7 as=95.7 pd=671.6 ps=671.6
-xm12 pp ibias vdd vdd sky130_fd_pr__pfet_01v8 w=660 l=1 nf=40 ad=95.7 as=95.7 pd=671.6 ps=671.6
+* PMOS loads, 8 x 20 uA, L = 1 um at low density for a small Vdsat and a high ro
+* The output branches run at 160 uA, because their output resistance rises as the
+* current falls, which holds the gain at +-0.5 V per side at 85 C.
+xm11 pn ibias vdd vdd sky130_fd_pr__pfet_01v8 w=480 l=1 nf=40 ad=69.6 as=69.6 pd=491.6 ps=491.6
+xm12 pp ibias vdd vdd sky130_fd_pr__pfet_01v8 w=480 l=1 nf=40 ad=69.6 as=69.6 pd=491.6 ps=491.6
 
 * common-mode reference, a tenth of one output branch with its CM sink diode-connected,
 * so vcmref is the vcmfb level at which the currents balance
 xmrt rtail vbt vdd vdd sky130_fd_pr__pfet_01v8 w=33 l=0.5 nf=2 ad=4.785 as=4.785 pd=33.58 ps=33.58
 xmr1 rfn vcmi rtail rtail sky130_fd_pr__pfet_01v8 w=10 l=0.3 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmr3 rfn vbn vss vss sky130_fd_pr__nfet_01v8 w=22.5 l=1 nf=2 ad=3.262 as=3.262 pd=23.08 ps=23.08
+xmr3 rfn vbn vss vss sky130_fd_pr__nfet_01v8 w=19.7 l=1 nf=2 ad=2.857 as=2.857 pd=20.28 ps=20.28
 xmr5 rfn vcmref vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.5 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
 xmr7 vcmref vbnc rfn vss sky130_fd_pr__nfet_01v8 w=30 l=1 nf=2 ad=4.35 as=4.35 pd=30.58 ps=30.58
 xmr9 vcmref vbpc rpn vdd sky130_fd_pr__pfet_01v8 w=90 l=0.5 nf=6 ad=13.05 as=13.05 pd=91.74 ps=91.74
-xmr11 rpn ibias vdd vdd sky130_fd_pr__pfet_01v8 w=66 l=1 nf=4 ad=9.57 as=9.57 pd=67.16 ps=67.16
+xmr11 rpn ibias vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=1 nf=4 ad=6.96 as=6.96 pd=49.16 ps=49.16
 
 * decoupling for the CMFB refresh charge
 xcd1 vcmref vss sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75

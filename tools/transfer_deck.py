@@ -14,8 +14,8 @@ LATER_CYCLES = 3
 STEP = 0.25e-9
 
 # Inputs in units of Vref, first-cycle digit forced to 0 (x2) or set by the thresholds
-X2_LEVELS = (-0.45, -0.25, 0.1, 0.3, 0.45)
-NORMAL_LEVELS = (-0.95, -0.6, -0.35, 0.4, 0.7, 0.9)
+X2_LEVELS = (-0.45, -0.2, 0.15, 0.4)
+NORMAL_LEVELS = (-0.95, -0.6, -0.35, 0.55, 0.8)
 GROUP = {1: "p", -1: "n", 0: "z"}
 
 
