@@ -58,8 +58,9 @@ xsc1p c1bp calp smpcal smpcal_b vdd vss mdac_tg
 xsc2p c2bp calp smpcal smpcal_b vdd vss mdac_tg
 * NMOS switches at VCMI, about 150 ohm at 0.3 V
 xstp topp tops vcmi vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* amplify and hold, twice as wide where the switch sits in the feedback path
-xsap topp amp sump vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* amplify switches, small because the charge they leave on the summing node
+* depends on the residue's level and bends the held value
+xsap topp amp sump vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xso2p c2bp outp c2out c2out_b vdd vss mdac_tg
 xso1p c1bp outp c1out c1out_b vdd vss mdac_tg
 * DAC levels
@@ -67,8 +68,10 @@ xsdpp c1bp vrefp dacp dacp_b vdd vss mdac_tg_ref
 xsdnp c1bp vrefn dacn dacn_b vdd vss mdac_tg_ref
 xsdzp c1bp vcm dacz dacz_b vdd vss mdac_tg
 * hold capacitor
+* The hold switch is small because its charge stays on the floating summing node
+* after phase 2 and enters the next amplify phase, which the first cycle does not see.
 xshtp chbp chtrk vcmi vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xshhp chbp chhold sump vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xshhp chbp chhold sump vss sky130_fd_pr__nfet_01v8_lvt w=0.7 l=0.15 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98
 * reset
 xsrp sump rst vcmi vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * wire estimates 10 fF on plates and summing node
@@ -96,14 +99,14 @@ xss2n c2bn vinn smp smp_b vdd vss mdac_tg
 xsc1n c1bn caln smpcal smpcal_b vdd vss mdac_tg
 xsc2n c2bn caln smpcal smpcal_b vdd vss mdac_tg
 xstn topn tops vcmi vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsan topn amp sumn vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsan topn amp sumn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xso2n c2bn outn c2out c2out_b vdd vss mdac_tg
 xso1n c1bn outn c1out c1out_b vdd vss mdac_tg
 xsdpn c1bn vrefn dacp dacp_b vdd vss mdac_tg_ref
 xsdnn c1bn vrefp dacn dacn_b vdd vss mdac_tg_ref
 xsdzn c1bn vcm dacz dacz_b vdd vss mdac_tg
 xshtn chbn chtrk vcmi vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xshhn chbn chhold sumn vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xshhn chbn chhold sumn vss sky130_fd_pr__nfet_01v8_lvt w=0.7 l=0.15 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98
 xsrn sumn rst vcmi vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 cwc1bn c1bn vss 10f
 cwc2bn c2bn vss 10f
