@@ -1,4 +1,5 @@
 * MDAC static residue transfer, first and later cycles
+* Written by tools/transfer_deck.py, so change the script and rerun it.
 .include spice/mdac.spice
 
 vdd vdd 0 {vdd}

@@ -153,6 +153,7 @@ def deck():
     intervals, samples, readings, steps, stop = timeline(plan)
     found = curves(plan)
     out = ["* MDAC static residue transfer, first and later cycles",
+           "* Written by tools/transfer_deck.py, so change the script and rerun it.",
            ".include spice/mdac.spice", "", "vdd vdd 0 {vdd}", "",
            "* references and common modes",
            "vrp vrp_s 0 {vrefp}", "rrp vrp_s vrefp 50", "crp vrefp 0 10n",
