@@ -21,14 +21,14 @@ The figures below are from `signoff sim ... ota_loop` at each corner, the crossi
 
 | Case | a0_swing_db | a0_db | phase_margin_deg |
 |---|---|---|---|
-| tt | 61.6 | 64.9 | 70.3 |
-| ss_hot | 56.8 | 64.6 | 73.0 |
-| ss_cold | 60.7 | 64.1 | 73.4 |
-| ff_cold | 63.0 | 65.0 | 67.6 |
-| ff, res and cap high | 57.4 | 65.1 | 72.2 |
-| ff, res and cap low | 53.0 | 64.3 | 70.0 |
-| fs | 55.4 | 64.7 | 70.7 |
-| sf | 55.8 | 64.3 | 71.7 |
-| ss, -40 C, res and cap low | 59.7 | 63.5 | 71.3 |
+| tt | 61.6 | 64.9 | 67.9 |
+| ss_hot | 56.8 | 64.6 | 69.6 |
+| ss_cold | 60.7 | 64.1 | 71.1 |
+| ff_cold | 63.0 | 65.0 | 65.7 |
+| ff, res and cap high | 57.4 | 65.1 | 70.0 |
+| ff, res and cap low | 53.0 | 64.3 | 67.2 |
+| fs | 55.4 | 64.7 | 67.3 |
+| sf | 55.8 | 64.3 | 69.1 |
+| ss, -40 C, res and cap low | 59.7 | 63.5 | 68.4 |
 
-The ff case with low resistors keeps only 1 dB of margin. The amplify loop's unity-gain frequency fell from 111 to 91 MHz at tt with the wider cascodes, and the residue still settles to 0.0032 % FS at ss_hot.
+The ff case with low resistors keeps only 1 dB of margin. The amplify loop's unity-gain frequency fell from 111 to 91 MHz at tt with the wider cascodes, and the residue still settles to 0.0098 % FS at ss_hot. The phase margins are those with the smaller MDAC switches of the later-cycle transfer fix.
