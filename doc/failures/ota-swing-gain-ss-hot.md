@@ -2,7 +2,7 @@
 
 ## Seen
 
-`ota_loop` prints the DC gain with the outputs at +-0.5 V per side (`a0_swing_db`). With the first output stage it read 58.0 dB at tt, 57.5 dB at ss_cold and 61.2 dB at ff_cold, but 44.4 dB at ss_hot, against 52 dB. The loss was not limited to ss_hot. Every case at 85 C and 1.71 V lost it, whatever the process and the resistor corner: 47.0 and 44.4 dB with ff devices (res low and res high) and 46.4 dB with fs devices.
+`ota_loop` prints the DC gain with the outputs at +-0.5 V per side (`a0_swing_db`). With the first output stage and the OTA fed from its `bias` block, it read 58.0 dB at tt, 59.6 dB at ss_cold and 61.3 dB at ff_cold, but 46.5 dB at ss_hot, against 52 dB. The loss was not limited to ss_hot. Every case at 85 C and 1.71 V lost it, whatever the process and the resistor corner: 38.6 dB (ff, res low), 46.1 dB (ff, res high), 42.3 dB (fs) and 43.5 dB (sf). These figures come from an operating point and AC run of the open-loop cell of `ota_loop` at each case, outside the sign-off configuration, except ff with res high, which `signoff sim` ran through a scratch configuration.
 
 ## Cause
 
