@@ -31,9 +31,9 @@ def test_true_coefficients_pass():
     assert result["x2_gain_circuit"] == pytest.approx((1 - EFG) * (2 + EM), rel=1e-9)
 
 
-# Listed miss: at +-0.95 FS a 0.5 % Wb error moves the estimate by about 1.9 LSB before
+# Listed miss: at +-0.95 FS a 0.5 % Wb error shifts the estimate by about 1.9 LSB before
 # rounding, so the +-2 LSB row cannot see it; signoff/pending carries the case.
-@pytest.mark.xfail(strict=True, reason="0.5 % in Wb moves the DC-level figure by 1.4 to 1.6 LSB only")
+@pytest.mark.xfail(strict=True, reason="with 0.5 % in Wb the DC-level figure reaches only 1.4 to 1.6 LSB")
 def test_half_percent_error_in_wb_fails_the_row():
     wb, wf = stage.true_coefficients(EFG, EM)
     result = adc_dc.judge(synthetic_run(), wb * 1.005, wf)
