@@ -1,0 +1,548 @@
+# MDAC core layout
+import os
+import sys
+
+import gdstk
+
+NWELL = (64, 20)
+DIFF = (65, 20)
+TAP = (65, 44)
+POLY = (66, 20)
+POLYRES = (66, 13)
+LICON = (66, 44)
+LI = (67, 20)
+MCON = (67, 44)
+MET1 = (68, 20)
+VIA1 = (68, 44)
+MET2 = (69, 20)
+VIA2 = (69, 44)
+MET3 = (70, 20)
+MET3_LABEL = (70, 5)
+MET3_PIN = (70, 16)
+VIA3 = (70, 44)
+MET4 = (71, 20)
+CAPM = (89, 44)
+NSDM = (93, 44)
+PSDM = (94, 20)
+NPC = (95, 20)
+RPM = (86, 20)
+LVTN = (125, 44)
+
+PORTS = ("vinp vinn calp caln vrefp vrefn vcm vcmi ph1 ph2 smp smpcal tops amp c1out c2out "
+         "dacp dacn dacz chtrk chhold rst ibias outp outn vdd vss").split()
+
+GRID = 0.005
+SD = 0.29          # source and drain length between fingers
+PIN_PITCH = 0.6    # met2 pin columns
+GAP = 1.0          # between elements of the row
+MIM_GAP = 2.0      # between MIM plates' capm edges
+
+
+def snap(v):
+    return round(round(v / GRID) * GRID, 4)
+
+
+class Canvas:
+    def __init__(self, name):
+        self.cell = gdstk.Cell(name)
+        self.ox = 0.0
+        self.oy = 0.0
+        self.pins = []
+
+    def rect(self, layer, x0, y0, x1, y1):
+        x0, x1 = sorted((x0, x1))
+        y0, y1 = sorted((y0, y1))
+        self.cell.add(gdstk.rectangle(
+            (snap(self.ox + x0), snap(self.oy + y0)),
+            (snap(self.ox + x1), snap(self.oy + y1)),
+            layer=layer[0], datatype=layer[1]))
+
+    def square(self, layer, cx, cy, size):
+        self.rect(layer, cx - size / 2, cy - size / 2, cx + size / 2, cy + size / 2)
+
+    def pin(self, x, net):
+        self.pins.append((snap(self.ox + x), net))
+
+    def label(self, net, x0, y0, x1, y1):
+        self.rect(MET3_PIN, x0, y0, x1, y1)
+        self.cell.add(gdstk.Label(net, (snap(self.ox + (x0 + x1) / 2), snap(self.oy + (y0 + y1) / 2)),
+                                  layer=MET3_LABEL[0], texttype=MET3_LABEL[1]))
+
+
+canvas = Canvas("mdac")
+
+
+# Contacts and vias
+
+def mcon_row(x0, x1, y):
+    n = max(1, int((x1 - x0 - 0.17) / 0.36) + 1)
+    start = (x0 + x1) / 2 - (n - 1) * 0.36 / 2
+    for i in range(n):
+        canvas.square(MCON, start + i * 0.36, y, 0.17)
+
+
+def licon_row(x0, x1, y, pitch=0.34):
+    n = max(1, int((x1 - x0 - 0.17) / pitch) + 1)
+    start = (x0 + x1) / 2 - (n - 1) * pitch / 2
+    for i in range(n):
+        canvas.square(LICON, start + i * pitch, y, 0.17)
+
+
+def via1_pin(x, y, net):
+    """Drop a met2 pin column from a met1 strap at height y to the row's base."""
+    canvas.square(VIA1, x, y, 0.15)
+    canvas.rect(MET2, x - 0.15, y + 0.16, x + 0.15, 0)
+    canvas.pin(x, net)
+
+
+def via_stack_m4_m2(x, y):
+    """Connect met4 down to met2 at one point."""
+    canvas.square(VIA3, x, y, 0.2)
+    canvas.rect(MET3, x - 0.25, y - 0.25, x + 0.25, y + 0.25)
+    canvas.square(VIA2, x, y, 0.2)
+
+
+# One MOS or an interdigitated pair
+
+FLAVOURS = {
+    "nfet_01v8": ("n", False),
+    "pfet_01v8": ("p", False),
+    "nfet_01v8_lvt": ("n", True),
+    "pfet_01v8_lvt": ("p", True),
+}
+
+
+def mos(x, flavour, w, l, nf, d, g, s, b):
+    """Draw one device at x; returns the right edge."""
+    return mos_fingers(x, flavour, w / nf, l, ["A"] * nf, {"A": d}, {"A": g}, s, b)
+
+
+def mos_pair(x, flavour, w, l, nf, d_a, d_b, g_a, g_b, s, b):
+    """Draw two equal devices with interdigitated finger pairs in ABBA order and a common source."""
+    blocks = ("ABBA" * nf)[:nf]
+    order = [f for block in blocks for f in (block, block)]
+    return mos_fingers(x, flavour, w / nf, l, order, {"A": d_a, "B": d_b}, {"A": g_a, "B": g_b}, s, b)
+
+
+def mos_fingers(x, flavour, wf, l, order, drains, gates, s, b):
+    kind, lvt = FLAVOURS[flavour]
+    nf = len(order)
+    two_gates = len(set(gates.values())) > 1
+    two_drains = len(set(drains.values())) > 1
+    pitch = l + SD
+    yd0 = 2.0
+    yd1 = yd0 + wf
+    xg_top = x + 0.45
+    xg_bottom = xg_top + (PIN_PITCH if two_gates else 0)
+    xd0 = max(xg_top, xg_bottom) + 0.6
+    xd1 = xd0 + nf * l + (nf + 1) * SD
+
+    # diffusion, implants and wells
+    canvas.rect(DIFF, xd0, yd0, xd1, yd1)
+    canvas.rect(TAP, xd0, 0.6, xd1, 1.05)
+    sd_implant, tap_implant = (NSDM, PSDM) if kind == "n" else (PSDM, NSDM)
+    canvas.rect(sd_implant, xd0 - 0.125, yd0 - 0.125, xd1 + 0.125, yd1 + 0.125)
+    canvas.rect(tap_implant, xd0 - 0.125, 0.475, xd1 + 0.125, 1.175)
+    if kind == "p":
+        canvas.rect(NWELL, xd0 - 0.2, 0.42, xd1 + 0.2, yd1 + 0.2)
+    if lvt:
+        canvas.rect(LVTN, xd0 - 0.18, yd0 - 0.18, xd1 + 0.18, yd1 + 0.18)
+
+    # bulk tie
+    licon_row(xd0 + 0.06, xd1 - 0.06, 0.825)
+    canvas.rect(LI, xd0, 0.66, xd1, 0.99)
+    mcon_row(xd0 + 0.06, xd1 - 0.06, 0.825)
+
+    # gate fingers and their straps, top for A, bottom for B unless both share a gate
+    top_strap = (yd1 + 0.37, yd1 + 0.72)
+    bottom_strap = (yd0 - 0.72, yd0 - 0.37)
+    fingers = {"top": [], "bottom": []}
+    for i, dev in enumerate(order):
+        gx = xd0 + SD + i * pitch
+        side = "bottom" if two_gates and dev == "B" else "top"
+        fingers[side].append(gx)
+        if side == "top":
+            canvas.rect(POLY, gx, yd0 - 0.13, gx + l, top_strap[1])
+        else:
+            canvas.rect(POLY, gx, bottom_strap[0], gx + l, yd1 + 0.13)
+    for side, (y0, y1), xg in (("top", top_strap, xg_top), ("bottom", bottom_strap, xg_bottom)):
+        if not fingers[side]:
+            continue
+        xr = fingers[side][-1] + l
+        yc = (y0 + y1) / 2
+        canvas.rect(POLY, xg - 0.25, y0, xr, y1)
+        licon_row(xg - 0.085, xr - 0.085, yc, pitch=0.5)
+        canvas.rect(NPC, xg - 0.3, y0 - 0.01, xr + 0.05, y1 + 0.01)
+        canvas.rect(LI, xg - 0.165, yc - 0.085, xr, yc + 0.085)
+        canvas.square(MCON, xg, yc, 0.17)
+        canvas.rect(MET1, xg - 0.16, yc - 0.16, xg + 0.16, yc + 0.16)
+        via1_pin(xg, yc, gates["A" if side == "top" else "B"])
+
+    # source and drain columns
+    nlicon = max(1, int((wf - 0.12 - 0.17) / 0.34) + 1)
+    s_cols, d_cols = [], {"A": [], "B": []}
+    for j in range(nf + 1):
+        cx = xd0 + SD / 2 + j * pitch
+        yc = (yd0 + yd1) / 2
+        for k in range(nlicon):
+            canvas.square(LICON, cx, yc + (k - (nlicon - 1) / 2) * 0.34, 0.17)
+        li0 = yc - (nlicon - 1) * 0.17 - 0.165
+        li1 = yc + (nlicon - 1) * 0.17 + 0.165
+        if li1 - li0 < 0.4:
+            li0, li1 = yc - 0.2, yc + 0.2
+        canvas.rect(LI, cx - 0.085, li0, cx + 0.085, li1)
+        nm = max(1, int((li1 - li0 - 0.17) / 0.36) + 1)
+        my0 = (li0 + li1) / 2 - (nm - 1) * 0.18
+        for k in range(nm):
+            canvas.square(MCON, cx, my0 + k * 0.36, 0.17)
+        m0, m1 = my0 - 0.145, my0 + (nm - 1) * 0.36 + 0.145
+        if j % 2 == 0:
+            s_cols.append(cx)
+            canvas.rect(MET1, cx - 0.115, 1.2, cx + 0.115, m1)
+        else:
+            dev = order[j - 1]
+            d_cols[dev].append(cx)
+            if two_drains and dev == "B":
+                canvas.rect(MET1, cx - 0.13, m0, cx + 0.13, yd1 + 0.855)
+                canvas.square(VIA1, cx, yd1 + 0.695, 0.15)
+                canvas.rect(MET2, cx - 0.13, yd1 + 0.535, cx + 0.13, yd1 + 1.8)
+            else:
+                canvas.rect(MET1, cx - 0.115, m0, cx + 0.115, yd1 + 1.3)
+
+    # straps and pins at the right
+    px = xd1 + 0.6
+    canvas.rect(MET1, s_cols[0] - 0.115, 1.2, px + 0.2, 1.5)
+    via1_pin(px, 1.35, s)
+    px += PIN_PITCH
+    canvas.rect(MET1, d_cols["A"][0] - 0.115, yd1 + 1.0, px + 0.2, yd1 + 1.3)
+    via1_pin(px, yd1 + 1.15, drains["A"])
+    if two_drains:
+        px += PIN_PITCH
+        canvas.rect(MET2, d_cols["B"][0] - 0.13, yd1 + 1.5, px + 0.15, yd1 + 1.8)
+        canvas.rect(MET2, px - 0.15, yd1 + 1.8, px + 0.15, 0)
+        canvas.pin(px, drains["B"])
+    px += PIN_PITCH
+    canvas.rect(MET1, xd0, 0.64, px + 0.2, 1.01)
+    via1_pin(px, 0.825, b)
+    return px + 0.45
+
+
+# Capacitors
+
+def mim_plate(cx, cy, size):
+    """Draw one MIM unit whose capm sits at (cx, cy); its plate has a 0.5 um strip below for vias."""
+    canvas.rect(CAPM, cx, cy, cx + size, cy + size)
+    canvas.rect(MET3, cx - 0.14, cy - 0.5, cx + size + 0.14, cy + size + 0.14)
+    n = int((size - 0.6) / 0.8) + 1
+    start = cx + size / 2 - (n - 1) * 0.4
+    for i in range(n):
+        for k in range(n):
+            canvas.square(VIA3, start + i * 0.8, cy + size / 2 - (n - 1) * 0.4 + k * 0.8, 0.2)
+    canvas.rect(MET4, cx + 0.1, cy + 0.1, cx + size - 0.1, cy + size - 0.1)
+
+
+def plate_via2(x, cy):
+    canvas.square(VIA2, x, cy - 0.335, 0.2)
+
+
+def mim_row(x, units, size):
+    """Draw MIM units side by side, each with its own top and bottom pin; units are (top, bottom)."""
+    yb = 3.0
+    cx = x + 0.6
+    for top, bottom in units:
+        mim_plate(cx, yb, size)
+        plate_via2(cx + 0.5, yb)
+        canvas.rect(MET2, cx + 0.35, yb - 0.15, cx + 0.65, 0)
+        canvas.pin(cx + 0.5, bottom)
+        xt = cx + size - 1.0
+        canvas.rect(MET4, xt - 0.4, yb + 0.5, xt + 0.4, 0.9)
+        via_stack_m4_m2(xt, 1.2)
+        canvas.rect(MET2, xt - 0.15, 1.4, xt + 0.15, 0)
+        canvas.pin(xt, top)
+        cx += size + MIM_GAP
+    return cx - MIM_GAP + 0.6
+
+
+def mim_array(x, side):
+    """Draw C1, C2 and CH of one side in a common-centroid 4 x 3 core ringed by dummy units."""
+    unit = 7.75
+    step = unit + MIM_GAP
+    pattern = ["ABBA", "CCCC", "ABBA"]
+    if side == "n":
+        pattern = [row[::-1] for row in pattern]
+    top = "top" + side
+    nets = {"A": ("xarray_" + top, "xarray_c1b" + side), "B": ("xarray_" + top, "xarray_c2b" + side),
+            "C": ("xarray_chb" + side, "out" + side)}
+    yb = 3.0
+    x0 = x + 0.6
+    cols, rows = 6, 5
+
+    def corner(i, k):
+        return x0 + i * step, yb + k * step
+
+    # units and bottom-plate columns
+    for i in range(cols):
+        column_nets = []
+        for k in range(rows):
+            core = 0 < i < cols - 1 and 0 < k < rows - 1
+            name = pattern[k - 1][i - 1] if core else "D"
+            cx, cy = corner(i, k)
+            mim_plate(cx, cy, unit)
+            bottom = nets[name][1] if core else "vss"
+            if bottom not in column_nets:
+                column_nets.append(bottom)
+            column_nets_x = {n: cx + 0.8 + 2.0 * column_nets.index(n) for n in column_nets}
+            plate_via2(column_nets_x[bottom], cy)
+            if not core:
+                canvas.square(VIA3, cx + 5.5, cy - 0.33, 0.2)
+                canvas.rect(MET4, cx + 5.3, cy - 0.495, cx + 5.7, cy + 0.4)
+        cx, _ = corner(i, 0)
+        for n in column_nets:
+            lx = cx + 0.8 + 2.0 * column_nets.index(n)
+            ytop = max(corner(i, k)[1] for k in range(rows)
+                       if (nets[pattern[k - 1][i - 1]][1] if 0 < i < cols - 1 and 0 < k < rows - 1 else "vss") == n)
+            canvas.rect(MET2, lx - 0.15, ytop - 0.15, lx + 0.15, 0)
+            canvas.pin(lx, n)
+
+    # top plates of C1 and C2, a met4 mesh around the CH units
+    left_x = corner(1, 0)[0] - MIM_GAP / 2
+    right_x = corner(cols - 1, 0)[0] - MIM_GAP / 2
+    for k_low in (1, 2):
+        t = corner(0, k_low)[1] + unit
+        canvas.rect(MET4, left_x - 0.4, t + 0.5, corner(cols - 2, 0)[0] + unit, t + 1.1)
+    for i in range(1, cols - 1):
+        cx, cy = corner(i, 1)
+        canvas.rect(MET4, cx + 2.0, cy + unit - 0.2, cx + unit - 2.0, cy + unit + 1.0)
+        cx, cy = corner(i, 3)
+        canvas.rect(MET4, cx + 2.0, cy - 1.4, cx + unit - 2.0, cy + 0.2)
+    canvas.rect(MET4, left_x - 0.4, corner(0, 2)[1] + unit + 1.1, left_x + 0.4, 0.9)
+    via_stack_m4_m2(left_x, 1.2)
+    canvas.rect(MET2, left_x - 0.15, 1.4, left_x + 0.15, 0)
+    canvas.pin(left_x, nets["A"][0])
+
+    # CH top plates chained along their row, out through the gap above it
+    cy = corner(0, 2)[1]
+    canvas.rect(MET4, corner(1, 2)[0] + 2.0, cy + 2.0, right_x + 0.4, cy + unit - 2.0)
+    canvas.rect(MET4, right_x - 0.4, cy + 2.0, right_x + 0.4, cy + unit + 1.1)
+    exit_x = corner(cols - 1, 0)[0] + unit + 1.8
+    canvas.rect(MET4, right_x - 0.4, cy + unit + 0.5, exit_x + 0.4, cy + unit + 1.1)
+    canvas.rect(MET4, exit_x - 0.4, cy + unit + 1.1, exit_x + 0.4, 0.9)
+    via_stack_m4_m2(exit_x, 1.2)
+    canvas.rect(MET2, exit_x - 0.15, 1.4, exit_x + 0.15, 0)
+    canvas.pin(exit_x, nets["C"][0])
+    return exit_x + 1.0
+
+
+# Resistor
+
+def res_high_po(x, length, a, b):
+    """Draw one vertical 1 um res_high_po body of the given length between terminals a (bottom) and b."""
+    w = 1.0
+    x0 = x + 0.5
+    y0 = 1.6
+    head = 2.16
+    y1 = y0 + head + length - 0.16 + head
+    canvas.rect(POLY, x0, y0, x0 + w, y1)
+    canvas.rect(POLYRES, x0, y0 + head - 0.08, x0 + w, y1 - head + 0.08)
+    canvas.rect(RPM, x0 - 0.2, y0 - 0.2, x0 + w + 0.2, y1 + 0.2)
+    canvas.rect(PSDM, x0 - 0.2, y0 - 0.2, x0 + w + 0.2, y1 + 0.2)
+    canvas.rect(NPC, x0 - 0.1, y0 - 0.1, x0 + w + 0.1, y1 + 0.1)
+    pins = []
+    for ya, net in ((y0, a), (y1 - head, b)):
+        canvas.rect(LICON, x0 + w / 2 - 0.095, ya + 0.08, x0 + w / 2 + 0.095, ya + head - 0.08)
+        canvas.rect(LI, x0 + 0.2, ya, x0 + w - 0.2, ya + head)
+        for k in range(5):
+            canvas.square(MCON, x0 + w / 2, ya + 0.32 + k * 0.38, 0.17)
+        canvas.rect(MET1, x0 + 0.2, ya + 0.1, x0 + w - 0.2, ya + head - 0.1)
+        pins.append((ya + head / 2, net))
+    ya, net = pins[0]
+    canvas.rect(MET1, x0 + 0.2, ya, x0 + w + 0.9, ya + 0.32)
+    via1_pin(x0 + w + 0.75, ya + 0.16, net)
+    ya, net = pins[1]
+    canvas.rect(MET1, x0 + 0.2, ya, x0 + w + 1.5, ya + 0.32)
+    via1_pin(x0 + w + 1.35, ya + 0.16, net)
+    return x0 + w + 2.0
+
+
+# Routing channel below the row
+
+def route(pins, power=("vss", "vdd")):
+    by_net = {}
+    for x, net in pins:
+        by_net.setdefault(net, []).append(x)
+    tracks = []
+    y = -1.2
+    for net in power:
+        xs = by_net.pop(net)
+        tracks.append((net, min(xs) - 0.5, max(xs) + 0.5, y - 3.0, y))
+        y -= 3.6
+    free = []
+    for net in sorted(by_net, key=lambda n: min(by_net[n])):
+        xs = by_net[net]
+        x0, x1 = min(xs) - 0.5, max(xs) + 0.5
+        for slot in free:
+            if slot["end"] + 1.0 < x0:
+                break
+        else:
+            slot = {"y": y, "end": -1e9}
+            free.append(slot)
+            y -= 0.8
+        slot["end"] = x1
+        tracks.append((net, x0, x1, slot["y"] - 0.4, slot["y"]))
+    track_of = {}
+    for net, x0, x1, ya, yb in tracks:
+        canvas.rect(MET3, x0, ya, x1, yb)
+        track_of[net] = (ya, yb, x0, x1)
+    for x, net in pins:
+        ya, yb, _, _ = track_of[net]
+        yc = (ya + yb) / 2 if yb - ya < 1 else yb - 0.3
+        canvas.rect(MET2, x - 0.15, yc - 0.2, x + 0.15, 0)
+        canvas.square(VIA2, x, yc, 0.2)
+    for net in PORTS:
+        ya, yb, x0, _ = track_of[net]
+        canvas.label(net, x0 + 0.1, ya + 0.05, x0 + 0.6, yb - 0.05)
+    return y
+
+
+# Devices
+
+def tg(x, name, a, b, en, en_b):
+    """mdac_tg: LVT n and p devices in parallel."""
+    x = mos(x, "nfet_01v8_lvt", w=16, l=0.15, nf=2, d=a, g=en, s=b, b="vss") + GAP
+    return mos(x, "pfet_01v8_lvt", w=40, l=0.35, nf=2, d=a, g=en_b, s=b, b="vdd") + GAP
+
+
+def tg_ref(x, name, a, b, en, en_b):
+    """mdac_tg_ref: the reference-level gate."""
+    x = mos(x, "nfet_01v8_lvt", w=4, l=0.15, nf=1, d=a, g=en, s=b, b="vss") + GAP
+    return mos(x, "pfet_01v8_lvt", w=14, l=0.35, nf=1, d=a, g=en_b, s=b, b="vdd") + GAP
+
+
+def inverter(x, out, inp, wn, wp):
+    x = mos(x, "nfet_01v8", w=wn, l=0.15, nf=1, d=out, g=inp, s="vss", b="vss") + GAP
+    return mos(x, "pfet_01v8", w=wp, l=0.15, nf=1, d=out, g=inp, s="vdd", b="vdd") + GAP
+
+
+def switches(x, side):
+    """Sampling, amplify, DAC, hold and reset switches of one side."""
+    a = "xarray_"
+    c1b, c2b, top, chb = a + "c1b" + side, a + "c2b" + side, a + "top" + side, a + "chb" + side
+    vin, cal, out, summ = "vin" + side, "cal" + side, "out" + side, "sum" + side
+    ref_dacp, ref_dacn = ("vrefp", "vrefn") if side == "p" else ("vrefn", "vrefp")
+    steps = [
+        lambda x: tg(x, "xss1", c1b, vin, "smp", a + "smp_b"),
+        lambda x: tg(x, "xss2", c2b, vin, "smp", a + "smp_b"),
+        lambda x: tg(x, "xsc1", c1b, cal, "smpcal", a + "smpcal_b"),
+        lambda x: tg(x, "xsc2", c2b, cal, "smpcal", a + "smpcal_b"),
+        lambda x: tg(x, "xso2", c2b, out, "c2out", a + "c2out_b"),
+        lambda x: tg(x, "xso1", c1b, out, "c1out", a + "c1out_b"),
+        lambda x: tg_ref(x, "xsdp", c1b, ref_dacp, "dacp", a + "dacp_b"),
+        lambda x: tg_ref(x, "xsdn", c1b, ref_dacn, "dacn", a + "dacn_b"),
+        lambda x: tg(x, "xsdz", c1b, "vcm", "dacz", a + "dacz_b"),
+        lambda x: mos(x, "nfet_01v8_lvt", w=4, l=0.15, nf=1, d=top, g="tops", s="vcmi", b="vss") + GAP,
+        lambda x: mos(x, "nfet_01v8_lvt", w=8, l=0.15, nf=1, d=top, g="amp", s=summ, b="vss") + GAP,
+        lambda x: mos(x, "nfet_01v8_lvt", w=4, l=0.15, nf=1, d=chb, g="chtrk", s="vcmi", b="vss") + GAP,
+        lambda x: mos(x, "nfet_01v8_lvt", w=8, l=0.15, nf=1, d=chb, g="chhold", s=summ, b="vss") + GAP,
+        lambda x: mos(x, "nfet_01v8_lvt", w=4, l=0.15, nf=1, d=summ, g="rst", s="vcmi", b="vss") + GAP,
+    ]
+    if side == "n":
+        steps.reverse()
+    for step in steps:
+        x = step(x)
+    return x
+
+
+def controls(x):
+    """Complement inverters and the output short."""
+    a = "xarray_"
+    for sig in ("smp", "smpcal", "c1out", "c2out", "dacp", "dacn", "dacz", "rst"):
+        x = inverter(x, a + sig + "_b", sig, wn=1, wp=2)
+    return tg(x, "xsro", "outp", "outn", "rst", a + "rst_b")
+
+
+def ota_core(x):
+    """Cascodes around the interdigitated pair, sinks and loads."""
+    o = "xota_"
+    x = mos(x, "pfet_01v8", w=300, l=0.5, nf=20, d="outp", g=o + "vbpc", s=o + "pp", b="vdd") + GAP  # xm10
+    x = mos(x, "nfet_01v8", w=100, l=1, nf=10, d="outp", g=o + "vbnc", s=o + "fp", b="vss") + GAP  # xm8
+    x = mos_pair(x, "pfet_01v8", w=660, l=1, nf=40, d_a=o + "pn", d_b=o + "pp", g_a="ibias", g_b="ibias",
+                 s="vdd", b="vdd") + GAP  # xm11, xm12
+    x = mos_pair(x, "nfet_01v8", w=225, l=1, nf=20, d_a=o + "fn", d_b=o + "fp", g_a=o + "vbn", g_b=o + "vbn",
+                 s="vss", b="vss") + GAP  # xm3, xm4
+    x = mos_pair(x, "pfet_01v8", w=100, l=0.3, nf=10, d_a=o + "fn", d_b=o + "fp", g_a="sumn", g_b="sump",
+                 s=o + "tail", b=o + "tail") + GAP  # xm1, xm2
+    x = mos_pair(x, "nfet_01v8", w=24, l=0.5, nf=10, d_a=o + "fn", d_b=o + "fp", g_a="vcmfb", g_b="vcmfb",
+                 s="vss", b="vss") + GAP  # xm5_*, xm6_*
+    x = mos(x, "pfet_01v8", w=660, l=0.5, nf=40, d=o + "tail", g=o + "vbt", s="vdd", b="vdd") + GAP  # xmt
+    x = mos(x, "nfet_01v8", w=100, l=1, nf=10, d="outn", g=o + "vbnc", s=o + "fn", b="vss") + GAP  # xm7
+    x = mos(x, "pfet_01v8", w=300, l=0.5, nf=20, d="outn", g=o + "vbpc", s=o + "pn", b="vdd") + GAP  # xm9
+    return x
+
+
+def ota_bias(x):
+    """Bias diodes, cascode bias, replica branch, resistors and decoupling."""
+    o = "xota_"
+    x = mos(x, "pfet_01v8", w=60, l=1, nf=4, d="ibias", g="ibias", s="vdd", b="vdd") + GAP  # xmb0
+    x = mos(x, "pfet_01v8", w=60, l=1, nf=4, d=o + "vbn", g="ibias", s="vdd", b="vdd") + GAP  # xmb1
+    x = mos(x, "nfet_01v8", w=14.3, l=1, nf=2, d=o + "vbn", g=o + "vbn", s="vss", b="vss") + GAP  # xmb3
+    x = mos(x, "nfet_01v8", w=14.3, l=1, nf=2, d=o + "vbt", g=o + "vbn", s="vss", b="vss") + GAP  # xmb7
+    x = mos(x, "pfet_01v8", w=30, l=0.5, nf=2, d=o + "vbt", g=o + "vbt", s="vdd", b="vdd") + GAP  # xmb8
+    x = mos(x, "pfet_01v8", w=60, l=1, nf=4, d=o + "vbnc", g="ibias", s="vdd", b="vdd") + GAP  # xmb2
+    x = mos(x, "nfet_01v8", w=10, l=1, nf=1, d=o + "vbnc", g=o + "vbnc", s=o + "nr", b="vss") + GAP  # xmb4
+    x = res_high_po(x, 30, o + "nr", "vss") + GAP  # xrn
+    x = mos(x, "nfet_01v8", w=14.3, l=1, nf=2, d=o + "vbpc", g=o + "vbn", s="vss", b="vss") + GAP  # xmb5
+    x = mos(x, "pfet_01v8", w=30, l=0.5, nf=2, d=o + "vbpc", g=o + "vbpc", s=o + "pr", b="vdd") + GAP  # xmb6
+    x = res_high_po(x, 26, o + "pr", "vdd") + GAP  # xrp
+    x = mos(x, "pfet_01v8", w=33, l=0.5, nf=2, d=o + "rtail", g=o + "vbt", s="vdd", b="vdd") + GAP  # xmrt
+    x = mos(x, "pfet_01v8", w=10, l=0.3, nf=1, d=o + "rfn", g="vcmi", s=o + "rtail", b=o + "rtail") + GAP  # xmr1
+    x = mos(x, "nfet_01v8", w=22.5, l=1, nf=2, d=o + "rfn", g=o + "vbn", s="vss", b="vss") + GAP  # xmr3
+    x = mos(x, "nfet_01v8", w=2.4, l=0.5, nf=1, d=o + "rfn", g="vcmref", s="vss", b="vss") + GAP  # xmr5
+    x = mos(x, "nfet_01v8", w=10, l=1, nf=1, d="vcmref", g=o + "vbnc", s=o + "rfn", b="vss") + GAP  # xmr7
+    x = mos(x, "pfet_01v8", w=30, l=0.5, nf=2, d="vcmref", g=o + "vbpc", s=o + "rpn", b="vdd") + GAP  # xmr9
+    x = mos(x, "pfet_01v8", w=66, l=1, nf=4, d=o + "rpn", g="ibias", s="vdd", b="vdd") + GAP  # xmr11
+    return mim_row(x, [("vcmref", "vss"), ("vcmref", "vss")], 7.75) + GAP  # xcd1, xcd2
+
+
+def cmfb(x):
+    """Switched-capacitor common-mode feedback."""
+    c = "xcmfb_"
+    x = inverter(x, c + "ph1b", "ph1", wn=0.5, wp=1)
+    x = inverter(x, c + "ph2b", "ph2", wn=0.5, wp=1)
+    x = mim_row(x, [("vcmfb", "outp"), ("vcmfb", "outn"), (c + "ap1", c + "ao1"), (c + "ap2", c + "ao2"),
+                    (c + "bp1", c + "bo1"), (c + "bp2", c + "bo2")], 4.85) + GAP
+    gates = [("ao1", "vcm", "a", 1), ("ao2", "vcm", "a", 1), ("ap1", "vcmref", "a", 1), ("ap2", "vcmref", "a", 1),
+             ("ao1", "outp", "a", 2), ("ao2", "outn", "a", 2), ("ap1", "vcmfb", "a", 2), ("ap2", "vcmfb", "a", 2),
+             ("bo1", "vcm", "b", 2), ("bo2", "vcm", "b", 2), ("bp1", "vcmref", "b", 2), ("bp2", "vcmref", "b", 2),
+             ("bo1", "outp", "b", 1), ("bo2", "outn", "b", 1), ("bp1", "vcmfb", "b", 1), ("bp2", "vcmfb", "b", 1)]
+    for plate, other, _, phase in gates:
+        wn, wp = (1, 2) if plate[1] == "o" else (0.42, 0.84)
+        en = "ph%d" % phase
+        x = mos(x, "nfet_01v8_lvt", w=wn, l=0.15, nf=1, d=c + plate, g=en, s=other, b="vss") + GAP
+        x = mos(x, "pfet_01v8_lvt", w=wp, l=0.35, nf=1, d=c + plate, g=c + en + "b", s=other, b="vdd") + GAP
+    return x
+
+
+def build():
+    x = 0.0
+    x = mim_array(x, "p") + GAP
+    x = switches(x, "p")
+    x = ota_core(x)
+    x = switches(x, "n")
+    x = mim_array(x, "n") + GAP
+    x = controls(x)
+    x = cmfb(x)
+    x = ota_bias(x)
+    print("mdac: row %.1f um wide, %d pins" % (x, len(canvas.pins)))
+    bottom = route(canvas.pins)
+    print("mdac: channel down to %.1f um" % bottom)
+    lib = gdstk.Library("mdac", unit=1e-6, precision=5e-9)
+    lib.add(canvas.cell)
+    os.makedirs("build/gds", exist_ok=True)
+    lib.write_gds("build/gds/mdac.gds")
+    x0, y0 = canvas.cell.bounding_box()[0]
+    x1, y1 = canvas.cell.bounding_box()[1]
+    print("mdac: wrote build/gds/mdac.gds, %.1f x %.1f um" % (x1 - x0, y1 - y0))
+
+
+if __name__ == "__main__":
+    sys.exit(build())
