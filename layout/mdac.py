@@ -139,19 +139,23 @@ def mos_fingers(x, flavour, wf, l, order, drains, gates, s, b):
 
     # diffusion, implants and wells
     canvas.rect(DIFF, xd0, yd0, xd1, yd1)
-    canvas.rect(TAP, xd0, 0.6, xd1, 1.05)
     sd_implant, tap_implant = (NSDM, PSDM) if kind == "n" else (PSDM, NSDM)
     canvas.rect(sd_implant, xd0 - 0.125, yd0 - 0.125, xd1 + 0.125, yd1 + 0.125)
-    canvas.rect(tap_implant, xd0 - 0.125, 0.475, xd1 + 0.125, 1.175)
+    top_tap = wf > 8
+    well_top = yd1 + 2.83 if top_tap else yd1 + 0.2
     if kind == "p":
-        canvas.rect(NWELL, xd0 - 0.2, 0.42, xd1 + 0.2, yd1 + 0.2)
+        canvas.rect(NWELL, xd0 - 0.2, 0.42, xd1 + 0.2, well_top)
     if lvt:
         canvas.rect(LVTN, xd0 - 0.18, yd0 - 0.18, xd1 + 0.18, yd1 + 0.18)
 
-    # bulk tie
-    licon_row(xd0 + 0.06, xd1 - 0.06, 0.825)
-    canvas.rect(LI, xd0, 0.66, xd1, 0.99)
-    mcon_row(xd0 + 0.06, xd1 - 0.06, 0.825)
+    # bulk ties, a second one above a wide device to keep every diffusion near a tap
+    tap_rows = [0.6, yd1 + 2.2] if top_tap else [0.6]
+    for yt in tap_rows:
+        canvas.rect(TAP, xd0, yt, xd1, yt + 0.45)
+        canvas.rect(tap_implant, xd0 - 0.125, yt - 0.125, xd1 + 0.125, yt + 0.575)
+        licon_row(xd0 + 0.06, xd1 - 0.06, yt + 0.225)
+        canvas.rect(LI, xd0, yt + 0.06, xd1, yt + 0.39)
+        mcon_row(xd0 + 0.06, xd1 - 0.06, yt + 0.225)
 
     # gate fingers and their straps, top for A, bottom for B unless both share a gate
     top_strap = (yd1 + 0.37, yd1 + 0.72)
@@ -222,8 +226,9 @@ def mos_fingers(x, flavour, wf, l, order, drains, gates, s, b):
         canvas.rect(MET2, px - 0.15, yd1 + 1.8, px + 0.15, 0)
         canvas.pin(px, drains["B"])
     px += PIN_PITCH
-    canvas.rect(MET1, xd0, 0.64, px + 0.2, 1.01)
-    via1_pin(px, 0.825, b)
+    for yt in tap_rows:
+        canvas.rect(MET1, xd0, yt + 0.04, px + 0.2, yt + 0.41)
+        via1_pin(px, yt + 0.225, b)
     return px + 0.45
 
 
