@@ -62,7 +62,4 @@ xsb7n bp1 ph1 vcmfb vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218
 xsb7p bp1 ph1b vcmfb vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xsb8n bp2 ph1 vcmfb vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsb8p bp2 ph1b vcmfb vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-
-* wire estimate 10 fF on vcmfb
-cw1 vcmfb vss 10f
 .ends cmfb

@@ -71,12 +71,6 @@ xshtp chbp chtrk vcmi vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as
 xshhp chbp chhold sump vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * reset
 xsrp sump rst vcmi vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* wire estimates 10 fF on plates and summing node
-cwc1bp c1bp vss 10f
-cwc2bp c2bp vss 10f
-cwtopp topp vss 10f
-cwchbp chbp vss 10f
-cwsump sump vss 10f
 
 * N side
 xc1n0 topn c1bn sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75
@@ -105,11 +99,6 @@ xsdzn c1bn vcm dacz dacz_b vdd vss mdac_tg
 xshtn chbn chtrk vcmi vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xshhn chbn chhold sumn vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xsrn sumn rst vcmi vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-cwc1bn c1bn vss 10f
-cwc2bn c2bn vss 10f
-cwtopn topn vss 10f
-cwchbn chbn vss 10f
-cwsumn sumn vss 10f
 
 * output short during reset
 xsro outp outn rst rst_b vdd vss mdac_tg
