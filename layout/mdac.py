@@ -36,6 +36,8 @@ SD = 0.29          # source and drain length between fingers
 PIN_PITCH = 0.6    # met2 pin columns
 GAP = 1.0          # between elements of the row
 MIM_GAP = 2.0      # between MIM plates' capm edges
+QUIET = ["sump", "sumn", "xarray_topp", "xarray_topn", "outp", "outn", "xarray_chbp", "xarray_chbn",
+         "xarray_c1bp", "xarray_c1bn", "xarray_c2bp", "xarray_c2bn", "vcmfb", "vcmref"]
 
 
 def snap(v):
@@ -371,42 +373,70 @@ def res_high_po(x, length, a, b):
 
 # Routing channel below the row
 
-def route(pins, power=("vss", "vdd")):
+def route(pins):
+    """Run every net on its own met3 track below the row; quiet nets lie at the bottom between ground shields."""
+    pins = sorted(set(pins))
     by_net = {}
     for x, net in pins:
         by_net.setdefault(net, []).append(x)
-    tracks = []
+    left, right = pins[0][0] - 0.5, pins[-1][0] + 0.5
+    tracks = {}
     y = -1.2
-    for net in power:
+
+    # supplies
+    for net in ("vss", "vdd"):
         xs = by_net.pop(net)
-        tracks.append((net, min(xs) - 0.5, max(xs) + 0.5, y - 3.0, y))
+        tracks[net] = (min(xs) - 0.5, max(xs) + 0.5, y - 3.0, y)
         y -= 3.6
-    free = []
-    for net in sorted(by_net, key=lambda n: min(by_net[n])):
+
+    # switching and bias nets, packed
+    slots = []
+    for net in sorted((n for n in by_net if n not in QUIET), key=lambda n: min(by_net[n])):
         xs = by_net[net]
         x0, x1 = min(xs) - 0.5, max(xs) + 0.5
-        for slot in free:
+        for slot in slots:
             if slot["end"] + 1.0 < x0:
                 break
         else:
             slot = {"y": y, "end": -1e9}
-            free.append(slot)
+            slots.append(slot)
             y -= 0.8
         slot["end"] = x1
-        tracks.append((net, x0, x1, slot["y"] - 0.4, slot["y"]))
-    track_of = {}
-    for net, x0, x1, ya, yb in tracks:
+        tracks[net] = (x0, x1, slot["y"] - 0.4, slot["y"])
+
+    # quiet nets, each between two ground shields that no other pin crosses
+    shields = []
+    for net in QUIET:
+        shields.append(y)
+        xs = by_net[net]
+        tracks[net] = (min(xs) - 0.5, max(xs) + 0.5, y - 1.2, y - 0.8)
+        y -= 1.6
+    shields.append(y)
+    for ys in shields:
+        canvas.rect(MET3, left, ys - 0.4, right, ys)
+
+    for net, (x0, x1, ya, yb) in tracks.items():
         canvas.rect(MET3, x0, ya, x1, yb)
-        track_of[net] = (ya, yb, x0, x1)
+    last_tie = -1e9
     for x, net in pins:
-        ya, yb, _, _ = track_of[net]
+        x0, x1, ya, yb = tracks[net]
         yc = (ya + yb) / 2 if yb - ya < 1 else yb - 0.3
-        canvas.rect(MET2, x - 0.15, yc - 0.2, x + 0.15, 0)
+        ylow = yc
+        if net == "vss" and (x - last_tie > 50 or x == by_net_last(pins, "vss")):
+            last_tie = x
+            for ys in shields:
+                canvas.square(VIA2, x, ys - 0.2, 0.2)
+            ylow = shields[-1] - 0.2
+        canvas.rect(MET2, x - 0.15, ylow - 0.2, x + 0.15, 0)
         canvas.square(VIA2, x, yc, 0.2)
     for net in PORTS:
-        ya, yb, x0, _ = track_of[net]
+        x0, _, ya, yb = tracks[net]
         canvas.label(net, x0 + 0.1, ya + 0.05, x0 + 0.6, yb - 0.05)
     return y
+
+
+def by_net_last(pins, net):
+    return max(x for x, n in pins if n == net)
 
 
 # Devices
