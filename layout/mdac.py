@@ -37,7 +37,8 @@ PIN_PITCH = 0.6    # met2 pin columns
 GAP = 1.0          # between elements of the row
 MIM_GAP = 2.0      # between MIM plates' capm edges
 QUIET = ["sump", "sumn", "xarray_topp", "xarray_topn", "outp", "outn", "xarray_chbp", "xarray_chbn",
-         "xarray_c1bp", "xarray_c1bn", "xarray_c2bp", "xarray_c2bn", "vcmfb", "vcmref"]
+         "xarray_c1bp", "xarray_c1bn", "xarray_c2bp", "xarray_c2bn", "vcmfb", "vcmref",
+         "xcmfb_ao1", "xcmfb_ao2", "xcmfb_ap1", "xcmfb_ap2", "xcmfb_bo1", "xcmfb_bo2", "xcmfb_bp1", "xcmfb_bp2"]
 
 
 def snap(v):
@@ -50,9 +51,13 @@ class Canvas:
         self.ox = 0.0
         self.oy = 0.0
         self.pins = []
+        self.flip = None
+
+    def fx(self, x):
+        return x if self.flip is None else self.flip - x
 
     def rect(self, layer, x0, y0, x1, y1):
-        x0, x1 = sorted((x0, x1))
+        x0, x1 = sorted((self.fx(x0), self.fx(x1)))
         y0, y1 = sorted((y0, y1))
         self.cell.add(gdstk.rectangle(
             (snap(self.ox + x0), snap(self.oy + y0)),
@@ -63,11 +68,11 @@ class Canvas:
         self.rect(layer, cx - size / 2, cy - size / 2, cx + size / 2, cy + size / 2)
 
     def pin(self, x, net):
-        self.pins.append((snap(self.ox + x), net))
+        self.pins.append((snap(self.ox + self.fx(x)), net))
 
     def label(self, net, x0, y0, x1, y1):
         self.rect(MET3_PIN, x0, y0, x1, y1)
-        self.cell.add(gdstk.Label(net, (snap(self.ox + (x0 + x1) / 2), snap(self.oy + (y0 + y1) / 2)),
+        self.cell.add(gdstk.Label(net, (snap(self.ox + self.fx((x0 + x1) / 2)), snap(self.oy + (y0 + y1) / 2)),
                                   layer=MET3_LABEL[0], texttype=MET3_LABEL[1]))
 
 
@@ -274,15 +279,16 @@ def mim_array(x, side):
     """Draw C1, C2 and CH of one side in a common-centroid 4 x 3 core ringed by dummy units."""
     unit = 7.75
     step = unit + MIM_GAP
-    pattern = ["ABBA", "CCCC", "ABBA"]
-    if side == "n":
-        pattern = [row[::-1] for row in pattern]
+    pattern = ["ABAB", "CCCC", "BABA"]
     top = "top" + side
     nets = {"A": ("xarray_" + top, "xarray_c1b" + side), "B": ("xarray_" + top, "xarray_c2b" + side),
             "C": ("xarray_chb" + side, "out" + side)}
     yb = 3.0
     x0 = x + 0.6
     cols, rows = 6, 5
+    width = 0.6 + (cols - 1) * step + unit + 2.8
+    if side == "n":
+        canvas.flip = 2 * x + width
 
     def corner(i, k):
         return x0 + i * step, yb + k * step
@@ -311,18 +317,18 @@ def mim_array(x, side):
             canvas.rect(MET2, lx - 0.15, ytop - 0.15, lx + 0.15, 0)
             canvas.pin(lx, n)
 
-    # top plates of C1 and C2, a met4 mesh around the CH units
+    # top plates of C1 and C2 on met4 lines outside the core, away from the CH plates
     left_x = corner(1, 0)[0] - MIM_GAP / 2
     right_x = corner(cols - 1, 0)[0] - MIM_GAP / 2
-    for k_low in (1, 2):
+    for k_low in (0, 3):
         t = corner(0, k_low)[1] + unit
         canvas.rect(MET4, left_x - 0.4, t + 0.5, corner(cols - 2, 0)[0] + unit, t + 1.1)
     for i in range(1, cols - 1):
         cx, cy = corner(i, 1)
-        canvas.rect(MET4, cx + 2.0, cy + unit - 0.2, cx + unit - 2.0, cy + unit + 1.0)
-        cx, cy = corner(i, 3)
         canvas.rect(MET4, cx + 2.0, cy - 1.4, cx + unit - 2.0, cy + 0.2)
-    canvas.rect(MET4, left_x - 0.4, corner(0, 2)[1] + unit + 1.1, left_x + 0.4, 0.9)
+        cx, cy = corner(i, 3)
+        canvas.rect(MET4, cx + 2.0, cy + unit - 0.2, cx + unit - 2.0, cy + unit + 1.0)
+    canvas.rect(MET4, left_x - 0.4, corner(0, 3)[1] + unit + 1.1, left_x + 0.4, 0.9)
     via_stack_m4_m2(left_x, 1.2)
     canvas.rect(MET2, left_x - 0.15, 1.4, left_x + 0.15, 0)
     canvas.pin(left_x, nets["A"][0])
@@ -337,7 +343,8 @@ def mim_array(x, side):
     via_stack_m4_m2(exit_x, 1.2)
     canvas.rect(MET2, exit_x - 0.15, 1.4, exit_x + 0.15, 0)
     canvas.pin(exit_x, nets["C"][0])
-    return exit_x + 1.0
+    canvas.flip = None
+    return x + width
 
 
 # Resistor
@@ -487,31 +494,36 @@ def switches(x, side):
     return x
 
 
-def controls(x):
-    """Complement inverters and the output short."""
-    a = "xarray_"
-    for sig in ("smp", "smpcal", "c1out", "c2out", "dacp", "dacn", "dacz", "rst"):
-        x = inverter(x, a + sig + "_b", sig, wn=1, wp=2)
-    return tg(x, "xsro", "outp", "outn", "rst", a + "rst_b")
+def controls(x, signals):
+    """Complement inverters."""
+    for sig in signals:
+        x = inverter(x, "xarray_" + sig + "_b", sig, wn=1, wp=2)
+    return x
 
 
-def ota_core(x):
-    """Cascodes around the interdigitated pair, sinks and loads."""
+def ota_cascodes(x, side):
+    """Output cascodes of one side."""
     o = "xota_"
-    x = mos(x, "pfet_01v8", w=300, l=0.5, nf=20, d="outp", g=o + "vbpc", s=o + "pp", b="vdd") + GAP  # xm10
-    x = mos(x, "nfet_01v8", w=100, l=1, nf=10, d="outp", g=o + "vbnc", s=o + "fp", b="vss") + GAP  # xm8
+    if side == "p":
+        x = mos(x, "pfet_01v8", w=300, l=0.5, nf=20, d="outp", g=o + "vbpc", s=o + "pp", b="vdd") + GAP  # xm10
+        return mos(x, "nfet_01v8", w=100, l=1, nf=10, d="outp", g=o + "vbnc", s=o + "fp", b="vss") + GAP  # xm8
+    x = mos(x, "nfet_01v8", w=100, l=1, nf=10, d="outn", g=o + "vbnc", s=o + "fn", b="vss") + GAP  # xm7
+    return mos(x, "pfet_01v8", w=300, l=0.5, nf=20, d="outn", g=o + "vbpc", s=o + "pn", b="vdd") + GAP  # xm9
+
+
+def ota_pairs(x):
+    """Loads, interdigitated input pair, output short, sinks and tail."""
+    o = "xota_"
     x = mos_pair(x, "pfet_01v8", w=660, l=1, nf=40, d_a=o + "pn", d_b=o + "pp", g_a="ibias", g_b="ibias",
                  s="vdd", b="vdd") + GAP  # xm11, xm12
-    x = mos_pair(x, "nfet_01v8", w=225, l=1, nf=20, d_a=o + "fn", d_b=o + "fp", g_a=o + "vbn", g_b=o + "vbn",
-                 s="vss", b="vss") + GAP  # xm3, xm4
     x = mos_pair(x, "pfet_01v8", w=100, l=0.3, nf=10, d_a=o + "fn", d_b=o + "fp", g_a="sumn", g_b="sump",
                  s=o + "tail", b=o + "tail") + GAP  # xm1, xm2
+    x = tg(x, "xsro", "outp", "outn", "rst", "xarray_rst_b")
+    x = mos_pair(x, "nfet_01v8", w=225, l=1, nf=20, d_a=o + "fn", d_b=o + "fp", g_a=o + "vbn", g_b=o + "vbn",
+                 s="vss", b="vss") + GAP  # xm3, xm4
     x = mos_pair(x, "nfet_01v8", w=24, l=0.5, nf=10, d_a=o + "fn", d_b=o + "fp", g_a="vcmfb", g_b="vcmfb",
                  s="vss", b="vss") + GAP  # xm5_*, xm6_*
-    x = mos(x, "pfet_01v8", w=660, l=0.5, nf=40, d=o + "tail", g=o + "vbt", s="vdd", b="vdd") + GAP  # xmt
-    x = mos(x, "nfet_01v8", w=100, l=1, nf=10, d="outn", g=o + "vbnc", s=o + "fn", b="vss") + GAP  # xm7
-    x = mos(x, "pfet_01v8", w=300, l=0.5, nf=20, d="outn", g=o + "vbpc", s=o + "pn", b="vdd") + GAP  # xm9
-    return x
+    return mos(x, "pfet_01v8", w=660, l=0.5, nf=40, d=o + "tail", g=o + "vbt", s="vdd", b="vdd") + GAP  # xmt
 
 
 def ota_bias(x):
@@ -538,22 +550,20 @@ def ota_bias(x):
     return mim_row(x, [("vcmref", "vss"), ("vcmref", "vss")], 7.75) + GAP  # xcd1, xcd2
 
 
-def cmfb(x):
-    """Switched-capacitor common-mode feedback."""
+def cmfb(x, k):
+    """One half of the switched-capacitor common-mode feedback: its phase inverter, caps and switches."""
     c = "xcmfb_"
-    x = inverter(x, c + "ph1b", "ph1", wn=0.5, wp=1)
-    x = inverter(x, c + "ph2b", "ph2", wn=0.5, wp=1)
-    x = mim_row(x, [("vcmfb", "outp"), ("vcmfb", "outn"), (c + "ap1", c + "ao1"), (c + "ap2", c + "ao2"),
-                    (c + "bp1", c + "bo1"), (c + "bp2", c + "bo2")], 4.85) + GAP
-    gates = [("ao1", "vcm", "a", 1), ("ao2", "vcm", "a", 1), ("ap1", "vcmref", "a", 1), ("ap2", "vcmref", "a", 1),
-             ("ao1", "outp", "a", 2), ("ao2", "outn", "a", 2), ("ap1", "vcmfb", "a", 2), ("ap2", "vcmfb", "a", 2),
-             ("bo1", "vcm", "b", 2), ("bo2", "vcm", "b", 2), ("bp1", "vcmref", "b", 2), ("bp2", "vcmref", "b", 2),
-             ("bo1", "outp", "b", 1), ("bo2", "outn", "b", 1), ("bp1", "vcmfb", "b", 1), ("bp2", "vcmfb", "b", 1)]
-    for plate, other, _, phase in gates:
+    out = "outp" if k == 1 else "outn"
+    x = inverter(x, c + "ph%db" % k, "ph%d" % k, wn=0.5, wp=1)
+    x = mim_row(x, [("vcmfb", out), (c + "ap%d" % k, c + "ao%d" % k), (c + "bp%d" % k, c + "bo%d" % k)], 4.85) + GAP
+    gates = [("ao", "vcm", 1), ("ap", "vcmref", 1), ("ao", out, 2), ("ap", "vcmfb", 2),
+             ("bo", "vcm", 2), ("bp", "vcmref", 2), ("bo", out, 1), ("bp", "vcmfb", 1)]
+    for plate, other, phase in gates:
         wn, wp = (1, 2) if plate[1] == "o" else (0.42, 0.84)
         en = "ph%d" % phase
-        x = mos(x, "nfet_01v8_lvt", w=wn, l=0.15, nf=1, d=c + plate, g=en, s=other, b="vss") + GAP
-        x = mos(x, "pfet_01v8_lvt", w=wp, l=0.35, nf=1, d=c + plate, g=c + en + "b", s=other, b="vdd") + GAP
+        x = mos(x, "nfet_01v8_lvt", w=wn, l=0.15, nf=1, d=c + plate + str(k), g=en, s=other, b="vss") + GAP
+        x = mos(x, "pfet_01v8_lvt", w=wp, l=0.35, nf=1, d=c + plate + str(k), g=c + en + "b", s=other,
+                b="vdd") + GAP
     return x
 
 
@@ -561,11 +571,15 @@ def build():
     x = 0.0
     x = mim_array(x, "p") + GAP
     x = switches(x, "p")
-    x = ota_core(x)
+    x = ota_cascodes(x, "p")
+    x = cmfb(x, 1)
+    x = controls(x, ("smp", "smpcal", "c1out", "c2out"))
+    x = ota_pairs(x)
+    x = controls(x, ("dacp", "dacn", "dacz", "rst"))
+    x = cmfb(x, 2)
+    x = ota_cascodes(x, "n")
     x = switches(x, "n")
     x = mim_array(x, "n") + GAP
-    x = controls(x)
-    x = cmfb(x)
     x = ota_bias(x)
     print("mdac: row %.1f um wide, %d pins" % (x, len(canvas.pins)))
     bottom = route(canvas.pins)
