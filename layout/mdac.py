@@ -51,6 +51,7 @@ class Canvas:
         self.ox = 0.0
         self.oy = 0.0
         self.pins = []
+        self.shields = set()
         self.flip = None
 
     def fx(self, x):
@@ -220,14 +221,20 @@ def mos_fingers(x, flavour, wf, l, order, drains, gates, s, b):
             else:
                 canvas.rect(MET1, cx - 0.115, m0, cx + 0.115, yd1 + 1.3)
 
-    # straps and pins at the right
+    # straps and pins at the right, each source and drain pin between bulk pins that shield it down the channel
     px = xd1 + 0.6
+    shield_pin(px, b)
+    px += PIN_PITCH
     canvas.rect(MET1, s_cols[0] - 0.115, 1.2, px + 0.2, 1.5)
     via1_pin(px, 1.35, s)
+    px += PIN_PITCH
+    shield_pin(px, b)
     px += PIN_PITCH
     canvas.rect(MET1, d_cols["A"][0] - 0.115, yd1 + 1.0, px + 0.2, yd1 + 1.3)
     via1_pin(px, yd1 + 1.15, drains["A"])
     if two_drains:
+        px += PIN_PITCH
+        shield_pin(px, b)
         px += PIN_PITCH
         canvas.rect(MET2, d_cols["B"][0] - 0.13, yd1 + 1.5, px + 0.15, yd1 + 1.8)
         canvas.rect(MET2, px - 0.15, yd1 + 1.8, px + 0.15, 0)
@@ -236,7 +243,13 @@ def mos_fingers(x, flavour, wf, l, order, drains, gates, s, b):
     for yt in tap_rows:
         canvas.rect(MET1, xd0, yt + 0.04, px + 0.2, yt + 0.41)
         via1_pin(px, yt + 0.225, b)
+    canvas.shields.add(canvas.pins[-1][0])
     return px + 0.45
+
+
+def shield_pin(x, net):
+    via1_pin(x, 0.825, net)
+    canvas.shields.add(canvas.pins[-1][0])
 
 
 # Capacitors
@@ -381,7 +394,8 @@ def res_high_po(x, length, a, b):
 # Routing channel below the row
 
 def route(pins):
-    """Run every net on its own met3 track below the row; quiet nets lie at the bottom between ground shields."""
+    """Run every net on its own met3 track below the row: supplies first, then the quiet nets between
+    ground shields, then the switching and bias nets."""
     pins = sorted(set(pins))
     by_net = {}
     for x, net in pins:
@@ -392,13 +406,31 @@ def route(pins):
 
     # supplies
     for net in ("vss", "vdd"):
-        xs = by_net.pop(net)
+        xs = by_net[net]
         tracks[net] = (min(xs) - 0.5, max(xs) + 0.5, y - 3.0, y)
         y -= 3.6
 
+    # quiet nets, packed into rows with a ground shield above and below every row
+    shields = [y]
+    rows = []
+    for net in sorted(QUIET, key=lambda n: min(by_net[n])):
+        x0, x1 = min(by_net[net]) - 0.5, max(by_net[net]) + 0.5
+        for row in rows:
+            if row["end"] + 2.0 < x0:
+                break
+        else:
+            row = {"y": shields[-1] - 0.64, "end": -1e9}
+            rows.append(row)
+            shields.append(shields[-1] - 1.28)
+        row["end"] = x1
+        tracks[net] = (x0, x1, row["y"] - 0.34, row["y"])
+    for ys in shields:
+        canvas.rect(MET3, left, ys - 0.34, right, ys)
+    y = shields[-1] - 1.0
+
     # switching and bias nets, packed
     slots = []
-    for net in sorted((n for n in by_net if n not in QUIET), key=lambda n: min(by_net[n])):
+    for net in sorted((n for n in by_net if n not in tracks), key=lambda n: min(by_net[n])):
         xs = by_net[net]
         x0, x1 = min(xs) - 0.5, max(xs) + 0.5
         for slot in slots:
@@ -411,29 +443,26 @@ def route(pins):
         slot["end"] = x1
         tracks[net] = (x0, x1, slot["y"] - 0.4, slot["y"])
 
-    # quiet nets, each between two ground shields that no other pin crosses
-    shields = []
-    for net in QUIET:
-        shields.append(y)
-        xs = by_net[net]
-        tracks[net] = (min(xs) - 0.5, max(xs) + 0.5, y - 1.2, y - 0.8)
-        y -= 1.6
-    shields.append(y)
-    for ys in shields:
-        canvas.rect(MET3, left, ys - 0.4, right, ys)
-
     for net, (x0, x1, ya, yb) in tracks.items():
         canvas.rect(MET3, x0, ya, x1, yb)
+
+    # pin columns; a shield column reaches as deep as its neighbours and ties the ground shields
+    def depth(x, net):
+        x0, x1, ya, yb = tracks[net]
+        return (ya + yb) / 2 if yb - ya < 1 else yb - 0.3
+
     last_tie = -1e9
     for x, net in pins:
-        x0, x1, ya, yb = tracks[net]
-        yc = (ya + yb) / 2 if yb - ya < 1 else yb - 0.3
+        yc = depth(x, net)
         ylow = yc
-        if net == "vss" and (x - last_tie > 50 or x == by_net_last(pins, "vss")):
+        if x in canvas.shields:
+            near = [depth(xn, n) for xn, n in pins if 0 < abs(xn - x) < PIN_PITCH + 0.1]
+            ylow = min(near + [shields[-1] - 0.17])
+        if net == "vss" and (x in canvas.shields or x - last_tie > 50 or x == by_net_last(pins, "vss")):
             last_tie = x
             for ys in shields:
-                canvas.square(VIA2, x, ys - 0.2, 0.2)
-            ylow = shields[-1] - 0.2
+                canvas.square(VIA2, x, ys - 0.17, 0.2)
+            ylow = min(ylow, shields[-1] - 0.17)
         canvas.rect(MET2, x - 0.15, ylow - 0.2, x + 0.15, 0)
         canvas.square(VIA2, x, yc, 0.2)
     for net in PORTS:
