@@ -36,9 +36,13 @@ SD = 0.29          # source and drain length between fingers
 PIN_PITCH = 0.6    # met2 pin columns
 GAP = 1.0          # between elements of the row
 MIM_GAP = 2.0      # between MIM plates' capm edges
-QUIET = ["sump", "sumn", "xarray_topp", "xarray_topn", "outp", "outn", "xarray_chbp", "xarray_chbn",
-         "xarray_c1bp", "xarray_c1bn", "xarray_c2bp", "xarray_c2bn", "vcmfb", "vcmref",
-         "xcmfb_ao1", "xcmfb_ao2", "xcmfb_ap1", "xcmfb_ap2", "xcmfb_bo1", "xcmfb_bo2", "xcmfb_bp1", "xcmfb_bp2"]
+# Nets whose tracks sit nearest the row, in this order, to keep their pin columns short
+NEAR = ["sump", "sumn", "xarray_topp", "xarray_topn", "xarray_chbp", "xarray_chbn", "outp", "outn",
+        "xota_fp", "xota_fn", "xota_pp", "xota_pn", "vcmfb", "xota_tail", "xarray_c1bp", "xarray_c1bn",
+        "xarray_c2bp", "xarray_c2bn"]
+DIGITAL = ["smp", "smpcal", "tops", "amp", "c1out", "c2out", "dacp", "dacn", "dacz", "chtrk", "chhold", "rst",
+           "ph1", "ph2", "xcmfb_ph1b", "xcmfb_ph2b"] + ["xarray_%s_b" % n for n in
+                                                       ("smp", "smpcal", "c1out", "c2out", "dacp", "dacn", "dacz", "rst")]
 
 
 def snap(v):
@@ -394,8 +398,8 @@ def res_high_po(x, length, a, b):
 # Routing channel below the row
 
 def route(pins):
-    """Run every net on its own met3 track below the row: supplies first, then the quiet nets between
-    ground shields, then the switching and bias nets."""
+    """Run every net on its own met3 track below the row: supplies first, then the analog nets between
+    ground shields, then the control nets."""
     pins = sorted(set(pins))
     by_net = {}
     for x, net in pins:
@@ -410,25 +414,27 @@ def route(pins):
         tracks[net] = (min(xs) - 0.5, max(xs) + 0.5, y - 3.0, y)
         y -= 3.6
 
-    # quiet nets, packed into rows with a ground shield above and below every row
+    # analog nets, packed into rows with a ground shield above and below every row
     shields = [y]
     rows = []
-    for net in sorted(QUIET, key=lambda n: min(by_net[n])):
+    quiet = sorted((n for n in by_net if n not in DIGITAL and n not in tracks and n not in NEAR),
+                   key=lambda n: min(by_net[n]))
+    for net in NEAR + quiet:
         x0, x1 = min(by_net[net]) - 0.5, max(by_net[net]) + 0.5
         for row in rows:
             if row["end"] + 2.0 < x0:
                 break
         else:
-            row = {"y": shields[-1] - 0.64, "end": -1e9}
+            row = {"y": shields[-1] - 0.94, "end": -1e9}
             rows.append(row)
-            shields.append(shields[-1] - 1.28)
+            shields.append(shields[-1] - 1.88)
         row["end"] = x1
         tracks[net] = (x0, x1, row["y"] - 0.34, row["y"])
     for ys in shields:
         canvas.rect(MET3, left, ys - 0.34, right, ys)
     y = shields[-1] - 1.0
 
-    # switching and bias nets, packed
+    # control nets, packed
     slots = []
     for net in sorted((n for n in by_net if n not in tracks), key=lambda n: min(by_net[n])):
         xs = by_net[net]
@@ -600,13 +606,13 @@ def build():
     x = 0.0
     x = mim_array(x, "p") + GAP
     x = switches(x, "p")
-    x = ota_cascodes(x, "p")
     x = cmfb(x, 1)
     x = controls(x, ("smp", "smpcal", "c1out", "c2out"))
+    x = ota_cascodes(x, "p")
     x = ota_pairs(x)
+    x = ota_cascodes(x, "n")
     x = controls(x, ("dacp", "dacn", "dacz", "rst"))
     x = cmfb(x, 2)
-    x = ota_cascodes(x, "n")
     x = switches(x, "n")
     x = mim_array(x, "n") + GAP
     x = ota_bias(x)
