@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: all sim check test signoff pending plots bench clean
+.PHONY: all sim check test layout layout-picture signoff pending plots bench clean
 
 all: check
 
@@ -20,7 +20,15 @@ bench:
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+# Draw the MDAC core into build/gds/mdac.gds
+layout:
+	$(PYTHON) layout/mdac.py
+
+# Redraw doc/mdac_layout.png from that GDS with KLayout's Python module
+layout-picture: layout
+	$(PYTHON_EXE) layout/picture.py
+
+signoff: layout
 	@set -e; for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config; done
 
 pending:

@@ -425,9 +425,10 @@ def route(pins):
             if row["end"] + 2.0 < x0:
                 break
         else:
-            row = {"y": shields[-1] - 0.94, "end": -1e9}
+            space = 1.2 if net in NEAR else 0.6
+            row = {"y": shields[-1] - 0.34 - space, "end": -1e9}
             rows.append(row)
-            shields.append(shields[-1] - 1.88)
+            shields.append(shields[-1] - 2 * (0.34 + space))
         row["end"] = x1
         tracks[net] = (x0, x1, row["y"] - 0.34, row["y"])
     for ys in shields:
@@ -500,28 +501,31 @@ def inverter(x, out, inp, wn, wp):
     return mos(x, "pfet_01v8", w=wp, l=0.15, nf=1, d=out, g=inp, s="vdd", b="vdd") + GAP
 
 
-def switches(x, side):
-    """Sampling, amplify, DAC, hold and reset switches of one side."""
+def switches(x, side, group):
+    """Input-side (sampling, DAC, track) or output-side (feedback, amplify, hold, reset) switches of one side."""
     a = "xarray_"
     c1b, c2b, top, chb = a + "c1b" + side, a + "c2b" + side, a + "top" + side, a + "chb" + side
     vin, cal, out, summ = "vin" + side, "cal" + side, "out" + side, "sum" + side
     ref_dacp, ref_dacn = ("vrefp", "vrefn") if side == "p" else ("vrefn", "vrefp")
-    steps = [
+    inputs = [
         lambda x: tg(x, "xss1", c1b, vin, "smp", a + "smp_b"),
         lambda x: tg(x, "xss2", c2b, vin, "smp", a + "smp_b"),
         lambda x: tg(x, "xsc1", c1b, cal, "smpcal", a + "smpcal_b"),
         lambda x: tg(x, "xsc2", c2b, cal, "smpcal", a + "smpcal_b"),
-        lambda x: tg(x, "xso2", c2b, out, "c2out", a + "c2out_b"),
-        lambda x: tg(x, "xso1", c1b, out, "c1out", a + "c1out_b"),
         lambda x: tg_ref(x, "xsdp", c1b, ref_dacp, "dacp", a + "dacp_b"),
         lambda x: tg_ref(x, "xsdn", c1b, ref_dacn, "dacn", a + "dacn_b"),
         lambda x: tg(x, "xsdz", c1b, "vcm", "dacz", a + "dacz_b"),
         lambda x: mos(x, "nfet_01v8_lvt", w=4, l=0.15, nf=1, d=top, g="tops", s="vcmi", b="vss") + GAP,
-        lambda x: mos(x, "nfet_01v8_lvt", w=8, l=0.15, nf=1, d=top, g="amp", s=summ, b="vss") + GAP,
         lambda x: mos(x, "nfet_01v8_lvt", w=4, l=0.15, nf=1, d=chb, g="chtrk", s="vcmi", b="vss") + GAP,
+    ]
+    outputs = [
+        lambda x: tg(x, "xso2", c2b, out, "c2out", a + "c2out_b"),
+        lambda x: tg(x, "xso1", c1b, out, "c1out", a + "c1out_b"),
+        lambda x: mos(x, "nfet_01v8_lvt", w=8, l=0.15, nf=1, d=top, g="amp", s=summ, b="vss") + GAP,
         lambda x: mos(x, "nfet_01v8_lvt", w=8, l=0.15, nf=1, d=chb, g="chhold", s=summ, b="vss") + GAP,
         lambda x: mos(x, "nfet_01v8_lvt", w=4, l=0.15, nf=1, d=summ, g="rst", s="vcmi", b="vss") + GAP,
     ]
+    steps = inputs if group == "inputs" else outputs
     if side == "n":
         steps.reverse()
     for step in steps:
@@ -536,29 +540,33 @@ def controls(x, signals):
     return x
 
 
-def ota_cascodes(x, side):
-    """Output cascodes of one side."""
+def ota_loads(x):
+    """PMOS loads, interdigitated, and the tail."""
     o = "xota_"
-    if side == "p":
-        x = mos(x, "pfet_01v8", w=300, l=0.5, nf=20, d="outp", g=o + "vbpc", s=o + "pp", b="vdd") + GAP  # xm10
-        return mos(x, "nfet_01v8", w=100, l=1, nf=10, d="outp", g=o + "vbnc", s=o + "fp", b="vss") + GAP  # xm8
+    x = mos_pair(x, "pfet_01v8", w=660, l=1, nf=40, d_a=o + "pn", d_b=o + "pp", g_a="ibias", g_b="ibias",
+                 s="vdd", b="vdd") + GAP  # xm11, xm12
+    return mos(x, "pfet_01v8", w=660, l=0.5, nf=40, d=o + "tail", g=o + "vbt", s="vdd", b="vdd") + GAP  # xmt
+
+
+def ota_core(x):
+    """Cascodes around the interdigitated input pair, the output short and the CM sinks."""
+    o = "xota_"
+    x = mos(x, "pfet_01v8", w=300, l=0.5, nf=20, d="outp", g=o + "vbpc", s=o + "pp", b="vdd") + GAP  # xm10
+    x = mos(x, "nfet_01v8", w=100, l=1, nf=10, d="outp", g=o + "vbnc", s=o + "fp", b="vss") + GAP  # xm8
+    x = tg(x, "xsro", "outp", "outn", "rst", "xarray_rst_b")
+    x = mos_pair(x, "pfet_01v8", w=100, l=0.3, nf=10, d_a=o + "fn", d_b=o + "fp", g_a="sumn", g_b="sump",
+                 s=o + "tail", b=o + "tail") + GAP  # xm1, xm2
+    x = mos_pair(x, "nfet_01v8", w=24, l=0.5, nf=10, d_a=o + "fn", d_b=o + "fp", g_a="vcmfb", g_b="vcmfb",
+                 s="vss", b="vss") + GAP  # xm5_*, xm6_*
     x = mos(x, "nfet_01v8", w=100, l=1, nf=10, d="outn", g=o + "vbnc", s=o + "fn", b="vss") + GAP  # xm7
     return mos(x, "pfet_01v8", w=300, l=0.5, nf=20, d="outn", g=o + "vbpc", s=o + "pn", b="vdd") + GAP  # xm9
 
 
-def ota_pairs(x):
-    """Loads, interdigitated input pair, output short, sinks and tail."""
+def ota_sinks(x):
+    """Fixed NMOS sinks, interdigitated."""
     o = "xota_"
-    x = mos_pair(x, "pfet_01v8", w=660, l=1, nf=40, d_a=o + "pn", d_b=o + "pp", g_a="ibias", g_b="ibias",
-                 s="vdd", b="vdd") + GAP  # xm11, xm12
-    x = mos_pair(x, "pfet_01v8", w=100, l=0.3, nf=10, d_a=o + "fn", d_b=o + "fp", g_a="sumn", g_b="sump",
-                 s=o + "tail", b=o + "tail") + GAP  # xm1, xm2
-    x = tg(x, "xsro", "outp", "outn", "rst", "xarray_rst_b")
-    x = mos_pair(x, "nfet_01v8", w=225, l=1, nf=20, d_a=o + "fn", d_b=o + "fp", g_a=o + "vbn", g_b=o + "vbn",
-                 s="vss", b="vss") + GAP  # xm3, xm4
-    x = mos_pair(x, "nfet_01v8", w=24, l=0.5, nf=10, d_a=o + "fn", d_b=o + "fp", g_a="vcmfb", g_b="vcmfb",
-                 s="vss", b="vss") + GAP  # xm5_*, xm6_*
-    return mos(x, "pfet_01v8", w=660, l=0.5, nf=40, d=o + "tail", g=o + "vbt", s="vdd", b="vdd") + GAP  # xmt
+    return mos_pair(x, "nfet_01v8", w=225, l=1, nf=20, d_a=o + "fn", d_b=o + "fp", g_a=o + "vbn", g_b=o + "vbn",
+                    s="vss", b="vss") + GAP  # xm3, xm4
 
 
 def ota_bias(x):
@@ -604,17 +612,19 @@ def cmfb(x, k):
 
 def build():
     x = 0.0
-    x = mim_array(x, "p") + GAP
-    x = switches(x, "p")
-    x = cmfb(x, 1)
+    x = ota_loads(x)
     x = controls(x, ("smp", "smpcal", "c1out", "c2out"))
-    x = ota_cascodes(x, "p")
-    x = ota_pairs(x)
-    x = ota_cascodes(x, "n")
-    x = controls(x, ("dacp", "dacn", "dacz", "rst"))
+    x = switches(x, "p", "inputs")
+    x = mim_array(x, "p") + GAP
+    x = switches(x, "p", "outputs")
+    x = cmfb(x, 1)
+    x = ota_core(x)
     x = cmfb(x, 2)
-    x = switches(x, "n")
+    x = switches(x, "n", "outputs")
     x = mim_array(x, "n") + GAP
+    x = switches(x, "n", "inputs")
+    x = controls(x, ("dacp", "dacn", "dacz", "rst"))
+    x = ota_sinks(x)
     x = ota_bias(x)
     print("mdac: row %.1f um wide, %d pins" % (x, len(canvas.pins)))
     bottom = route(canvas.pins)
