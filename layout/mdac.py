@@ -540,23 +540,33 @@ def controls(x, signals):
     return x
 
 
+def ota_loads(x):
+    """PMOS loads, interdigitated, and the tail."""
+    o = "xota_"
+    x = mos_pair(x, "pfet_01v8", w=660, l=1, nf=40, d_a=o + "pn", d_b=o + "pp", g_a="ibias", g_b="ibias",
+                 s="vdd", b="vdd") + GAP  # xm11, xm12
+    return mos(x, "pfet_01v8", w=660, l=0.5, nf=40, d=o + "tail", g=o + "vbt", s="vdd", b="vdd") + GAP  # xmt
+
+
 def ota_core(x):
-    """Cascodes, loads, the interdigitated input pair, the output short, sinks and tail."""
+    """Cascodes around the interdigitated input pair, the output short and the CM sinks."""
     o = "xota_"
     x = mos(x, "pfet_01v8", w=300, l=0.5, nf=20, d="outp", g=o + "vbpc", s=o + "pp", b="vdd") + GAP  # xm10
     x = mos(x, "nfet_01v8", w=100, l=1, nf=10, d="outp", g=o + "vbnc", s=o + "fp", b="vss") + GAP  # xm8
-    x = mos_pair(x, "pfet_01v8", w=660, l=1, nf=40, d_a=o + "pn", d_b=o + "pp", g_a="ibias", g_b="ibias",
-                 s="vdd", b="vdd") + GAP  # xm11, xm12
+    x = tg(x, "xsro", "outp", "outn", "rst", "xarray_rst_b")
     x = mos_pair(x, "pfet_01v8", w=100, l=0.3, nf=10, d_a=o + "fn", d_b=o + "fp", g_a="sumn", g_b="sump",
                  s=o + "tail", b=o + "tail") + GAP  # xm1, xm2
-    x = tg(x, "xsro", "outp", "outn", "rst", "xarray_rst_b")
-    x = mos_pair(x, "nfet_01v8", w=225, l=1, nf=20, d_a=o + "fn", d_b=o + "fp", g_a=o + "vbn", g_b=o + "vbn",
-                 s="vss", b="vss") + GAP  # xm3, xm4
     x = mos_pair(x, "nfet_01v8", w=24, l=0.5, nf=10, d_a=o + "fn", d_b=o + "fp", g_a="vcmfb", g_b="vcmfb",
                  s="vss", b="vss") + GAP  # xm5_*, xm6_*
-    x = mos(x, "pfet_01v8", w=660, l=0.5, nf=40, d=o + "tail", g=o + "vbt", s="vdd", b="vdd") + GAP  # xmt
     x = mos(x, "nfet_01v8", w=100, l=1, nf=10, d="outn", g=o + "vbnc", s=o + "fn", b="vss") + GAP  # xm7
     return mos(x, "pfet_01v8", w=300, l=0.5, nf=20, d="outn", g=o + "vbpc", s=o + "pn", b="vdd") + GAP  # xm9
+
+
+def ota_sinks(x):
+    """Fixed NMOS sinks, interdigitated."""
+    o = "xota_"
+    return mos_pair(x, "nfet_01v8", w=225, l=1, nf=20, d_a=o + "fn", d_b=o + "fp", g_a=o + "vbn", g_b=o + "vbn",
+                    s="vss", b="vss") + GAP  # xm3, xm4
 
 
 def ota_bias(x):
@@ -602,6 +612,7 @@ def cmfb(x, k):
 
 def build():
     x = 0.0
+    x = ota_loads(x)
     x = controls(x, ("smp", "smpcal", "c1out", "c2out"))
     x = switches(x, "p", "inputs")
     x = mim_array(x, "p") + GAP
@@ -613,6 +624,7 @@ def build():
     x = mim_array(x, "n") + GAP
     x = switches(x, "n", "inputs")
     x = controls(x, ("dacp", "dacn", "dacz", "rst"))
+    x = ota_sinks(x)
     x = ota_bias(x)
     print("mdac: row %.1f um wide, %d pins" % (x, len(canvas.pins)))
     bottom = route(canvas.pins)
