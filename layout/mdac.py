@@ -36,6 +36,7 @@ SD = 0.29          # source and drain length between fingers
 PIN_PITCH = 0.6    # met2 pin columns
 GAP = 1.0          # between elements of the row
 MIM_GAP = 2.0      # between MIM plates' capm edges
+
 # Nets whose tracks sit nearest the row, in this order, to keep their pin columns short
 NEAR = ["sump", "sumn", "xarray_topp", "xarray_topn", "xarray_chbp", "xarray_chbn", "outp", "outn",
         "xota_fp", "xota_fn", "xota_pp", "xota_pn", "vcmfb", "xota_tail", "xarray_c1bp", "xarray_c1bn",
@@ -52,8 +53,6 @@ def snap(v):
 class Canvas:
     def __init__(self, name):
         self.cell = gdstk.Cell(name)
-        self.ox = 0.0
-        self.oy = 0.0
         self.pins = []
         self.shields = set()
         self.flip = None
@@ -65,19 +64,19 @@ class Canvas:
         x0, x1 = sorted((self.fx(x0), self.fx(x1)))
         y0, y1 = sorted((y0, y1))
         self.cell.add(gdstk.rectangle(
-            (snap(self.ox + x0), snap(self.oy + y0)),
-            (snap(self.ox + x1), snap(self.oy + y1)),
+            (snap(x0), snap(y0)),
+            (snap(x1), snap(y1)),
             layer=layer[0], datatype=layer[1]))
 
     def square(self, layer, cx, cy, size):
         self.rect(layer, cx - size / 2, cy - size / 2, cx + size / 2, cy + size / 2)
 
     def pin(self, x, net):
-        self.pins.append((snap(self.ox + self.fx(x)), net))
+        self.pins.append((snap(self.fx(x)), net))
 
     def label(self, net, x0, y0, x1, y1):
         self.rect(MET3_PIN, x0, y0, x1, y1)
-        self.cell.add(gdstk.Label(net, (snap(self.ox + self.fx((x0 + x1) / 2)), snap(self.oy + (y0 + y1) / 2)),
+        self.cell.add(gdstk.Label(net, (snap(self.fx((x0 + x1) / 2)), snap((y0 + y1) / 2)),
                                   layer=MET3_LABEL[0], texttype=MET3_LABEL[1]))
 
 

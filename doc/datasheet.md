@@ -1,6 +1,6 @@
 # Cyclic ADC datasheet
 
-The converter samples a 2 Vpp differential input once and resolves it in ten residue cycles of one 1.5-bit MDAC, giving eleven redundant digits D1 to D11 every twelve clocks. At 24 MHz that is 2 MS/s. All figures here are from transistor-level simulation of the schematics with estimated wire loads (no layout exists yet), run by `signoff run signoff/cyclic_adc.toml` on 2026-12-20 unless a row says otherwise.
+The converter samples a 2 Vpp differential input once and resolves it in ten residue cycles of one 1.5-bit MDAC, giving eleven redundant digits D1 to D11 every twelve clocks. At 24 MHz that is 2 MS/s. All figures here are from transistor-level simulation of the schematics with estimated wire loads, run by `signoff run signoff/cyclic_adc.toml` on 2026-12-20 unless a row says otherwise.
 
 ## Operation
 
@@ -66,6 +66,36 @@ The reference pins also carry the two resistor strings' current, which is not pa
 
 Noise has not been estimated yet. ngspice devices are silent in transient, so the whole-circuit figures above contain no noise.
 
+## MDAC core layout
+
+The MDAC core (`mdac` with its OTA and CMFB) is drawn by `layout/mdac.py` with gdstk. You build it with `make layout`, which writes `build/gds/mdac.gds`, and you check it with `signoff run signoff/mdac.toml`. `make layout-picture` redraws the picture below from that GDS.
+
+![MDAC core layout](mdac_layout.png)
+
+The devices stand in one row over a routing channel of met3 tracks. The OTA's interdigitated PMOS loads and its tail stand at the left end. Then come half of the complement inverters, the P-side input switches, the P capacitor array, the P-side feedback and amplify switches and the first CMFB half. The OTA core, with its cascodes, output short, common-mode sinks and the interdigitated input pair at its centre, follows, and the same blocks repeat mirrored on the N side. The interdigitated NMOS sinks and the bias branch, with its two res_high_po resistors and the MIM decoupling, stand at the right end. Each capacitor array holds C1, C2 and CH as four 125 fF units each in a common-centroid 4 x 3 core, ringed by 18 shorted dummy units tied to VSS. In the channel the supplies come first, then every analog net in rows with a ground shield above and below each row, then the control nets.
+
+| Figure | tt | ss_hot | ss_cold | ff_cold | Limit |
+|---|---|---|---|---|---|
+| Extracted residue settling 4 ns before φ1 ends (% FS) | 0.0173 | 0.0907 | 0.0209 | 0.0014 | 0.05 |
+| Extracted output common mode at the end of the long φ1 (mV from VCM) | -22.6 | -17.8 | -19.3 | -27.5 | |
+
+| Check | Result |
+|---|---|
+| Size | 1299.6 x 132.0 um, 0.172 mm² |
+| DRC, KLayout deck and Magic's full rules | no error |
+| LVS, Magic and netgen | 181 devices and 27 ports match |
+| Wiring capacitance (`mdac.wiring_fF`) | 9945 fF in all |
+
+| Net | Wiring capacitance (fF) | Of which to ground |
+|---|---|---|
+| outp, outn | 274, 272 | 102, 105 |
+| sump, sumn | 57, 62 | 36, 41 |
+| C1/C2 top plates (topp, topn) | 93, 90 | 38, 35 |
+| C2 bottom plates (c2bp, c2bn) | 190, 166 | 85, 71 |
+| vcmfb | 149 | 97 |
+
+The settling row fails at ss_hot. The schematic, with its 10 fF wire estimates, gives 0.0141 % FS there, and the drawn wiring on the outputs and summing nodes slows the OTA's weakest corner past the limit. The common mode also has not settled by the end of the bench, because the drawn `vcmfb` carries about 15 times its estimated load. Both are described in `doc/failures/`, and the settling row is listed in `signoff/pending`.
+
 ## Not characterised yet
 
-The SNDR, DNL and INL rows belong to the real-number model, and the calibration rows to the LMS engine; neither is built yet. There is no layout yet, so no figure here is from an extracted netlist. The kit's standard-cell netlists used in the clock generator carry no drain and source areas, so its delays are somewhat optimistic. These parts are listed in `signoff/pending`.
+The SNDR, DNL and INL rows belong to the real-number model, and the calibration rows to the LMS engine; neither is built yet. Only the MDAC core is drawn, and only its own section below is from an extracted netlist. The kit's standard-cell netlists used in the clock generator carry no drain and source areas, so its delays are somewhat optimistic. These parts are listed in `signoff/pending`.

@@ -1,0 +1,13 @@
+# MDAC layout: output common mode still moving at the end of the long phase
+
+## What was seen
+
+The extracted `mdac_settling` run reads the output common mode 18 to 27 mV below VCM at the end of the long amplify phase (tt -22.6 mV, ss_hot -17.8 mV, ss_cold -19.3 mV, ff_cold -27.5 mV). The schematic reads -0.13 mV at tt. In an earlier layout, where the CMFB plate nets ran beside `vcmfb` and `vcmref` down the channel with 11 fF to each, the offset was +34 mV, and -35 mV after a reshuffle of the row.
+
+## Cause
+
+The switched-capacitor CMFB converges by a fraction of Cs / (Cs + Cc + the load on `vcmfb`) each phase. The drawn `vcmfb` carries about 150 fF of wiring, against the 10 fF estimate, and each CMFB plate net about 55 fF beside its 50 fF capacitor, so the common mode that starts 0.5 V low after reset is still converging at the end of the bench. On an earlier drawing, a run at tt that printed the common mode every few clocks showed it still moving by tens of millivolts between 200 and 340 ns, with `vcmref` itself stepping by up to 15 mV at each refresh.
+
+## Fix
+
+Not fixed yet. The plate nets now run on shielded rows, which removed their coupling to `vcmfb` and `vcmref`. A shorter `vcmfb`, from a CMFB drawn in one place beside the sinks, is the next step. No row bounds this figure yet.
