@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: all build sim levels crossings check test signoff pending plots bench clean
+.PHONY: all build sim levels crossings check test layout layout-picture signoff pending plots bench clean
 
 all: check
 
@@ -28,12 +28,20 @@ bench:
 	signoff sim signoff/cyclic_adc.toml $(BENCH) --corner $(CORNER) --samples 0
 
 # Build what sign-off reads
-build:
+build: layout
 
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+# Draw the MDAC core into build/gds/mdac.gds
+layout:
+	$(PYTHON) layout/mdac.py
+
+# Redraw doc/mdac_layout.png from that GDS with KLayout's Python module
+layout-picture: layout
+	$(PYTHON_EXE) layout/picture.py
+
+signoff: layout
 	@set -e; for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config; done
 
 pending:
