@@ -1,0 +1,29 @@
+# Block coefficients: x2 gain 0.3 % away from the whole circuit
+
+## Seen
+
+`adc_dc` took Wb and Wf from a block run of the MDAC at reltol 1e-4 and ran the whole circuit at reltol 1e-3 with bypass. At ff_cold the block's x2 gain was 1.9868 and the whole circuit's 1.9936. Run with the whole circuit's settings, the block gave 1.9916 to 1.9925, so the gap looked like simulator tolerance.
+
+## What was run
+
+At ff_cold, on the landed schematics, each x2 gain from ±Vref/4:
+
+| Run | Trapezoidal, reltol 1e-3, bypass | Gear, reltol 1e-3 | Trapezoidal, reltol 1e-4 |
+|---|---|---|---|
+| Block, ideal control edges | 1.9916 | 1.9869 | 1.9865 |
+| Block, real clock generator and decode | 1.9929 | 1.9918 | |
+| Whole circuit, calibration conversions | 1.9936 | 1.9924 | 1.9923 |
+
+The block at reltol 1e-5 gave 1.9870. Gear at reltol 1e-3 lands within 0.01 % of the converged runs, and the trapezoidal rule with bypass moves the block and the whole circuit alike, by +0.05 % and +0.06 %.
+
+## Cause
+
+The tolerance was the smaller part. With converged settings the block with ideal control edges was still 0.27 % below the whole circuit, and the same block driven by the real clock generator and switch decode came within 0.03 %. The block's schedule opened and closed every switch on the ideal phase edges, while the decode delays each control by its own gates and loads.
+
+## Fix
+
+The block run in `tools/adc_dc.py` now drives the MDAC through `clockgen` and `decode`, with the sequencer's mode bits from sources timed as the sequencer sets them (`tools/schedule.py`, `mode_pwl`). The block and the whole circuit share one set of simulator settings (`OPTIONS`, `MAX_STEP`). Gear or reltol 1e-4 would double the whole run to about 14 CPU-minutes, beyond the 8-minute budget, so the trapezoidal rule with bypass stays, and its +0.05 % shift is common to both runs.
+
+## Still open
+
+`adc_dc` prints `x2_gain_gap_pct`, the distance between the block's x2 gain and the x2 gain of the whole circuit's calibration conversions. After the later-cycle repair it read 0.050 % (tt), 0.127 % (ss_hot) and 0.037 % (ff_cold) in `signoff sim` runs, against 0.02 %. The VIN conversions of the same runs agree with the block much better: at ss_hot the pairs at ±0.26 and ±0.24 Vref with equal first digits give 1.9941 and 1.9952 against the block's 1.9946. The gap sits in the calibration conversions alone. Their first residues miss the block's prediction by up to 1.1 mV, on the +Vref/4 conversion at ss_hot and on the -Vref/4 conversion at tt, while `caldac_levels` reads the levels within 0.004 % in its own bench. The cause has not been found. The row `x2_gain_agreement` stays in `signoff/pending`, because the foreground calibration measures Wb through these conversions.
