@@ -165,3 +165,88 @@ Second review
      - Add the logic's current at typical and fail if its estimate is missing.
      - ``adc_dc.supply_ma`` = ``analog_ma`` + ``logic_ma``, the latter from OpenSTA's power
        report on the synthesised sequencer (the flow is not built yet).
+
+Review of the first landing
+---------------------------
+
+These cases were found by simulating the landed schematics. Each fix was made at its cause
+and is covered by a bench or test that would show the case again.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 9 28 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - COMPARATOR_CASE
+     - serious
+     - COMPARATOR_FIX
+     - COMPARATOR_COVER
+   * - 2
+     - The second amplify phase had another gain than the first (-0.20 % at tt, -0.49 % at
+       ff_cold), not from settling. The hold switch left residue-dependent charge on the
+       floating summing nodes at the end of phase 2, and the amp switch at the end of phase 1.
+     - serious
+     - Hold switches at 0.7 um and amp switches at 2 um; the OTA cascodes were widened in the
+       same change (case 5).
+     - ``residue_transfer``; project rows ``transfer_gain_difference`` (0.1 % at most) and
+       ``transfer_fit_error`` (0.25 LSB at most) at every corner.
+   * - 3
+     - The block coefficients came from reltol 1e-4 and the whole circuit from reltol 1e-3
+       with bypass; the x2 gains differed by 0.34 % at ff_cold.
+     - serious
+     - Both runs share one set of settings. Converged runs showed that 0.27 % of the gap came
+       from the block's ideal control edges, so the block now runs through the real clock
+       generator and decode. The calibration conversions still differ from the block by up to
+       0.13 % and stay pending.
+     - ``adc_dc`` prints ``x2_gain_gap_pct``; project row ``x2_gain_agreement`` (pending);
+       ``doc/failures/adc-dc-block-coefficients.md``.
+   * - 4
+     - The co-simulation stopped with a time reversal in the Icarus shim at tt with other DC
+       levels.
+     - serious
+     - The sequencer's d_cosim delay (2 ns) covers the largest transient step, so ngspice never
+       shortens a step that Icarus has passed; the logic clock moved 1 to 2 ns earlier to keep
+       the logic edges 5 ns from the early phases.
+     - ``adc_dc`` refuses a shorter delay (``tests/test_adc_dc.py``); ``make levels`` converts
+       sixteen other levels at tt, outside CI.
+   * - 5
+     - The OTA's gain at ±0.5 V per side fell to 38.6 to 47 dB whenever it was hot at
+       1.71 V, not at ss_hot alone.
+     - moderate
+     - Cascodes three times wider, their bias moved towards them, output branches at 160 uA.
+     - Project row ``ota_swing_gain`` at every corner; the crossings table in the datasheet.
+   * - 6
+     - ``mdac_settling`` and ``ota_loop`` took an ideal 20 uA and 0.3 V where the bias block
+       gives 13.8 uA and 0.264 V at ss_cold.
+     - moderate
+     - Both benches are driven from the ``bias`` block.
+     - ``residue_settling``, ``phase_margin``, ``cm_phase_margin`` at every corner.
+   * - 7
+     - The sequencer's bridges drove 1.8 V and switched at 0.9 V at every supply.
+     - minor
+     - The bridges take ``{vdd}`` and ``{vdd/2}``.
+     - ``spice/adc.spice``; every ``adc_dc`` corner.
+   * - 8
+     - The clock generator's kit cells had no junction areas; ``nonoverlap_max`` was 0.92 ns at
+       ss_cold and became 1.18 ns once they had.
+     - minor
+     - The kit cells are simulated from their extracted layout (``parasitics = "c"``), and the
+       non-overlap chain is two inverters instead of six.
+     - ``nonoverlap_min`` and ``nonoverlap_max`` at every corner.
+   * - 9
+     - A clean-clone CI run on a loaded machine failed by the 20-minute time-out of ``adc_dc``.
+     - moderate
+     - ``adc_dc`` keeps to about 5 to 8 CPU-minutes a corner and its time-out is 30 minutes.
+     - ``adc_dc.cpu_s`` at every corner; the CI log.
+   * - 10
+     - The README gave no run times, listed the stretch rows as pending, and did not mention
+       ``make test``; ``.ci/run`` built an unused file and installed into the machine's Python.
+     - minor
+     - README rewritten; ``.ci/run`` installs into a virtual environment under ``build/`` and
+       builds only what sign-off reads.
+     - ``.ci/run`` on a clean clone with an empty HOME.
