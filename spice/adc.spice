@@ -1,6 +1,7 @@
 * Cyclic ADC top level
 * The sequencer runs in Icarus through d_cosim; sequencer.vvp must be built in the working folder.
 .include spice/mdac.spice
+.include spice/comparators.spice
 
 .subckt adc vinp vinn vrefp vrefn clk pd cal valid caldone vdd vss
 
@@ -15,24 +16,9 @@ xmdac vinp vinn calp caln vrefp vrefn vcm vcmi ph1 ph2 smp smpcal tops amp c1out
 * calibration levels and comparator thresholds
 xcaldac vrefp vrefn selp seln selz selh calp caln thp thn vcm vdd vss caldac
 
-* comparators at +Vref/4 and -Vref/4
-xcmph cinp cinn thp thn cmpclk qh qhb vdd vss comparator
-xcmpl cinp cinn thn thp cmpclk ql qlb vdd vss comparator
-
-* comparator input selectors, LVT gates near 1.2 kohm
-* The strobe's kickback flips a decision made through 7 to 10 kohm, so these gates stay wide.
-xnres_p outp cmpres cinp vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpres_p outp cmpresb cinp vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xnres_n outn cmpres cinn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpres_n outn cmpresb cinn vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xnvin_p vinp cmpvin cinp vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpvin_p vinp cmpvinb cinp vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xnvin_n vinn cmpvin cinn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpvin_n vinn cmpvinb cinn vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xncal_p calp cmpcal cinp vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpcal_p calp cmpcalb cinp vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xncal_n caln cmpcal cinn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpcal_n caln cmpcalb cinn vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* comparators at +Vref/4 and -Vref/4 with their input selectors
+xcmp outp outn vinp vinn calp caln thp thn cmpres cmpresb cmpvin cmpvinb cmpcal cmpcalb cmpclk
++ qh qhb ql qlb vdd vss comparators
 
 * switch decode
 xdec ph1 ph2 ph1e ph2e run first0 samp0 samp11 rst calmode qh qhb ql
@@ -54,10 +40,6 @@ abr_out [run_d first0_d samp0_d samp11_d rst_d calmode_d selp_d seln_d selz_d se
 * wire estimates
 cw_outp outp vss 30f
 cw_outn outn vss 30f
-cw_cinp cinp vss 15f
-cw_cinn cinn vss 15f
-cw_qh qh vss 10f
-cw_ql ql vss 10f
 cw_ph1 ph1 vss 30f
 cw_ph2 ph2 vss 30f
 cw_ph1e ph1e vss 30f

@@ -58,3 +58,4 @@ cwop op vss 2f
 cwset set vss 1f
 cwrst rst vss 1f
 .ends
+

@@ -68,6 +68,32 @@ xfn q gb x vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 p
 xfp q g x vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 .ends decode_latch
 
+* comparator strobe, about 6 ns into phase 2
+* The rising edge waits for C1, which rejoins the output as phase 2 starts, to settle on the
+* residue. The RC of res_high_po and MIM tracks the logic clock's own delay over the corners,
+* so the digit is latched well before the sequencer reads it. The falling edge follows ph2.
+.subckt decode_strobe ph2 cmpclk vdd vss
+xin ph2 ph2b vdd vss decode_inv
+
+* delay, 26 kohm and 0.2 pF
+xr1 ph2b rc1 vss sky130_fd_pr__res_high_po w=1 l=24
+xr2 rc1 rc2 vss sky130_fd_pr__res_high_po w=1 l=24
+xr3 rc2 rc vss sky130_fd_pr__res_high_po w=1 l=24
+xc rc vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+
+* Schmitt restore of the slow edge, inverting
+xtrigp1 trigp rc vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtrigp2 late rc trigp vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtrign1 trign rc vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtrign2 late rc trign vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtrigpf trigp late vss vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xtrignf trign late vdd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* strobe while ph2 and its delayed copy are both high
+xgate ph2 late cmpclk_n vdd vss decode_nand2
+xdrive cmpclk_n cmpclk vdd vss decode_drv
+.ends decode_strobe
+
 .subckt decode ph1 ph2 ph1e ph2e run first0 samp0 samp11 rst calmode qh qhb ql
 + smp smpcal tops amp c1out c2out dacp dacn dacz chtrk chhold orst
 + cmpres cmpresb cmpvin cmpvinb cmpcal cmpcalb cmpclk vdd vss
@@ -118,8 +144,7 @@ xcvin samp0_bn calmode cmpvin vdd vss decode_nor2
 xcvinb cmpvin cmpvinb vdd vss decode_inv
 xccal samp0_bn cal_n cmpcal vdd vss decode_nor2
 xccalb cmpcal cmpcalb vdd vss decode_inv
-xcclk_n ph2 cmpclk_n vdd vss decode_inv
-xcclk cmpclk_n cmpclk vdd vss decode_drv
+xstrobe ph2 cmpclk vdd vss decode_strobe
 
 * wire estimates, 200 um runs to the MDAC switch drivers
 cw_smp smp vss 20f
