@@ -1,4 +1,5 @@
 * Comparator decision time and threshold
+.include spice/comparators.spice
 
 .param vcm={(vrefp+vrefn)/2}
 .param vth={(vrefp-vrefn)/4}
@@ -41,12 +42,23 @@ vstepn stn cmn pwl(0 {-vth/2}
 + {tstrobe+4*period+25n} -0.5 {tstrobe+4*period+26n} 0.5)
 vtrimp inps stp 0
 vtrimn inns stn 0
-rinp inps inp 1k
-rinn inns inn 1k
-cresp inp 0 1p
-cresn inn 0 1p
 
-xdut inp inn thp thn clk q qb vddc 0 comparator
+* residue node of the MDAC in hold, then the comparators behind their selectors
+rinp inps outp 1k
+rinn inns outn 1k
+cresp outp 0 1p
+cresn outn 0 1p
+vvinp vinp_s 0 {vcm}
+vvinn vinn_s 0 {vcm}
+rvinp vinp_s vinp 50
+rvinn vinn_s vinn 50
+vcal cal 0 {vcm}
+von on_s 0 {vdd}
+voff off_s 0 0
+ron on_s on 500
+roff off_s off 500
+xcmp outp outn vinp vinn cal cal thp thn on off off on off on clk
++ q qb ql qlb vddc 0 comparators
 
 * decode load on each output: four minimum inverters and 10 fF of wire
 .subckt loadinv a y vdd vss
@@ -67,7 +79,7 @@ cwqb qb 0 10f
 
 .control
 set num_threads=1
-save v(clk) v(q) v(qb) v(inp) v(inn) v(inps) v(inns) v(thp) v(thn) v(vddc) i(vddc)
+save v(clk) v(q) v(qb) v(xcmp.cinp) v(xcmp.cinn) v(inps) v(inns) v(thp) v(thn) v(vddc) i(vddc)
 
 * keep search state in the constant plot, dropping each search run
 let vsupply = 0
@@ -135,7 +147,7 @@ let supply_ua = -iavg * 1e6
 
 * kick on the residue while the +od decision settles
 let window = (time gt t2) * (time lt t2 + 5n)
-let kick = abs((v(inp) - v(inn)) - (v(inps) - v(inns))) * window
+let kick = abs((v(xcmp.cinp) - v(xcmp.cinn)) - (v(inps) - v(inns))) * window
 let kickback_mv = 1000 * vecmax(kick)
 
 echo "decision_ns = $&decision_ns"

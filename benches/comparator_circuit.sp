@@ -208,6 +208,8 @@ while m < 11
   let m = m + 1
 end
 
+rusage totcputime
+
 * thresholds and their worst distance from Vref/4, bracket width included
 let threshold_first_pos_mv = 500 * (below_first_pos + above_first_pos)
 let threshold_first_neg_mv = 500 * (below_first_neg + above_first_neg)
