@@ -1,6 +1,7 @@
 * Comparator thresholds behind the MDAC
 .include spice/mdac.spice
 .include spice/comparators.spice
+.include spice/decode.spice
 * Gear and a 0.5 ns step limit: with trapezoidal steps, device bypass or 1 ns steps, the
 * StrongARM latches sometimes raised set and rst together and kept a stale digit.
 .option reltol=1e-3 klu method=gear
@@ -9,7 +10,6 @@
 .param vref={vrefp-vrefn}
 .param tp=41.6667n
 .param t0=20n
-.param tq={tp/2+11n}
 .param tr=100p
 
 * searches, a warm-up conversion and then five steps, 32 mV halved each time
@@ -36,40 +36,66 @@ xbias pd ib1 ib2 vcmi vdd 0 bias
 rib2 ib2 vdd 10k
 xcal vrefp vrefn 0 0 0 0 calp caln thp thn vcm vdd 0 caldac
 
-* phases at the clock generator's nominal edges, through its drivers' 100 ohm
-vph1 ph1_s 0 pulse(0 {vdd} {t0+0.6n} {tr} {tr} {tp/2-1n} {tp})
-vph1e ph1e_s 0 pulse(0 {vdd} {t0+0.6n} {tr} {tr} {tp/2-1.3n} {tp})
-vph2 ph2_s 0 pulse(0 {vdd} {t0+tp/2+0.6n} {tr} {tr} {tp/2-1n} {tp})
-vph2e ph2e_s 0 pulse(0 {vdd} {t0+tp/2+0.6n} {tr} {tr} {tp/2-1.3n} {tp})
-rph1 ph1_s ph1 100
-rph1e ph1e_s ph1e 100
-rph2 ph2_s ph2 100
-rph2e ph2e_s ph2e 100
+* phase edges within a clock, the clock generator's nominal figures
+.param ta=0.6n
+.param tb={tp/2-0.3n}
+.param tbe={tp/2-0.6n}
+.param tc={tp/2+0.6n}
+.param td2={tp-0.3n}
+.param tde={tp-0.6n}
 
-* sequencer bits through 2 kohm, changed near the middle of phase 2
-* Each conversion is clock 0 (sample, reset, first digit on VIN) and clock 1 (amplify, hold,
-* digit on the residue). Clock 11 is left out, so C1 and C2 track VIN in phase 1 alone.
-vsamp samp_s 0 pulse(0 {vdd} {t0+tq-tp} {tr} {tr} {tp-tr} {2*tp})
-vrun run_s 0 pulse(0 {vdd} {t0+tq} {tr} {tr} {tp-tr} {2*tp})
+* switch lines of a two-clock conversion, through 500 ohm drivers
+* Clock 0 samples VIN, resets the OTA and strobes the first digit on VIN. Clock 1 amplifies,
+* holds and strobes on the residue. Clock 11 is left out, so C1 and C2 track in phase 1 alone.
+vph1 ph1_s 0 pulse(0 {vdd} {t0+ta} {tr} {tr} {tb-ta-tr} {tp})
+vph2 ph2_s 0 pulse(0 {vdd} {t0+tc} {tr} {tr} {td2-tc-tr} {tp})
+vtrk chtrk_s 0 pulse(0 {vdd} {t0+ta} {tr} {tr} {tbe-ta-tr} {tp})
+vhold chhold_s 0 pulse(0 {vdd} {t0+tc} {tr} {tr} {td2-tc-tr} {tp})
+vrst rst_s 0 pulse(0 {vdd} {t0+ta} {tr} {tr} {tb-ta-tr} {2*tp})
+vsmp smp_s 0 pulse(0 {vdd} {t0+ta} {tr} {tr} {tb-ta-tr} {2*tp})
+vamp amp_s 0 pulse(0 {vdd} {t0+tp+ta} {tr} {tr} {tb-ta-tr} {2*tp})
+vc1 c1out_s 0 pulse(0 {vdd} {t0+tp+tc} {tr} {tr} {td2-tc-tr} {2*tp})
+vc2 c2out_s 0 pwl(0 0 {tp+ta} 0 {tp+ta+tr} {vdd} {tp+tb} {vdd} {tp+tb+tr} 0
++ {tp+tc} 0 {tp+tc+tr} {vdd} {tp+td2} {vdd} {tp+td2+tr} 0 {2*tp} 0) r=0 td={t0}
+vtops tops_s 0 pwl(0 0 {ta} 0 {ta+tr} {vdd} {tbe} {vdd} {tbe+tr} 0
++ {tp+tc} 0 {tp+tc+tr} {vdd} {tp+tde} {vdd} {tp+tde+tr} 0 {2*tp} 0) r=0 td={t0}
 vlow low_s 0 0
-rsamp samp_s samp0 2k
-rrst samp_s rst 2k
-rrun run_s run 2k
-rlow low_s low 2k
+rph1 ph1_s ph1 500
+rph2 ph2_s ph2 500
+rtrk chtrk_s chtrk 500
+rhold chhold_s chhold 500
+rrst rst_s rst 500
+rsmp smp_s smp 500
+ramp amp_s amp 500
+rc1 c1out_s c1out 500
+rc2 c2out_s c2out 500
+rtops tops_s tops 500
+rsmpcal low_s smpcal 500
+rdacz low_s dacz 500
 
-* switch decode and strobe
-xdec ph1 ph2 ph1e ph2e run low samp0 low rst low dh dhb dl
-+ smp smpcal tops amp c1out c2out dacp dacn dacz chtrk chhold orst
-+ cmpres cmpresb cmpvin cmpvinb cmpcal cmpcalb cmpclk vdd 0 decode
-
-* first digit as the DAC sees it: +1 in the first search, then -1
+* first digit as the DAC uses it: +1 in the first search, then -1
 .param tswap={t0+2*tp*(warm+steps)+tp/2+5n}
-vdh dh_s 0 pwl(0 {vdd} {tswap} {vdd} {tswap+tr} 0)
-vdhb dhb_s 0 pwl(0 0 {tswap} 0 {tswap+tr} {vdd})
-vdl dl_s 0 pwl(0 {vdd} {tswap} {vdd} {tswap+tr} 0)
-rdh dh_s dh 2k
-rdhb dhb_s dhb 2k
-rdl dl_s dl 2k
+vdacen dacen 0 pulse(0 {vdd} {t0+tp+ta} {tr} {tr} {tb-ta-tr} {2*tp})
+bdacp dacp_s 0 v=v(dacen)*(time<tswap)
+bdacn dacn_s 0 v=v(dacen)*(time>tswap)
+rdacp dacp_s dacp 500
+rdacn dacn_s dacn 500
+
+* comparator selectors, VIN in clock 0 and the residue in clock 1
+vcvin cmpvin_s 0 pulse(0 {vdd} {t0+ta+0.2n} {tr} {tr} {tp-tr} {2*tp})
+vcvinb cmpvinb_s 0 pulse({vdd} 0 {t0+ta+0.2n} {tr} {tr} {tp-tr} {2*tp})
+vcres cmpres_s 0 pulse(0 {vdd} {t0+tp+ta+0.2n} {tr} {tr} {tp-tr} {2*tp})
+vcresb cmpresb_s 0 pulse({vdd} 0 {t0+tp+ta+0.2n} {tr} {tr} {tp-tr} {2*tp})
+vhigh high_s 0 {vdd}
+rcvin cmpvin_s cmpvin 500
+rcvinb cmpvinb_s cmpvinb 500
+rcres cmpres_s cmpres 500
+rcresb cmpresb_s cmpresb 500
+rccal low_s cmpcal 500
+rccalb high_s cmpcalb 500
+
+* strobe from phase 2, as the decode makes it
+xstrobe ph2 cmpclk vdd 0 decode_strobe
 
 * binary searches, one integrator each
 * The first search steps VIN about +Vref/4 on qh in clock 0 and the residue about -Vref/4
@@ -107,15 +133,16 @@ rvinn vinn_s vinn 50
 xcmp outp outn vinp vinn calp caln thp thn cmpres cmpresb cmpvin cmpvinb cmpcal cmpcalb cmpclk
 + qh qhb ql qlb vdd 0 comparators
 xmdac vinp vinn calp caln vrefp vrefn vcm vcmi ph1 ph2 smp smpcal tops amp c1out c2out
-+ dacp dacn dacz chtrk chhold orst ib1 outp outn vdd 0 mdac
++ dacp dacn dacz chtrk chhold rst ib1 outp outn vdd 0 mdac
 
-* wire estimates as in the top level
+* digit loads of the decode and wire estimates as in the top level
+xlqh qh lqh vdd 0 decode_inv
+xlqhb qhb lqhb vdd 0 decode_inv
+xlql ql lql vdd 0 decode_inv
+xlqlb qlb lqlb vdd 0 decode_inv
 cw_outp outp 0 30f
 cw_outn outn 0 30f
-cw_ph1 ph1 0 30f
 cw_ph2 ph2 0 30f
-cw_ph1e ph1e 0 30f
-cw_ph2e ph2e 0 30f
 cw_vcm vcm 0 50f
 cw_vcmi vcmi 0 50f
 
