@@ -3,8 +3,9 @@
 .include spice/comparators.spice
 .include spice/decode.spice
 * Gear and a 0.5 ns step limit: with trapezoidal steps, device bypass or 1 ns steps, the
-* StrongARM latches sometimes raised set and rst together and kept a stale digit.
-.option reltol=1e-3 klu method=gear
+* StrongARM latches sometimes raised set and rst together and kept a stale digit, and
+* reltol=1e-3 moved the first threshold by 18 mV at ss_hot.
+.option klu method=gear
 
 .param vcm={(vrefp+vrefn)/2}
 .param vref={vrefp-vrefn}

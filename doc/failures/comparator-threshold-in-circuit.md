@@ -1,0 +1,35 @@
+# Comparator thresholds moved in the circuit
+
+## Seen
+
+In whole-circuit runs at tt, inputs of +0.26 to +0.34 Vref gave D1 = 0, and the thresholds sat near +0.35 and -0.31 Vref, depending on history. A block deck of the MDAC with both comparators and their selectors decided held residues of -0.34 to -0.38 Vref as 0 in cycles 2 to 11 at tt, ss_hot and ff_cold. The `comparator` testbench still read 249 mV, because it put 1 pF straight on the comparator inputs.
+
+With the inputs loaded as in the circuit (1 kohm and 1 pF for the residue node, then the input selector), the same testbench on the old comparator front found the +Vref/4 threshold above 314 mV at tt, the end of its search, and no decision at 5 mV overdrive within 80 ns.
+
+## Cause
+
+There were two causes.
+
+- The signal pair's gates sit on about 40 fF behind the 1.2 kohm input selector, while the threshold pair's gates sat on the 1 pF threshold taps. At the strobe the signal gates dropped 38 mV in common mode and the threshold gates 8 mV, so the two pairs left their common mode and the pair with the lower gates lost gain.
+- The strobe was phase 2 itself, and in cycles 2 to 11 C1 rejoins the output on the same edge. C1 comes from its DAC level, so its bottom plate dragged the comparator inputs by up to 0.4 V within 0.5 ns. At tt the held residue settled by about 1.1 ns a decade after the first nanosecond (23 mV off at 4 ns, 3.7 mV at 6 ns, 0.6 mV at 8 ns).
+
+## Fix
+
+The comparators and their selectors now form one subcircuit, `comparators` in `spice/comparators.spice`, which the top level and the benches include. Each threshold net reaches its gates through a copy of the input selectors: one transmission gate that is always on and two that are always off, with the same wire load. Both pairs then see the same resistance, junctions and overlap, and the strobe's kick moves them alike.
+
+The strobe (`decode_strobe` in `spice/decode.spice`) now rises about 6 ns into phase 2 and still falls with it. Phase 2 is delayed by 26 kohm of res_high_po and 0.2 pF of MIM and restored by a Schmitt trigger, as the logic clock is, so the two delays track over the corners. The digit is latched before the logic clock rises, with 1.9 ns to spare at ff_cold, 3.1 ns at tt, 3.7 ns at ss_hot and 2.6 ns at ss_cold (`dac_timing` decks with the logic clock's edge measured as well). The decode's DAC gating on phase 1 is unchanged, and `dac_quiet_v` stays below 0.01 V at every corner.
+
+## How it is checked
+
+`comparator_circuit` places both comparators behind their selectors, with the MDAC block, the calibration DAC's threshold string, the bias and the decode's strobe cell. Each conversion is two clocks: clock 0 samples VIN and strobes the first digit on VIN, and clock 1 amplifies and strobes on the held residue after C1 rejoins the output. Binary searches of five steps (32 mV halved each time) find the +Vref/4 and -Vref/4 thresholds for the first digit and for a later digit. The later searches force D1 = -1 (for +Vref/4) and D1 = +1 (for -Vref/4), so that C1 comes from the far reference. The testbench prints each threshold and `threshold_error_mv`, the largest distance of the search brackets from Vref/4.
+
+| Corner | First +Vref/4 | First -Vref/4 | Later +Vref/4 | Later -Vref/4 | Error | Strobe delay |
+|---|---|---|---|---|---|---|
+| tt | TT1 | TT2 | TT3 | TT4 | TT5 | TT6 |
+| ss_hot | SH1 | SH2 | SH3 | SH4 | SH5 | SH6 |
+| ss_cold | SC1 | SC2 | SC3 | SC4 | SC5 | SC6 |
+| ff_cold | FC1 | FC2 | FC3 | FC4 | FC5 | FC6 |
+
+Thresholds and errors are in mV and the strobe delay is in ns from phase 2.
+
+Note that this testbench needs accurate integration. With trapezoidal steps, device bypass or 1 ns steps, the StrongARM latches sometimes raised set and rst together and kept a stale digit, and reltol=1e-3 moved the first +Vref/4 threshold by 18 mV at ss_hot. The testbench therefore runs Gear integration at the default reltol with steps of at most 0.5 ns.
