@@ -7,7 +7,7 @@
 .param tstrobe=10n
 .param od=5m
 
-* supplies, the comparator on its own source
+* supplies, both comparators on their own source
 vddc vddc 0 {vdd}
 vddl vddl 0 {vdd}
 

@@ -58,4 +58,3 @@ cwop op vss 2f
 cwset set vss 1f
 cwrst rst vss 1f
 .ends
-

@@ -4,7 +4,7 @@
 
 In whole-circuit runs at tt, inputs of +0.26 to +0.34 Vref gave D1 = 0, and the thresholds sat near +0.35 and -0.31 Vref, depending on history. A block deck of the MDAC with both comparators and their selectors decided held residues of -0.34 to -0.38 Vref as 0 in cycles 2 to 11 at tt, ss_hot and ff_cold. The `comparator` testbench still read 249 mV, because it put 1 pF straight on the comparator inputs.
 
-With the inputs loaded as in the circuit (1 kohm and 1 pF for the residue node, then the input selector), the same testbench on the old comparator front found the +Vref/4 threshold above 314 mV at tt, the end of its search, and no decision at 5 mV overdrive within 80 ns.
+With the inputs loaded as in the circuit (1 kohm and 1 pF for the residue node, then the input selector), the same testbench on the old comparator front found the +Vref/4 threshold above 314 mV at tt, the end of its search, and decided a 5 mV overdrive the wrong way. The in-circuit testbench described below, run at tt on the old comparator front, found all four thresholds beyond 310 mV from zero, the end of its searches.
 
 ## Cause
 
@@ -21,14 +21,14 @@ The strobe (`decode_strobe` in `spice/decode.spice`) now rises about 6 ns into p
 
 ## How it is checked
 
-`comparator_circuit` places both comparators behind their selectors, with the MDAC block, the calibration DAC's threshold string, the bias and the decode's strobe cell. Each conversion is two clocks: clock 0 samples VIN and strobes the first digit on VIN, and clock 1 amplifies and strobes on the held residue after C1 rejoins the output. Binary searches of five steps (32 mV halved each time) find the +Vref/4 and -Vref/4 thresholds for the first digit and for a later digit. The later searches force D1 = -1 (for +Vref/4) and D1 = +1 (for -Vref/4), so that C1 comes from the far reference. The testbench prints each threshold and `threshold_error_mv`, the largest distance of the search brackets from Vref/4.
+`comparator_circuit` places both comparators behind their selectors, with the MDAC block, the calibration DAC's threshold string, the bias and the decode's strobe cell. Each conversion is two clocks: clock 0 samples VIN and strobes the first digit on VIN, and clock 1 amplifies and strobes on the held residue after C1 rejoins the output. Binary searches of five steps (32 mV halved each time) find the +Vref/4 and -Vref/4 thresholds for the first digit and for a later digit. The later searches force D1 = -1 (for +Vref/4) and D1 = +1 (for -Vref/4), so that C1 comes from the far reference. The testbench prints each threshold and `threshold_error_mv`, the largest distance of either end of a search bracket from Vref/4, so it includes the last step of 2 mV.
 
 | Corner | First +Vref/4 | First -Vref/4 | Later +Vref/4 | Later -Vref/4 | Error | Strobe delay |
 |---|---|---|---|---|---|---|
-| tt | TT1 | TT2 | TT3 | TT4 | TT5 | TT6 |
-| ss_hot | SH1 | SH2 | SH3 | SH4 | SH5 | SH6 |
-| ss_cold | SC1 | SC2 | SC3 | SC4 | SC5 | SC6 |
-| ff_cold | FC1 | FC2 | FC3 | FC4 | FC5 | FC6 |
+| tt | 248.1 | -251.9 | 251.0 | -251.1 | 4.0 | 6.21 |
+| ss_hot | 252.0 | -252.0 | 250.8 | -246.8 | 4.9 | 7.66 |
+| ss_cold | 248.0 | -248.0 | 250.3 | -250.5 | 3.8 | 9.20 |
+| ff_cold | 247.9 | -252.0 | 251.2 | -251.2 | 4.3 | 4.82 |
 
 Thresholds and errors are in mV and the strobe delay is in ns from phase 2.
 
