@@ -30,6 +30,6 @@ The strobe (`decode_strobe` in `spice/decode.spice`) now rises about 6 ns into p
 | ss_cold | 248.0 | -248.0 | 250.3 | -250.5 | 3.8 | 9.20 |
 | ff_cold | 247.9 | -252.0 | 251.2 | -251.2 | 4.3 | 4.82 |
 
-Thresholds and errors are in mV and the strobe delay is in ns from phase 2.
+Thresholds and errors are in mV and the strobe delay is in ns from phase 2. Each corner took about one minute of CPU time. Over ten fixed-seed mismatch samples at tt, `threshold_error_mv` ranged from 8.4 mV to 31.3 mV, with a mean plus three sigma of 38.2 mV.
 
 Note that this testbench needs accurate integration. With trapezoidal steps, device bypass or 1 ns steps, the StrongARM latches sometimes raised set and rst together and kept a stale digit, and reltol=1e-3 moved the first +Vref/4 threshold by 18 mV at ss_hot. The testbench therefore runs Gear integration at the default reltol with steps of at most 0.5 ns.
