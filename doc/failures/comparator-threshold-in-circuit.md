@@ -33,3 +33,7 @@ The strobe (`decode_strobe` in `spice/decode.spice`) now rises about 6 ns into p
 Thresholds and errors are in mV and the strobe delay is in ns from phase 2. Each corner took about one minute of CPU time. Over ten fixed-seed mismatch samples at tt, `threshold_error_mv` ranged from 8.4 mV to 31.3 mV, with a mean plus three sigma of 38.2 mV.
 
 Note that this testbench needs accurate integration. With trapezoidal steps, device bypass or 1 ns steps, the StrongARM latches sometimes raised set and rst together and kept a stale digit, and reltol=1e-3 moved the first +Vref/4 threshold by 18 mV at ss_hot. The testbench therefore runs Gear integration at the default reltol with steps of at most 0.5 ns.
+
+## Whole converter
+
+The `adc_dc` run at tt with this design failed under its own simulator options (trapezoidal steps, device bypass and steps of up to 2 ns). Icarus reported time reversals at the logic clock of two conversions, and most digit pairs held the high comparator's bit set with the low one clear, which a working pair never gives. The strobe now falls in a quiet part of phase 2, far from the clock edges where the simulator takes short steps, so the latches meet the same numerical fault as in the threshold testbench. The same deck rerun with Gear integration, no bypass and steps of at most 0.5 ns gave valid digits in every conversion, no time reversal, and a largest error of 0.55 LSB over the eight levels and the calibration conversions, with +0.26 Vref converted with D1 = +1. That run took 941 s of CPU time, against the 8 minutes planned for `adc_dc`.
