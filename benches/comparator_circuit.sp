@@ -98,7 +98,8 @@ rccalb high_s cmpcalb 500
 * strobe from phase 2, as the decode makes it
 xstrobe ph2 cmpclk vdd 0 decode_strobe
 
-* binary searches, one integrator each
+* binary searches, one 1 nF integrator each
+* Each window moves its integrator by one pitch, down when the digit read is high.
 * The first search steps VIN about +Vref/4 on qh in clock 0 and the residue about -Vref/4
 * on ql in clock 1, with D1 = +1 so that C1 rejoins the output from the far reference.
 * The second does the same about -Vref/4 on ql and +Vref/4 on qh with D1 = -1.
@@ -235,8 +236,6 @@ while m < 11
   echo "step $&m vin $&vin qh $&qhfirst ql $&qlfirst residue $&res qh $&qhlater ql $&qllater"
   let m = m + 1
 end
-
-rusage totcputime
 
 * thresholds and their worst distance from Vref/4, bracket width included
 let threshold_first_pos_mv = 500 * (below_first_pos + above_first_pos)
