@@ -157,3 +157,16 @@ def test_block_gains_without_edges_fail():
     data["ph2e"] = np.zeros_like(data["time"])
     with pytest.raises(SystemExit):
         adc_dc.block_gains(data, 1.8, 4)
+
+
+def test_step_guide_corners_fall_in_phase_2():
+    stop = adc_dc.FIRST_EDGE + 3.5 * adc_dc.PERIOD
+    line = adc_dc.step_guide(stop).split("\n")[0]
+    values = [float(item) for item in line[line.index("(") + 1:line.index(")")].split()]
+    times = values[0::2][1:]
+    per_clock = round(adc_dc.GUIDE_SPAN / adc_dc.GUIDE_STEP) + 1
+    assert len(times) == 3 * per_clock
+    assert all(later > earlier for earlier, later in zip(times, times[1:]))
+    for when in times:
+        into = (when - adc_dc.FIRST_EDGE) % adc_dc.PERIOD
+        assert adc_dc.PERIOD / 2 + 4e-9 < into < adc_dc.PERIOD

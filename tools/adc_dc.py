@@ -28,6 +28,13 @@ LEVELS = (0.95, -0.95, 0.26, 0.24, -0.24, -0.26, 0.6, -0.45)
 OPTIONS = ".option reltol=1e-3 klu bypass=1"
 MAX_STEP = 2e-9
 
+# Forced time points from 4.5 to 12.5 ns into every phase 2, where the comparator strobe and the
+# logic clock snap out of their RC delays through Schmitt triggers. Across a 2 ns step the snap
+# lands anywhere in the step and the StrongARM latches can stay unresolved.
+GUIDE_START = 4.5e-9
+GUIDE_SPAN = 8e-9
+GUIDE_STEP = 0.5e-9
+
 # Calibration conversions in the sequencer's order, with their known inputs
 CAL_KINDS = (("x2_pos", 0.25), ("x2_neg", -0.25), ("x2_zero", 0.0), ("half", 0.5))
 
@@ -289,7 +296,23 @@ def whole_circuit(work, corner, levels):
 def transient(stop):
     """Control lines of a transient run, the same for the block and the whole circuit."""
     # XSPICE devices drop trtol to 1 unless told otherwise, which triples the time points
-    return [OPTIONS, ".control", "set xtrtol=7", f"tran 0.2n {stop:.5e} 0 {MAX_STEP:.3e}"]
+    return [OPTIONS, step_guide(stop), ".control", "set xtrtol=7", f"tran 0.2n {stop:.5e} 0 {MAX_STEP:.3e}"]
+
+
+def step_guide(stop):
+    """A source whose corners make ngspice step finely through every strobe and logic-clock edge.
+
+    It drives only its own resistor.
+    """
+    points = [(0.0, 0.0)]
+    clock = 0
+    while FIRST_EDGE + clock * PERIOD + schedule.PH2_RISE + GUIDE_START + GUIDE_SPAN < stop:
+        begin = FIRST_EDGE + clock * PERIOD + schedule.PH2_RISE + GUIDE_START
+        count = round(GUIDE_SPAN / GUIDE_STEP)
+        points += [(begin + step * GUIDE_STEP, 1e-3 * (step % 2)) for step in range(count + 1)]
+        clock += 1
+    text = " ".join(f"{when:.5e} {level:g}" for when, level in points)
+    return f"vguide guide 0 pwl({text})\nrguide guide 0 1meg"
 
 
 def clock_count(levels):
