@@ -520,8 +520,8 @@ def switches(x, side, group):
     outputs = [
         lambda x: tg(x, "xso2", c2b, out, "c2out", a + "c2out_b"),
         lambda x: tg(x, "xso1", c1b, out, "c1out", a + "c1out_b"),
-        lambda x: mos(x, "nfet_01v8_lvt", w=8, l=0.15, nf=1, d=top, g="amp", s=summ, b="vss") + GAP,
-        lambda x: mos(x, "nfet_01v8_lvt", w=8, l=0.15, nf=1, d=chb, g="chhold", s=summ, b="vss") + GAP,
+        lambda x: mos(x, "nfet_01v8_lvt", w=2, l=0.15, nf=1, d=top, g="amp", s=summ, b="vss") + GAP,
+        lambda x: mos(x, "nfet_01v8_lvt", w=0.7, l=0.15, nf=1, d=chb, g="chhold", s=summ, b="vss") + GAP,
         lambda x: mos(x, "nfet_01v8_lvt", w=4, l=0.15, nf=1, d=summ, g="rst", s="vcmi", b="vss") + GAP,
     ]
     steps = inputs if group == "inputs" else outputs
@@ -542,7 +542,7 @@ def controls(x, signals):
 def ota_loads(x):
     """PMOS loads, interdigitated, and the tail."""
     o = "xota_"
-    x = mos_pair(x, "pfet_01v8", w=660, l=1, nf=40, d_a=o + "pn", d_b=o + "pp", g_a="ibias", g_b="ibias",
+    x = mos_pair(x, "pfet_01v8", w=480, l=1, nf=40, d_a=o + "pn", d_b=o + "pp", g_a="ibias", g_b="ibias",
                  s="vdd", b="vdd") + GAP  # xm11, xm12
     return mos(x, "pfet_01v8", w=660, l=0.5, nf=40, d=o + "tail", g=o + "vbt", s="vdd", b="vdd") + GAP  # xmt
 
@@ -550,21 +550,21 @@ def ota_loads(x):
 def ota_core(x):
     """Cascodes around the interdigitated input pair, the output short and the CM sinks."""
     o = "xota_"
-    x = mos(x, "pfet_01v8", w=300, l=0.5, nf=20, d="outp", g=o + "vbpc", s=o + "pp", b="vdd") + GAP  # xm10
-    x = mos(x, "nfet_01v8", w=100, l=1, nf=10, d="outp", g=o + "vbnc", s=o + "fp", b="vss") + GAP  # xm8
+    x = mos(x, "pfet_01v8", w=900, l=0.5, nf=60, d="outp", g=o + "vbpc", s=o + "pp", b="vdd") + GAP  # xm10
+    x = mos(x, "nfet_01v8", w=300, l=1, nf=30, d="outp", g=o + "vbnc", s=o + "fp", b="vss") + GAP  # xm8
     x = tg(x, "xsro", "outp", "outn", "rst", "xarray_rst_b")
     x = mos_pair(x, "pfet_01v8", w=100, l=0.3, nf=10, d_a=o + "fn", d_b=o + "fp", g_a="sumn", g_b="sump",
                  s=o + "tail", b=o + "tail") + GAP  # xm1, xm2
     x = mos_pair(x, "nfet_01v8", w=24, l=0.5, nf=10, d_a=o + "fn", d_b=o + "fp", g_a="vcmfb", g_b="vcmfb",
                  s="vss", b="vss") + GAP  # xm5_*, xm6_*
-    x = mos(x, "nfet_01v8", w=100, l=1, nf=10, d="outn", g=o + "vbnc", s=o + "fn", b="vss") + GAP  # xm7
-    return mos(x, "pfet_01v8", w=300, l=0.5, nf=20, d="outn", g=o + "vbpc", s=o + "pn", b="vdd") + GAP  # xm9
+    x = mos(x, "nfet_01v8", w=300, l=1, nf=30, d="outn", g=o + "vbnc", s=o + "fn", b="vss") + GAP  # xm7
+    return mos(x, "pfet_01v8", w=900, l=0.5, nf=60, d="outn", g=o + "vbpc", s=o + "pn", b="vdd") + GAP  # xm9
 
 
 def ota_sinks(x):
     """Fixed NMOS sinks, interdigitated."""
     o = "xota_"
-    return mos_pair(x, "nfet_01v8", w=225, l=1, nf=20, d_a=o + "fn", d_b=o + "fp", g_a=o + "vbn", g_b=o + "vbn",
+    return mos_pair(x, "nfet_01v8", w=197, l=1, nf=20, d_a=o + "fn", d_b=o + "fp", g_a=o + "vbn", g_b=o + "vbn",
                     s="vss", b="vss") + GAP  # xm3, xm4
 
 
@@ -578,17 +578,17 @@ def ota_bias(x):
     x = mos(x, "pfet_01v8", w=30, l=0.5, nf=2, d=o + "vbt", g=o + "vbt", s="vdd", b="vdd") + GAP  # xmb8
     x = mos(x, "pfet_01v8", w=60, l=1, nf=4, d=o + "vbnc", g="ibias", s="vdd", b="vdd") + GAP  # xmb2
     x = mos(x, "nfet_01v8", w=10, l=1, nf=1, d=o + "vbnc", g=o + "vbnc", s=o + "nr", b="vss") + GAP  # xmb4
-    x = res_high_po(x, 30, o + "nr", "vss") + GAP  # xrn
+    x = res_high_po(x, 17, o + "nr", "vss") + GAP  # xrn
     x = mos(x, "nfet_01v8", w=14.3, l=1, nf=2, d=o + "vbpc", g=o + "vbn", s="vss", b="vss") + GAP  # xmb5
     x = mos(x, "pfet_01v8", w=30, l=0.5, nf=2, d=o + "vbpc", g=o + "vbpc", s=o + "pr", b="vdd") + GAP  # xmb6
-    x = res_high_po(x, 26, o + "pr", "vdd") + GAP  # xrp
+    x = res_high_po(x, 13, o + "pr", "vdd") + GAP  # xrp
     x = mos(x, "pfet_01v8", w=33, l=0.5, nf=2, d=o + "rtail", g=o + "vbt", s="vdd", b="vdd") + GAP  # xmrt
     x = mos(x, "pfet_01v8", w=10, l=0.3, nf=1, d=o + "rfn", g="vcmi", s=o + "rtail", b=o + "rtail") + GAP  # xmr1
-    x = mos(x, "nfet_01v8", w=22.5, l=1, nf=2, d=o + "rfn", g=o + "vbn", s="vss", b="vss") + GAP  # xmr3
+    x = mos(x, "nfet_01v8", w=19.7, l=1, nf=2, d=o + "rfn", g=o + "vbn", s="vss", b="vss") + GAP  # xmr3
     x = mos(x, "nfet_01v8", w=2.4, l=0.5, nf=1, d=o + "rfn", g="vcmref", s="vss", b="vss") + GAP  # xmr5
-    x = mos(x, "nfet_01v8", w=10, l=1, nf=1, d="vcmref", g=o + "vbnc", s=o + "rfn", b="vss") + GAP  # xmr7
-    x = mos(x, "pfet_01v8", w=30, l=0.5, nf=2, d="vcmref", g=o + "vbpc", s=o + "rpn", b="vdd") + GAP  # xmr9
-    x = mos(x, "pfet_01v8", w=66, l=1, nf=4, d=o + "rpn", g="ibias", s="vdd", b="vdd") + GAP  # xmr11
+    x = mos(x, "nfet_01v8", w=30, l=1, nf=2, d="vcmref", g=o + "vbnc", s=o + "rfn", b="vss") + GAP  # xmr7
+    x = mos(x, "pfet_01v8", w=90, l=0.5, nf=6, d="vcmref", g=o + "vbpc", s=o + "rpn", b="vdd") + GAP  # xmr9
+    x = mos(x, "pfet_01v8", w=48, l=1, nf=4, d=o + "rpn", g="ibias", s="vdd", b="vdd") + GAP  # xmr11
     return mim_row(x, [("vcmref", "vss"), ("vcmref", "vss")], 7.75) + GAP  # xcd1, xcd2
 
 
