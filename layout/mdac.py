@@ -80,7 +80,7 @@ class Canvas:
                                   layer=MET3_LABEL[0], texttype=MET3_LABEL[1]))
 
 
-canvas = Canvas("mdac")
+canvas = None
 
 
 # Contacts and vias
@@ -123,9 +123,9 @@ FLAVOURS = {
 }
 
 
-def mos(x, flavour, w, l, nf, d, g, s, b):
+def mos(x, flavour, w, l, nf, d, g, s, b, stub=False):
     """Draw one device at x; returns the right edge."""
-    return mos_fingers(x, flavour, w / nf, l, ["A"] * nf, {"A": d}, {"A": g}, s, b)
+    return mos_fingers(x, flavour, w / nf, l, ["A"] * nf, {"A": d}, {"A": g}, s, b, stub)
 
 
 def mos_pair(x, flavour, w, l, nf, d_a, d_b, g_a, g_b, s, b):
@@ -135,7 +135,7 @@ def mos_pair(x, flavour, w, l, nf, d_a, d_b, g_a, g_b, s, b):
     return mos_fingers(x, flavour, w / nf, l, order, {"A": d_a, "B": d_b}, {"A": g_a, "B": g_b}, s, b)
 
 
-def mos_fingers(x, flavour, wf, l, order, drains, gates, s, b):
+def mos_fingers(x, flavour, wf, l, order, drains, gates, s, b, stub=False):
     kind, lvt = FLAVOURS[flavour]
     nf = len(order)
     two_gates = len(set(gates.values())) > 1
@@ -208,9 +208,14 @@ def mos_fingers(x, flavour, wf, l, order, drains, gates, s, b):
         canvas.rect(LI, cx - 0.085, li0, cx + 0.085, li1)
         nm = max(1, int((li1 - li0 - 0.17) / 0.36) + 1)
         my0 = (li0 + li1) / 2 - (nm - 1) * 0.18
-        for k in range(nm):
+        # a stub device keeps met1 only at the strap end of each finger, which takes most of the coupling
+        # between drain and source away; its fingers carry little current, so the li column suffices
+        ks = range(nm)
+        if stub and nm > 2:
+            ks = range(nm - 2, nm) if j % 2 else range(2)
+        for k in ks:
             canvas.square(MCON, cx, my0 + k * 0.36, 0.17)
-        m0, m1 = my0 - 0.145, my0 + (nm - 1) * 0.36 + 0.145
+        m0, m1 = my0 + ks[0] * 0.36 - 0.145, my0 + ks[-1] * 0.36 + 0.145
         if j % 2 == 0:
             s_cols.append(cx)
             canvas.rect(MET1, cx - 0.115, 1.2, cx + 0.115, m1)
@@ -303,7 +308,7 @@ def mim_array(x, side):
     x0 = x + 0.6
     cols, rows = 6, 5
     width = 0.6 + (cols - 1) * step + unit + 2.8
-    if side == "n":
+    if side == "p":
         canvas.flip = 2 * x + width
 
     def corner(i, k):
@@ -396,14 +401,15 @@ def res_high_po(x, length, a, b):
 
 # Routing channel below the row
 
-def route(pins):
+def route(pins, bridges, labels):
     """Run every net on its own met3 track below the row: supplies first, then the analog nets between
-    ground shields, then the control nets."""
+    ground shields, then the control nets. A net that the other row shares also reaches its bridge."""
     pins = sorted(set(pins))
     by_net = {}
-    for x, net in pins:
+    for x, net in pins + bridges:
         by_net.setdefault(net, []).append(x)
-    left, right = pins[0][0] - 0.5, pins[-1][0] + 0.5
+    every = sorted(x for x, _ in pins + bridges)
+    left, right = every[0] - 0.5, every[-1] + 0.5
     tracks = {}
     y = -1.2
 
@@ -418,7 +424,7 @@ def route(pins):
     rows = []
     quiet = sorted((n for n in by_net if n not in DIGITAL and n not in tracks and n not in NEAR),
                    key=lambda n: min(by_net[n]))
-    for net in NEAR + quiet:
+    for net in [n for n in NEAR if n in by_net] + quiet:
         x0, x1 = min(by_net[net]) - 0.5, max(by_net[net]) + 0.5
         for row in rows:
             if row["end"] + 2.0 < x0:
@@ -471,10 +477,10 @@ def route(pins):
             ylow = min(ylow, shields[-1] - 0.17)
         canvas.rect(MET2, x - 0.15, ylow - 0.2, x + 0.15, 0)
         canvas.square(VIA2, x, yc, 0.2)
-    for net in PORTS:
+    for net in labels:
         x0, _, ya, yb = tracks[net]
         canvas.label(net, x0 + 0.1, ya + 0.05, x0 + 0.6, yb - 0.05)
-    return y
+    return tracks, y
 
 
 def by_net_last(pins, net):
@@ -501,25 +507,26 @@ def inverter(x, out, inp, wn, wp):
 
 
 def switches(x, side, group):
-    """Input-side (sampling, DAC, track) or output-side (feedback, amplify, hold, reset) switches of one side."""
+    """Input-side (sampling, DAC, track) or output-side (feedback, amplify, hold, reset) switches of one side,
+    drawn from the outside in towards the centre."""
     a = "xarray_"
     c1b, c2b, top, chb = a + "c1b" + side, a + "c2b" + side, a + "top" + side, a + "chb" + side
     vin, cal, out, summ = "vin" + side, "cal" + side, "out" + side, "sum" + side
     ref_dacp, ref_dacn = ("vrefp", "vrefn") if side == "p" else ("vrefn", "vrefp")
     inputs = [
         lambda x: tg(x, "xss1", c1b, vin, "smp", a + "smp_b"),
-        lambda x: tg(x, "xss2", c2b, vin, "smp", a + "smp_b"),
         lambda x: tg(x, "xsc1", c1b, cal, "smpcal", a + "smpcal_b"),
-        lambda x: tg(x, "xsc2", c2b, cal, "smpcal", a + "smpcal_b"),
         lambda x: tg_ref(x, "xsdp", c1b, ref_dacp, "dacp", a + "dacp_b"),
         lambda x: tg_ref(x, "xsdn", c1b, ref_dacn, "dacn", a + "dacn_b"),
         lambda x: tg(x, "xsdz", c1b, "vcm", "dacz", a + "dacz_b"),
-        lambda x: mos(x, "nfet_01v8_lvt", w=4, l=0.15, nf=1, d=top, g="tops", s="vcmi", b="vss") + GAP,
+        lambda x: tg(x, "xss2", c2b, vin, "smp", a + "smp_b"),
+        lambda x: tg(x, "xsc2", c2b, cal, "smpcal", a + "smpcal_b"),
         lambda x: mos(x, "nfet_01v8_lvt", w=4, l=0.15, nf=1, d=chb, g="chtrk", s="vcmi", b="vss") + GAP,
     ]
     outputs = [
         lambda x: tg(x, "xso2", c2b, out, "c2out", a + "c2out_b"),
         lambda x: tg(x, "xso1", c1b, out, "c1out", a + "c1out_b"),
+        lambda x: mos(x, "nfet_01v8_lvt", w=4, l=0.15, nf=1, d=top, g="tops", s="vcmi", b="vss") + GAP,
         lambda x: mos(x, "nfet_01v8_lvt", w=2, l=0.15, nf=1, d=top, g="amp", s=summ, b="vss") + GAP,
         lambda x: mos(x, "nfet_01v8_lvt", w=0.7, l=0.15, nf=1, d=chb, g="chhold", s=summ, b="vss") + GAP,
         lambda x: mos(x, "nfet_01v8_lvt", w=4, l=0.15, nf=1, d=summ, g="rst", s="vcmi", b="vss") + GAP,
@@ -547,93 +554,234 @@ def ota_loads(x):
     return mos(x, "pfet_01v8", w=660, l=0.5, nf=40, d=o + "tail", g=o + "vbt", s="vdd", b="vdd") + GAP  # xmt
 
 
-def ota_core(x):
-    """Cascodes around the interdigitated input pair, the output short and the CM sinks."""
+def ota_half(x, side):
+    """PMOS and NMOS cascodes of one output, the PMOS one outermost."""
     o = "xota_"
-    x = mos(x, "pfet_01v8", w=900, l=0.5, nf=60, d="outp", g=o + "vbpc", s=o + "pp", b="vdd") + GAP  # xm10
-    x = mos(x, "nfet_01v8", w=300, l=1, nf=30, d="outp", g=o + "vbnc", s=o + "fp", b="vss") + GAP  # xm8
-    x = tg(x, "xsro", "outp", "outn", "rst", "xarray_rst_b")
+    out, f, pc = ("outp", o + "fp", o + "pp") if side == "p" else ("outn", o + "fn", o + "pn")
+    steps = [
+        lambda x: mos(x, "pfet_01v8", w=900, l=0.5, nf=60, d=out, g=o + "vbpc", s=pc, b="vdd",
+                      stub=True) + GAP,  # xm10, xm9
+        lambda x: mos(x, "nfet_01v8", w=300, l=1, nf=30, d=out, g=o + "vbnc", s=f, b="vss",
+                      stub=True) + GAP,  # xm8, xm7
+    ]
+    if side == "n":
+        steps.reverse()
+    for step in steps:
+        x = step(x)
+    return x
+
+
+def ota_sinks(x):
+    """Half of the fixed NMOS sinks, interdigitated; one half stands on each side of the input pair."""
+    o = "xota_"
+    return mos_pair(x, "nfet_01v8", w=98.5, l=1, nf=10, d_a=o + "fn", d_b=o + "fp", g_a=o + "vbn",
+                    g_b=o + "vbn", s="vss", b="vss") + GAP  # xm3, xm4
+
+
+def ota_core(x):
+    """Interdigitated input pair and CM sinks between the two halves of the fixed sinks."""
+    o = "xota_"
+    x = ota_sinks(x)
     x = mos_pair(x, "pfet_01v8", w=100, l=0.3, nf=10, d_a=o + "fn", d_b=o + "fp", g_a="sumn", g_b="sump",
                  s=o + "tail", b=o + "tail") + GAP  # xm1, xm2
     x = mos_pair(x, "nfet_01v8", w=24, l=0.5, nf=10, d_a=o + "fn", d_b=o + "fp", g_a="vcmfb", g_b="vcmfb",
                  s="vss", b="vss") + GAP  # xm5_*, xm6_*
-    x = mos(x, "nfet_01v8", w=300, l=1, nf=30, d="outn", g=o + "vbnc", s=o + "fn", b="vss") + GAP  # xm7
-    return mos(x, "pfet_01v8", w=900, l=0.5, nf=60, d="outn", g=o + "vbpc", s=o + "pn", b="vdd") + GAP  # xm9
-
-
-def ota_sinks(x):
-    """Fixed NMOS sinks, interdigitated."""
-    o = "xota_"
-    return mos_pair(x, "nfet_01v8", w=197, l=1, nf=20, d_a=o + "fn", d_b=o + "fp", g_a=o + "vbn", g_b=o + "vbn",
-                    s="vss", b="vss") + GAP  # xm3, xm4
+    return ota_sinks(x)
 
 
 def ota_bias(x):
     """Bias diodes, cascode bias, replica branch, resistors and decoupling."""
     o = "xota_"
-    x = mos(x, "pfet_01v8", w=60, l=1, nf=4, d="ibias", g="ibias", s="vdd", b="vdd") + GAP  # xmb0
-    x = mos(x, "pfet_01v8", w=60, l=1, nf=4, d=o + "vbn", g="ibias", s="vdd", b="vdd") + GAP  # xmb1
-    x = mos(x, "nfet_01v8", w=14.3, l=1, nf=2, d=o + "vbn", g=o + "vbn", s="vss", b="vss") + GAP  # xmb3
-    x = mos(x, "nfet_01v8", w=14.3, l=1, nf=2, d=o + "vbt", g=o + "vbn", s="vss", b="vss") + GAP  # xmb7
-    x = mos(x, "pfet_01v8", w=30, l=0.5, nf=2, d=o + "vbt", g=o + "vbt", s="vdd", b="vdd") + GAP  # xmb8
-    x = mos(x, "pfet_01v8", w=60, l=1, nf=4, d=o + "vbnc", g="ibias", s="vdd", b="vdd") + GAP  # xmb2
-    x = mos(x, "nfet_01v8", w=10, l=1, nf=1, d=o + "vbnc", g=o + "vbnc", s=o + "nr", b="vss") + GAP  # xmb4
-    x = res_high_po(x, 17, o + "nr", "vss") + GAP  # xrn
-    x = mos(x, "nfet_01v8", w=14.3, l=1, nf=2, d=o + "vbpc", g=o + "vbn", s="vss", b="vss") + GAP  # xmb5
-    x = mos(x, "pfet_01v8", w=30, l=0.5, nf=2, d=o + "vbpc", g=o + "vbpc", s=o + "pr", b="vdd") + GAP  # xmb6
+    x = mim_row(x, [("vcmref", "vss"), ("vcmref", "vss")], 7.75) + GAP  # xcd1, xcd2
     x = res_high_po(x, 13, o + "pr", "vdd") + GAP  # xrp
-    x = mos(x, "pfet_01v8", w=33, l=0.5, nf=2, d=o + "rtail", g=o + "vbt", s="vdd", b="vdd") + GAP  # xmrt
-    x = mos(x, "pfet_01v8", w=10, l=0.3, nf=1, d=o + "rfn", g="vcmi", s=o + "rtail", b=o + "rtail") + GAP  # xmr1
-    x = mos(x, "nfet_01v8", w=19.7, l=1, nf=2, d=o + "rfn", g=o + "vbn", s="vss", b="vss") + GAP  # xmr3
-    x = mos(x, "nfet_01v8", w=2.4, l=0.5, nf=1, d=o + "rfn", g="vcmref", s="vss", b="vss") + GAP  # xmr5
-    x = mos(x, "nfet_01v8", w=30, l=1, nf=2, d="vcmref", g=o + "vbnc", s=o + "rfn", b="vss") + GAP  # xmr7
-    x = mos(x, "pfet_01v8", w=90, l=0.5, nf=6, d="vcmref", g=o + "vbpc", s=o + "rpn", b="vdd") + GAP  # xmr9
+    x = mos(x, "pfet_01v8", w=30, l=0.5, nf=2, d=o + "vbpc", g=o + "vbpc", s=o + "pr", b="vdd") + GAP  # xmb6
+    x = mos(x, "nfet_01v8", w=14.3, l=1, nf=2, d=o + "vbpc", g=o + "vbn", s="vss", b="vss") + GAP  # xmb5
+    x = res_high_po(x, 17, o + "nr", "vss") + GAP  # xrn
+    x = mos(x, "nfet_01v8", w=10, l=1, nf=1, d=o + "vbnc", g=o + "vbnc", s=o + "nr", b="vss") + GAP  # xmb4
+    x = mos(x, "pfet_01v8", w=60, l=1, nf=4, d=o + "vbnc", g="ibias", s="vdd", b="vdd") + GAP  # xmb2
+    x = mos(x, "pfet_01v8", w=30, l=0.5, nf=2, d=o + "vbt", g=o + "vbt", s="vdd", b="vdd") + GAP  # xmb8
+    x = mos(x, "nfet_01v8", w=14.3, l=1, nf=2, d=o + "vbt", g=o + "vbn", s="vss", b="vss") + GAP  # xmb7
+    x = mos(x, "nfet_01v8", w=14.3, l=1, nf=2, d=o + "vbn", g=o + "vbn", s="vss", b="vss") + GAP  # xmb3
+    x = mos(x, "pfet_01v8", w=60, l=1, nf=4, d=o + "vbn", g="ibias", s="vdd", b="vdd") + GAP  # xmb1
+    x = mos(x, "pfet_01v8", w=60, l=1, nf=4, d="ibias", g="ibias", s="vdd", b="vdd") + GAP  # xmb0
     x = mos(x, "pfet_01v8", w=48, l=1, nf=4, d=o + "rpn", g="ibias", s="vdd", b="vdd") + GAP  # xmr11
-    return mim_row(x, [("vcmref", "vss"), ("vcmref", "vss")], 7.75) + GAP  # xcd1, xcd2
+    x = mos(x, "pfet_01v8", w=90, l=0.5, nf=6, d="vcmref", g=o + "vbpc", s=o + "rpn", b="vdd") + GAP  # xmr9
+    x = mos(x, "nfet_01v8", w=30, l=1, nf=2, d="vcmref", g=o + "vbnc", s=o + "rfn", b="vss") + GAP  # xmr7
+    x = mos(x, "nfet_01v8", w=2.4, l=0.5, nf=1, d=o + "rfn", g="vcmref", s="vss", b="vss") + GAP  # xmr5
+    x = mos(x, "nfet_01v8", w=19.7, l=1, nf=2, d=o + "rfn", g=o + "vbn", s="vss", b="vss") + GAP  # xmr3
+    x = mos(x, "pfet_01v8", w=10, l=0.3, nf=1, d=o + "rfn", g="vcmi", s=o + "rtail", b=o + "rtail") + GAP  # xmr1
+    return mos(x, "pfet_01v8", w=33, l=0.5, nf=2, d=o + "rtail", g=o + "vbt", s="vdd", b="vdd") + GAP  # xmrt
 
 
 def cmfb(x, k):
-    """One half of the switched-capacitor common-mode feedback: its phase inverter, caps and switches."""
+    """One half of the switched-capacitor common-mode feedback, drawn from the outside in: its phase
+    inverter and refresh gates, then the capacitors, then the gates onto the output and vcmfb."""
     c = "xcmfb_"
     out = "outp" if k == 1 else "outn"
-    x = inverter(x, c + "ph%db" % k, "ph%d" % k, wn=0.5, wp=1)
-    x = mim_row(x, [("vcmfb", out), (c + "ap%d" % k, c + "ao%d" % k), (c + "bp%d" % k, c + "bo%d" % k)], 4.85) + GAP
-    gates = [("ao", "vcm", 1), ("ap", "vcmref", 1), ("ao", out, 2), ("ap", "vcmfb", 2),
-             ("bo", "vcm", 2), ("bp", "vcmref", 2), ("bo", out, 1), ("bp", "vcmfb", 1)]
-    for plate, other, phase in gates:
+
+    def gate(plate, other, phase):
         wn, wp = (1, 2) if plate[1] == "o" else (0.42, 0.84)
         en = "ph%d" % phase
-        x = mos(x, "nfet_01v8_lvt", w=wn, l=0.15, nf=1, d=c + plate + str(k), g=en, s=other, b="vss") + GAP
-        x = mos(x, "pfet_01v8_lvt", w=wp, l=0.35, nf=1, d=c + plate + str(k), g=c + en + "b", s=other,
-                b="vdd") + GAP
+
+        def step(x):
+            x = mos(x, "nfet_01v8_lvt", w=wn, l=0.15, nf=1, d=c + plate + str(k), g=en, s=other, b="vss") + GAP
+            return mos(x, "pfet_01v8_lvt", w=wp, l=0.35, nf=1, d=c + plate + str(k), g=c + en + "b", s=other,
+                       b="vdd") + GAP
+        return step
+
+    steps = [
+        lambda x: inverter(x, c + "ph%db" % k, "ph%d" % k, wn=0.5, wp=1),
+        gate("ao", "vcm", 1), gate("ap", "vcmref", 1), gate("bo", "vcm", 2), gate("bp", "vcmref", 2),
+        lambda x: mim_row(x, [(c + "ap%d" % k, c + "ao%d" % k), (c + "bp%d" % k, c + "bo%d" % k),
+                              ("vcmfb", out)], 4.85) + GAP,
+        gate("ao", out, 2), gate("bo", out, 1), gate("ap", "vcmfb", 2), gate("bp", "vcmfb", 1),
+    ]
+    if k == 2:
+        steps.reverse()
+    for step in steps:
+        x = step(x)
     return x
 
 
-def build():
+# Floorplan
+
+def draw_switch_row():
+    """Capacitor arrays and their switches, P side left of the output short and N side right of it."""
     x = 0.0
-    x = ota_loads(x)
     x = controls(x, ("smp", "smpcal", "c1out", "c2out"))
     x = switches(x, "p", "inputs")
     x = mim_array(x, "p") + GAP
     x = switches(x, "p", "outputs")
-    x = cmfb(x, 1)
-    x = ota_core(x)
-    x = cmfb(x, 2)
+    centre = x
+    x = tg(x, "xsro", "outp", "outn", "rst", "xarray_rst_b")
+    centre = (centre + x) / 2
     x = switches(x, "n", "outputs")
     x = mim_array(x, "n") + GAP
     x = switches(x, "n", "inputs")
     x = controls(x, ("dacp", "dacn", "dacz", "rst"))
-    x = ota_sinks(x)
+    return centre, x
+
+
+def draw_ota_row():
+    """Bias, loads and tail, then the OTA halves with the CMFB beside its outputs around the input pair."""
+    x = 0.0
     x = ota_bias(x)
-    print("mdac: row %.1f um wide, %d pins" % (x, len(canvas.pins)))
-    bottom = route(canvas.pins)
-    print("mdac: channel down to %.1f um" % bottom)
+    x = ota_loads(x)
+    x = cmfb(x, 1)
+    x = ota_half(x, "p")
+    centre = x
+    x = ota_core(x)
+    centre = (centre + x) / 2
+    x = ota_half(x, "n")
+    x = cmfb(x, 2)
+    return centre, x
+
+
+def pin_spans(pins, shift=0.0):
+    spans = {}
+    for x, net in pins:
+        x0, x1 = spans.get(net, (1e9, -1e9))
+        spans[net] = (min(x0, x + shift), max(x1, x + shift))
+    return spans
+
+
+def place_bridges(upper, lower, upper_pins, lower_pins):
+    """Pick one met4 bridge position for every net of both rows, clear of the pins of that net."""
+    taken = []
+    bridges = {}
+    for net in sorted(set(upper) & set(lower), key=lambda n: (upper[n][0] + upper[n][1]) / 2):
+        lo = max(upper[net][0], lower[net][0])
+        hi = min(upper[net][1], lower[net][1])
+        if lo > hi:
+            lo, hi = hi, lo
+        near = [x for x, n in upper_pins + lower_pins if n == net]
+        count = 6 if net in ("vdd", "vss") else 1
+        chosen = []
+        target = [lo + (hi - lo) * (i + 0.5) / count for i in range(count)]
+        for t in target:
+            best = None
+            for step in range(4000):
+                for cand in (t + step * 0.05, t - step * 0.05):
+                    cand = snap(cand)
+                    if not lo - 30 <= cand <= hi + 30:
+                        continue
+                    if any(abs(cand - b) < 1.2 for b in taken) or any(abs(cand - p) < 0.6 for p in near):
+                        continue
+                    best = cand
+                    break
+                if best is not None:
+                    break
+            taken.append(best)
+            chosen.append(best)
+        bridges[net] = chosen
+    return bridges
+
+
+def copy_into(top, source, dx, mirror_at=None):
+    for poly in source.polygons:
+        poly = poly.copy()
+        if mirror_at is not None:
+            poly.mirror((0, 0), (1, 0))
+            poly.translate(0, mirror_at)
+        poly.translate(dx, 0)
+        top.add(poly)
+    for label in source.labels:
+        x, y = label.origin
+        if mirror_at is not None:
+            y = mirror_at - y
+        top.add(gdstk.Label(label.text, (snap(x + dx), snap(y)), layer=label.layer, texttype=label.texttype))
+
+
+def build():
+    global canvas
+
+    # draw both rows in their own frames, devices above y = 0
+    switch_canvas = canvas = Canvas("switch_row")
+    switch_centre, switch_width = draw_switch_row()
+    ota_canvas = canvas = Canvas("ota_row")
+    ota_centre, ota_width = draw_ota_row()
+    dx = snap(ota_centre - switch_centre)
+    print("mdac: switch row %.1f um, OTA row %.1f um, %d pins" % (
+        switch_width, ota_width, len(switch_canvas.pins) + len(ota_canvas.pins)))
+
+    # bridges between the two channels, one for each shared net
+    upper_pins = [(snap(x + dx), n) for x, n in switch_canvas.pins]
+    lower_pins = list(ota_canvas.pins)
+    bridges = place_bridges(pin_spans(upper_pins), pin_spans(lower_pins), upper_pins, lower_pins)
+    upper_labels = [n for n in PORTS if n in pin_spans(upper_pins)]
+    lower_labels = [n for n in PORTS if n not in upper_labels]
+
+    # route each row into its own channel
+    canvas = switch_canvas
+    upper_tracks, upper_bottom = route(switch_canvas.pins,
+                                       [(snap(b - dx), n) for n, bs in bridges.items() for b in bs], upper_labels)
+    canvas = ota_canvas
+    lower_tracks, lower_bottom = route(ota_canvas.pins, [(b, n) for n, bs in bridges.items() for b in bs],
+                                       lower_labels)
+
+    # the OTA row mirrored under the switch row, channels facing
+    top = gdstk.Cell("mdac")
+    mirror_at = snap(upper_bottom - 1.0 + lower_bottom)
+    copy_into(top, switch_canvas.cell, dx)
+    copy_into(top, ota_canvas.cell, 0.0, mirror_at)
+    for net, xs in bridges.items():
+        _, _, ua, ub = upper_tracks[net]
+        _, _, la, lb = lower_tracks[net]
+        yu = (ua + ub) / 2 if ub - ua < 1 else ub - 0.3
+        yl = mirror_at - ((la + lb) / 2 if lb - la < 1 else lb - 0.3)
+        for x in xs:
+            top.add(gdstk.rectangle((snap(x - 0.2), snap(yl - 0.2)), (snap(x + 0.2), snap(yu + 0.2)),
+                                    layer=MET4[0], datatype=MET4[1]))
+            for y in (yu, yl):
+                top.add(gdstk.rectangle((snap(x - 0.1), snap(y - 0.1)), (snap(x + 0.1), snap(y + 0.1)),
+                                        layer=VIA3[0], datatype=VIA3[1]))
+    print("mdac: %d bridges between the channels" % sum(len(b) for b in bridges.values()))
+
     lib = gdstk.Library("mdac", unit=1e-6, precision=5e-9)
-    lib.add(canvas.cell)
+    lib.add(top)
     os.makedirs("build/gds", exist_ok=True)
     lib.write_gds("build/gds/mdac.gds")
-    x0, y0 = canvas.cell.bounding_box()[0]
-    x1, y1 = canvas.cell.bounding_box()[1]
+    (x0, y0), (x1, y1) = top.bounding_box()
     print("mdac: wrote build/gds/mdac.gds, %.1f x %.1f um" % (x1 - x0, y1 - y0))
 
 
