@@ -55,10 +55,12 @@ class Canvas:
         self.cell = gdstk.Cell(name)
         self.pins = []
         self.shields = set()
-        self.flip = None
+        self.mirrors = []
 
     def fx(self, x):
-        return x if self.flip is None else self.flip - x
+        for axis in reversed(self.mirrors):
+            x = 2 * axis - x
+        return x
 
     def rect(self, layer, x0, y0, x1, y1):
         x0, x1 = sorted((self.fx(x0), self.fx(x1)))
@@ -308,8 +310,7 @@ def mim_array(x, side):
     x0 = x + 0.6
     cols, rows = 6, 5
     width = 0.6 + (cols - 1) * step + unit + 2.8
-    if side == "p":
-        canvas.flip = 2 * x + width
+    canvas.mirrors.append(x + width / 2)
 
     def corner(i, k):
         return x0 + i * step, yb + k * step
@@ -364,7 +365,7 @@ def mim_array(x, side):
     via_stack_m4_m2(exit_x, 1.2)
     canvas.rect(MET2, exit_x - 0.15, 1.4, exit_x + 0.15, 0)
     canvas.pin(exit_x, nets["C"][0])
-    canvas.flip = None
+    canvas.mirrors.pop()
     return x + width
 
 
@@ -532,8 +533,6 @@ def switches(x, side, group):
         lambda x: mos(x, "nfet_01v8_lvt", w=4, l=0.15, nf=1, d=summ, g="rst", s="vcmi", b="vss") + GAP,
     ]
     steps = inputs if group == "inputs" else outputs
-    if side == "n":
-        steps.reverse()
     for step in steps:
         x = step(x)
     return x
@@ -558,17 +557,8 @@ def ota_half(x, side):
     """PMOS and NMOS cascodes of one output, the PMOS one outermost."""
     o = "xota_"
     out, f, pc = ("outp", o + "fp", o + "pp") if side == "p" else ("outn", o + "fn", o + "pn")
-    steps = [
-        lambda x: mos(x, "pfet_01v8", w=900, l=0.5, nf=60, d=out, g=o + "vbpc", s=pc, b="vdd",
-                      stub=True) + GAP,  # xm10, xm9
-        lambda x: mos(x, "nfet_01v8", w=300, l=1, nf=30, d=out, g=o + "vbnc", s=f, b="vss",
-                      stub=True) + GAP,  # xm8, xm7
-    ]
-    if side == "n":
-        steps.reverse()
-    for step in steps:
-        x = step(x)
-    return x
+    x = mos(x, "pfet_01v8", w=900, l=0.5, nf=60, d=out, g=o + "vbpc", s=pc, b="vdd", stub=True) + GAP  # xm10, xm9
+    return mos(x, "nfet_01v8", w=300, l=1, nf=30, d=out, g=o + "vbnc", s=f, b="vss", stub=True) + GAP  # xm8, xm7
 
 
 def ota_sinks(x):
@@ -636,8 +626,6 @@ def cmfb(x, k):
                               ("vcmfb", out)], 4.85) + GAP,
         gate("ao", out, 2), gate("bo", out, 1), gate("ap", "vcmfb", 2), gate("bp", "vcmfb", 1),
     ]
-    if k == 2:
-        steps.reverse()
     for step in steps:
         x = step(x)
     return x
@@ -645,36 +633,38 @@ def cmfb(x, k):
 
 # Floorplan
 
+def switch_half(x, side, signals):
+    x = controls(x, signals)
+    x = switches(x, side, "inputs")
+    x = mim_array(x, side) + GAP
+    return switches(x, side, "outputs")
+
+
 def draw_switch_row():
-    """Capacitor arrays and their switches, P side left of the output short and N side right of it."""
-    x = 0.0
-    x = controls(x, ("smp", "smpcal", "c1out", "c2out"))
-    x = switches(x, "p", "inputs")
-    x = mim_array(x, "p") + GAP
-    x = switches(x, "p", "outputs")
-    centre = x
+    """Capacitor arrays and their switches, P side left of the output short and N side its mirror image."""
+    x = switch_half(0.0, "p", ("smp", "smpcal", "c1out", "c2out"))
+    start = x
     x = tg(x, "xsro", "outp", "outn", "rst", "xarray_rst_b")
-    centre = (centre + x) / 2
-    x = switches(x, "n", "outputs")
-    x = mim_array(x, "n") + GAP
-    x = switches(x, "n", "inputs")
-    x = controls(x, ("dacp", "dacn", "dacz", "rst"))
-    return centre, x
+    centre = (start + x) / 2
+    canvas.mirrors.append(centre)
+    switch_half(0.0, "n", ("dacp", "dacn", "dacz", "rst"))
+    canvas.mirrors.pop()
+    return centre, 2 * centre
 
 
 def draw_ota_row():
-    """Bias, loads and tail, then the OTA halves with the CMFB beside its outputs around the input pair."""
-    x = 0.0
-    x = ota_bias(x)
-    x = ota_loads(x)
-    x = cmfb(x, 1)
-    x = ota_half(x, "p")
-    centre = x
+    """Bias, loads and tail, then the OTA halves with the CMFB beside its outputs around the input pair,
+    the N half the mirror image of the P half."""
+    x = ota_loads(ota_bias(0.0))
+    start = x
+    x = ota_half(cmfb(x, 1), "p")
+    core = x
     x = ota_core(x)
-    centre = (centre + x) / 2
-    x = ota_half(x, "n")
-    x = cmfb(x, 2)
-    return centre, x
+    centre = (core + x) / 2
+    canvas.mirrors.append(centre)
+    ota_half(cmfb(start, 2), "n")
+    canvas.mirrors.pop()
+    return centre, 2 * centre - start
 
 
 def pin_spans(pins, shift=0.0):
@@ -685,8 +675,17 @@ def pin_spans(pins, shift=0.0):
     return spans
 
 
-def place_bridges(upper, lower, upper_pins, lower_pins):
-    """Pick one met4 bridge position for every net of both rows, clear of the pins of that net."""
+def twin(net):
+    """The N-side net of a P-side one."""
+    for p, n in (("outp", "outn"), ("sump", "sumn"), ("xota_fp", "xota_fn"), ("xota_pp", "xota_pn")):
+        if net == p:
+            return n
+    return None
+
+
+def place_bridges(upper, lower, upper_pins, lower_pins, centre):
+    """Pick one met4 bridge position for every net of both rows, clear of the pins of that net; an N-side
+    net takes the mirror image of its P-side twin's where it can."""
     taken = []
     bridges = {}
     for net in sorted(set(upper) & set(lower), key=lambda n: (upper[n][0] + upper[n][1]) / 2):
@@ -698,6 +697,9 @@ def place_bridges(upper, lower, upper_pins, lower_pins):
         count = 6 if net in ("vdd", "vss") else 1
         chosen = []
         target = [lo + (hi - lo) * (i + 0.5) / count for i in range(count)]
+        twins = [p for p in bridges if twin(p) == net]
+        if twins:
+            target = [2 * centre - x for x in bridges[twins[0]]]
         for t in target:
             best = None
             for step in range(4000):
@@ -747,7 +749,7 @@ def build():
     # bridges between the two channels, one for each shared net
     upper_pins = [(snap(x + dx), n) for x, n in switch_canvas.pins]
     lower_pins = list(ota_canvas.pins)
-    bridges = place_bridges(pin_spans(upper_pins), pin_spans(lower_pins), upper_pins, lower_pins)
+    bridges = place_bridges(pin_spans(upper_pins), pin_spans(lower_pins), upper_pins, lower_pins, ota_centre)
     upper_labels = [n for n in PORTS if n in pin_spans(upper_pins)]
     lower_labels = [n for n in PORTS if n not in upper_labels]
 
