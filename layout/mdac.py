@@ -553,12 +553,27 @@ def ota_loads(x):
     return mos(x, "pfet_01v8", w=660, l=0.5, nf=40, d=o + "tail", g=o + "vbt", s="vdd", b="vdd") + GAP  # xmt
 
 
+def flipped(x, draw):
+    """Draw an element mirrored in place, with its pins at the left."""
+    global canvas
+    real, canvas = canvas, Canvas("scratch")
+    end = draw(x)
+    canvas = real
+    canvas.mirrors.append((x + end) / 2)
+    draw(x)
+    canvas.mirrors.pop()
+    return end
+
+
 def ota_half(x, side):
-    """PMOS and NMOS cascodes of one output, the PMOS one outermost."""
+    """PMOS and NMOS cascodes of one output, the PMOS one outermost, both with their pins towards the
+    CMFB so that the output runs only across the PMOS cascode."""
     o = "xota_"
     out, f, pc = ("outp", o + "fp", o + "pp") if side == "p" else ("outn", o + "fn", o + "pn")
-    x = mos(x, "pfet_01v8", w=900, l=0.5, nf=60, d=out, g=o + "vbpc", s=pc, b="vdd", stub=True) + GAP  # xm10, xm9
-    return mos(x, "nfet_01v8", w=300, l=1, nf=30, d=out, g=o + "vbnc", s=f, b="vss", stub=True) + GAP  # xm8, xm7
+    x = flipped(x, lambda x: mos(x, "pfet_01v8", w=900, l=0.5, nf=60, d=out, g=o + "vbpc", s=pc, b="vdd",
+                                 stub=True) + GAP)  # xm10, xm9
+    return flipped(x, lambda x: mos(x, "nfet_01v8", w=300, l=1, nf=30, d=out, g=o + "vbnc", s=f, b="vss",
+                                    stub=True) + GAP)  # xm8, xm7
 
 
 def ota_sinks(x):
@@ -605,7 +620,7 @@ def ota_bias(x):
 
 def cmfb(x, k):
     """One half of the switched-capacitor common-mode feedback, drawn from the outside in: its phase
-    inverter and refresh gates, then the capacitors, then the gates onto the output and vcmfb."""
+    inverter, the refresh gates and the gates onto vcmfb, the capacitors, then the gates onto the output."""
     c = "xcmfb_"
     out = "outp" if k == 1 else "outn"
 
@@ -622,9 +637,10 @@ def cmfb(x, k):
     steps = [
         lambda x: inverter(x, c + "ph%db" % k, "ph%d" % k, wn=0.5, wp=1),
         gate("ao", "vcm", 1), gate("ap", "vcmref", 1), gate("bo", "vcm", 2), gate("bp", "vcmref", 2),
+        gate("ap", "vcmfb", 2), gate("bp", "vcmfb", 1),
         lambda x: mim_row(x, [(c + "ap%d" % k, c + "ao%d" % k), (c + "bp%d" % k, c + "bo%d" % k),
                               ("vcmfb", out)], 4.85) + GAP,
-        gate("ao", out, 2), gate("bo", out, 1), gate("ap", "vcmfb", 2), gate("bp", "vcmfb", 1),
+        gate("ao", out, 2), gate("bo", out, 1),
     ]
     for step in steps:
         x = step(x)

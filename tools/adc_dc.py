@@ -45,6 +45,7 @@ def main():
     levels = chosen_levels(os.environ.get("ADC_DC_LEVELS"))
     work = Path(corner["dir"])
     print(f"adc_dc: corner {corner['name']}, working in {work}", file=sys.stderr)
+    print(f"adc_dc: MDAC from its {mdac_source(corner)}", file=sys.stderr)
 
     build_sequencer(work)
     gains = block_coefficients(work, corner)
@@ -115,8 +116,15 @@ def ngspice(work, deck, name):
 
 
 def header(corner):
+    # ngspice keeps the first definition of a subcircuit, so an extracted mdac in the netlist
+    # stands in for the schematic one that mdac.spice and adc.spice bring in after it.
     return (f".include {corner['header']}\n.include {corner['netlist']}\n"
             f".include {ROOT / 'spice' / 'mdac.spice'}\n")
+
+
+def mdac_source(corner):
+    text = Path(corner["netlist"]).read_text(errors="replace")
+    return "extracted layout" if re.search(r"^\s*\.subckt\s+mdac\s", text, re.M | re.I) else "schematic"
 
 
 def block_coefficients(work, corner):
