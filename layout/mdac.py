@@ -37,10 +37,11 @@ PIN_PITCH = 0.6    # met2 pin columns
 GAP = 1.0          # between elements of the row
 MIM_GAP = 2.0      # between MIM plates' capm edges
 
-# Nets whose tracks sit nearest the row, in this order, to keep their pin columns short
-NEAR = ["sump", "sumn", "xarray_topp", "xarray_topn", "xarray_chbp", "xarray_chbn", "outp", "outn",
-        "xota_fp", "xota_fn", "xota_pp", "xota_pn", "vcmfb", "xota_tail", "xarray_c1bp", "xarray_c1bn",
-        "xarray_c2bp", "xarray_c2bn"]
+# Nets whose tracks sit nearest the row, in this order, to keep their pin columns short; the outputs and the
+# C2 plates, which load the outputs while amplifying, come first
+NEAR = ["outp", "outn", "sump", "sumn", "xarray_topp", "xarray_topn", "xarray_c2bp", "xarray_c2bn",
+        "xota_fp", "xota_fn", "xarray_chbp", "xarray_chbn", "xota_pp", "xota_pn", "vcmfb", "xota_tail",
+        "xarray_c1bp", "xarray_c1bn"]
 DIGITAL = ["smp", "smpcal", "tops", "amp", "c1out", "c2out", "dacp", "dacn", "dacz", "chtrk", "chhold", "rst",
            "ph1", "ph2", "xcmfb_ph1b", "xcmfb_ph2b"] + ["xarray_%s_b" % n for n in
                                                        ("smp", "smpcal", "c1out", "c2out", "dacp", "dacn", "dacz", "rst")]
@@ -425,18 +426,34 @@ def route(pins, bridges, labels):
     rows = []
     quiet = sorted((n for n in by_net if n not in DIGITAL and n not in tracks and n not in NEAR),
                    key=lambda n: min(by_net[n]))
-    for net in [n for n in NEAR if n in by_net] + quiet:
-        x0, x1 = min(by_net[net]) - 0.5, max(by_net[net]) + 0.5
-        for row in rows:
-            if row["end"] + 2.0 < x0:
-                break
+
+    def span(net):
+        return min(by_net[net]) - 0.5, max(by_net[net]) + 0.5
+
+    def free(row, spans):
+        return all(x1 + 2.0 < a or b + 2.0 < x0 for x0, x1 in spans for a, b in row["spans"])
+
+    def new_row(space):
+        rows.append({"y": shields[-1] - 0.34 - space, "spans": []})
+        shields.append(shields[-1] - 2 * (0.34 + space))
+        return rows[-1]
+
+    # a P-side net and its N-side twin share a row where they can, so that both sides see the same depth
+    near = [n for n in NEAR if n in by_net]
+    groups = []
+    for net in near + quiet:
+        twin_of_last = (groups and len(groups[-1]) == 1 and net in near and groups[-1][0] in near
+                        and near.index(net) % 2 == 1 and near.index(groups[-1][0]) == near.index(net) - 1)
+        if twin_of_last and free({"spans": [span(groups[-1][0])]}, [span(net)]):
+            groups[-1].append(net)
         else:
-            space = 1.2 if net in NEAR else 0.6
-            row = {"y": shields[-1] - 0.34 - space, "end": -1e9}
-            rows.append(row)
-            shields.append(shields[-1] - 2 * (0.34 + space))
-        row["end"] = x1
-        tracks[net] = (x0, x1, row["y"] - 0.34, row["y"])
+            groups.append([net])
+    for group in groups:
+        spans = [span(n) for n in group]
+        row = next((r for r in rows if free(r, spans)), None) or new_row(1.2 if group[0] in NEAR else 0.6)
+        for net, (x0, x1) in zip(group, spans):
+            row["spans"].append((x0, x1))
+            tracks[net] = (x0, x1, row["y"] - 0.34, row["y"])
     for ys in shields:
         canvas.rect(MET3, left, ys - 0.34, right, ys)
     y = shields[-1] - 1.0

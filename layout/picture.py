@@ -23,7 +23,8 @@ def main():
     view.max_hier()
     view.zoom_fit()
     view.set_config("background-color", "#ffffff")
-    view.save_image(PNG, 1800, 160)
+    box = view.active_cellview().layout().top_cell().dbbox()
+    view.save_image(PNG, 1800, round(1800 * box.height() / box.width()))
     print("picture: wrote %s from %s" % (PNG, GDS))
 
 

@@ -2,12 +2,31 @@
 
 ## What was seen
 
-On the extracted netlist, `mdac_settling.error_pct` is 0.017 %FS at tt, 0.021 %FS at ss_cold and 0.0014 %FS at ff_cold, but 0.091 %FS at ss_hot against 0.05. The schematic gives 0.014 %FS at ss_hot.
+On the first layout's extracted netlist, `mdac_settling.error_pct` was 0.017 %FS at tt, 0.021 %FS at ss_cold and 0.0014 %FS at ff_cold, but 0.091 %FS at ss_hot against 0.05. The schematic gave 0.014 %FS at ss_hot. With the OTA's wider cascodes and the smaller amplify and hold switches drawn into the same single row, and the bench fed from the bias block, the ss_hot figure became 0.098 %FS. The schematic now gives 0.0098 %FS there.
 
 ## Cause
 
-The drawn core is one row of devices 1.3 mm long over a shielded routing channel. Each output carries about 270 fF of wiring: 102 fF to ground, 40 fF to VDD, 28 fF inside the PMOS cascode, 24 fF at the edges of the hold capacitor and 33 fF to the C1 and C2 plates. Each summing node carries about 60 fF, and the P-side C2 bottom plate, which joins the output while amplifying, carries 85 fF to ground and 33 fF to VDD. The schematic's estimate was 10 fF on each of these nets. At ss_hot the OTA has the least gm, so the extra load moves the error at the sampling instant from 0.014 to 0.091 %FS. Two runs of the extracted netlist at ss_hot with some of its capacitors taken out show where the time goes. Without every capacitor on `outp` and `outn` the error is 0.040 %FS, and without every capacitor on the summing nodes, top plates and hold-capacitor plates it is 0.053 %FS, so both the outputs and the inputs must lose about half of their wiring.
+The first drawing was one row of devices 1.3 mm long over a shielded routing channel. Each output carried about 270 fF of wiring, each summing node about 60 fF, and the P-side C2 bottom plate, which joins the output while amplifying, 190 fF. The schematic's estimate was 10 fF on each of these nets. At ss_hot the OTA has the least gm, so the extra load moved the error at the sampling instant past the limit. Runs with some of the extracted capacitors taken out showed that both the outputs and the summing side had to lose about half of their wiring. The three times wider PMOS cascodes then added 84 fF of coupling between each output and its cascode source inside the device, and the outputs reached 390 fF.
 
 ## Fix
 
-Not fixed yet. Placing the arrays beside their switches and the OTA cut the output wiring from 320 fF to 270 fF and the summing node from 100 fF to 60 fF, and moved the ss_hot figure from 0.124 to 0.091 %FS. Keeping the whole OTA in one block between the CMFB halves shortened its inner nodes but lengthened the outputs, and gave 0.102 %FS, so the loads and sinks stay outside. Folding the row around the OTA, so that the outputs and summing nodes run under 100 um, or more OTA current, is still needed. The row stays in `signoff/pending`.
+The core is now folded into two rows whose routing channels face each other. The capacitor arrays and their switches stand in the upper row, the OTA and the CMFB in the lower one, and one met4 bridge joins the two tracks of each net that both rows use. The amplify, hold and reset switches stand next to the output short in the middle of the upper row, above the input pair, and the top-plate exits of both arrays face the middle. The CMFB halves stand beside the cascodes with their output gates nearest, and the fixed sinks are split into two interdigitated halves around the input pair. The cascodes keep met1 only at the strap end of each finger.
+
+| Net | First layout (fF) | Folded layout (fF) |
+|---|---|---|
+| outp, outn | 392, 389 (current devices) | 293, 291 |
+| sump, sumn | 60, 65 | 37, 43 |
+| c2bp, c2bn | 190, 166 | 156, 142 |
+| fp, fn | 206 | 126 |
+
+The extracted figure at ss_hot went from 0.098 to 0.045 %FS.
+
+These changes were tried and not kept:
+
+| Change | Effect on the outputs | Why not kept |
+|---|---|---|
+| 2.4 um instead of 1.2 um between analog tracks and their shields | +13 fF | longer pin columns outweigh the weaker coupling |
+| 0.6 um there | +1 fF | no gain |
+| 0.9 um pin pitch | -7 fF | the rows grow by 77 um for little gain |
+| PMOS switch gates in four 10 um fingers | -4 fF | no gain worth the wider row |
+| cascode drains contacted only at the strap end | -60 fF | the extraction has no resistance, so it hides the 10 kohm of each 15 um diffusion strip, which would take about 20 mV from the cascode's Vds |
