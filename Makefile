@@ -9,22 +9,22 @@ CORNER ?= tt
 all: check
 
 # Convert the DC levels at one corner and print the codes
-sim:
+sim: layout
 	signoff sim signoff/cyclic_adc.toml adc_dc --corner $(CORNER) --samples 0
 	@grep "adc_dc: conversion" build/signoff/cyclic_adc.sim.adc_dc/spec/adc_dc/$(CORNER)/command.log
 
 # Convert sixteen other DC levels at tt, outside CI (about 12 CPU-minutes)
 OTHER_LEVELS := -0.9,-0.8,-0.7,-0.55,-0.35,-0.3,-0.2,-0.1,0.05,0.15,0.3,0.35,0.45,0.55,0.75,0.85
-levels:
+levels: layout
 	ADC_DC_LEVELS="$(OTHER_LEVELS)" signoff sim signoff/cyclic_adc.toml adc_dc --corner tt --samples 0 --out build/levels
 	@grep "adc_dc: conversion" build/levels/spec/adc_dc/tt/command.log
 
 # Run every bench at the crossing corners, outside CI; the table lands in build/crossings
-crossings:
+crossings: layout
 	$(PYTHON) tools/crossings.py
 
 # Run one bench at one corner while designing: make bench BENCH=ota_loop CORNER=ss_hot
-bench:
+bench: layout
 	signoff sim signoff/cyclic_adc.toml $(BENCH) --corner $(CORNER) --samples 0
 
 # Build what sign-off reads
