@@ -211,8 +211,8 @@ def mos_fingers(x, flavour, wf, l, order, drains, gates, s, b, stub=False):
         canvas.rect(LI, cx - 0.085, li0, cx + 0.085, li1)
         nm = max(1, int((li1 - li0 - 0.17) / 0.36) + 1)
         my0 = (li0 + li1) / 2 - (nm - 1) * 0.18
-        # a stub device keeps met1 only at the strap end of each finger, which takes most of the coupling
-        # between drain and source away; its fingers carry little current, so the li column suffices
+        # A stub device keeps met1 only at the strap end of each finger, which removes most of the coupling
+        # between drain and source. Its fingers carry little current, so the li column is enough.
         ks = range(nm)
         if stub and nm > 2:
             ks = range(nm - 2, nm) if j % 2 else range(2)
@@ -700,11 +700,11 @@ def draw_ota_row():
     return centre, 2 * centre - start
 
 
-def pin_spans(pins, shift=0.0):
+def pin_spans(pins):
     spans = {}
     for x, net in pins:
         x0, x1 = spans.get(net, (1e9, -1e9))
-        spans[net] = (min(x0, x + shift), max(x1, x + shift))
+        spans[net] = (min(x0, x), max(x1, x))
     return spans
 
 
@@ -746,6 +746,8 @@ def place_bridges(upper, lower, upper_pins, lower_pins, centre):
                     break
                 if best is not None:
                     break
+            if best is None:
+                raise SystemExit("mdac: no room for the bridge of %s" % net)
             taken.append(best)
             chosen.append(best)
         bridges[net] = chosen
@@ -779,7 +781,7 @@ def build():
     print("mdac: switch row %.1f um, OTA row %.1f um, %d pins" % (
         switch_width, ota_width, len(switch_canvas.pins) + len(ota_canvas.pins)))
 
-    # bridges between the two channels, one for each shared net
+    # place one bridge between the channels for each shared net, six for each supply
     upper_pins = [(snap(x + dx), n) for x, n in switch_canvas.pins]
     lower_pins = list(ota_canvas.pins)
     bridges = place_bridges(pin_spans(upper_pins), pin_spans(lower_pins), upper_pins, lower_pins, ota_centre)
@@ -794,7 +796,7 @@ def build():
     lower_tracks, lower_bottom = route(ota_canvas.pins, [(b, n) for n, bs in bridges.items() for b in bs],
                                        lower_labels)
 
-    # the OTA row mirrored under the switch row, channels facing
+    # mirror the OTA row under the switch row, channels facing and 1 um apart
     top = gdstk.Cell("mdac")
     mirror_at = snap(upper_bottom - 1.0 + lower_bottom)
     copy_into(top, switch_canvas.cell, dx)

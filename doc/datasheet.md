@@ -68,34 +68,40 @@ Noise has not been estimated yet. ngspice devices are silent in transient, so th
 
 ## MDAC core layout
 
-The MDAC core (`mdac` with its OTA and CMFB) is drawn by `layout/mdac.py` with gdstk. You build it with `make layout`, which writes `build/gds/mdac.gds`, and you check it with `signoff run signoff/mdac.toml`. `make layout-picture` redraws the picture below from that GDS.
+The MDAC core (`mdac` with its OTA and CMFB) is drawn by `layout/mdac.py` with gdstk. You build it with `make layout`, which writes `build/gds/mdac.gds`, and you check it with `signoff run signoff/mdac.toml`. `make layout-picture` redraws the picture below from that GDS. The converter's configuration simulates this extracted netlist wherever a bench instantiates `mdac`, which is `mdac_settling` and `adc_dc`. `ota_loop`, `residue_transfer` and `switch_ron` build their circuits from `mdac_array`, `ota` and `cmfb` and stay on the schematic.
 
 ![MDAC core layout](mdac_layout.png)
 
-The devices stand in one row over a routing channel of met3 tracks. The OTA's interdigitated PMOS loads and its tail stand at the left end. Then come half of the complement inverters, the P-side input switches, the P capacitor array, the P-side feedback and amplify switches and the first CMFB half. The OTA core, with its cascodes, output short, common-mode sinks and the interdigitated input pair at its centre, follows, and the same blocks repeat mirrored on the N side. The interdigitated NMOS sinks and the bias branch, with its two res_high_po resistors and the MIM decoupling, stand at the right end. Each capacitor array holds C1, C2 and CH as four 125 fF units each in a common-centroid 4 x 3 core, ringed by 18 shorted dummy units tied to VSS. In the channel the supplies come first, then every analog net in rows with a ground shield above and below each row, then the control nets.
+The core is folded into two rows whose routing channels face each other. The upper row holds the capacitor arrays and their switches, with the output short in the middle. Next to it stand the reset, hold and amplify switches and then the feedback gates of each side, so the summing nodes and the top plates stay short. The lower row is drawn upside down under the upper one. From the left it holds the bias branch with its two res_high_po resistors and the MIM decoupling, the interdigitated PMOS loads and the tail, and then the first CMFB half beside the P-side cascodes. In the middle stands the interdigitated input pair with the common-mode sinks, between the two halves of the interdigitated fixed sinks. Every N half is the mirror image of its P half. Each capacitor array holds C1, C2 and CH as four 125 fF units each in a common-centroid 4 x 3 core, ringed by 18 shorted dummy units tied to VSS, with the top-plate exits towards the middle.
+
+Each channel runs the supplies nearest its row, then the analog nets in rows with a ground shield above and below each row, and then the control nets. The outputs and the C2 plates, which load the outputs while amplifying, take the rows nearest the devices, then the summing nodes and the top plates. A P-side net and its N-side twin share a row where they can. A net that both rows use has a track in each channel, joined by one met4 bridge, and each N-side bridge is the mirror image of its P-side one.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | Limit |
 |---|---|---|---|---|---|
-| Extracted residue settling 4 ns before φ1 ends (% FS) | 0.0173 | 0.0907 | 0.0209 | 0.0014 | 0.05 |
-| Extracted output common mode at the end of the long φ1 (mV from VCM) | -22.6 | -17.8 | -19.3 | -27.5 | |
+| Extracted residue settling 4 ns before φ1 ends (% FS) | TT_ERR | SSH_ERR | SSC_ERR | FFC_ERR | 0.05 |
+| Extracted output common mode at the end of the long φ1 (mV from VCM) | TT_CM | SSH_CM | SSC_CM | FFC_CM | |
+| Extracted hold transfer error (% FS) | TT_HOLD | SSH_HOLD | SSC_HOLD | FFC_HOLD | |
+| CPU time of one `mdac_settling` run (s) | TT_CPU | SSH_CPU | SSC_CPU | FFC_CPU | |
 
 | Check | Result |
 |---|---|
-| Size | 1299.6 x 132.0 um, 0.172 mm² |
+| Size | 886.3 x 170.7 um, 0.151 mm² |
 | DRC, KLayout deck and Magic's full rules | no error |
-| LVS, Magic and netgen | 181 devices and 27 ports match |
-| Wiring capacitance (`mdac.wiring_fF`) | 9945 fF in all |
+| LVS, Magic and netgen | LVS_RESULT |
+| Wiring capacitance (`mdac.wiring_fF`) | WIRING fF in all |
 
 | Net | Wiring capacitance (fF) | Of which to ground |
 |---|---|---|
-| outp, outn | 274, 272 | 102, 105 |
-| sump, sumn | 57, 62 | 36, 41 |
-| C1/C2 top plates (topp, topn) | 93, 90 | 38, 35 |
-| C2 bottom plates (c2bp, c2bn) | 190, 166 | 85, 71 |
-| vcmfb | 149 | 97 |
+| outp, outn | 270, 276 | 83, 88 |
+| sump, sumn | 39, 44 | 22, 28 |
+| C1/C2 top plates (topp, topn) | 86, 86 | 33, 33 |
+| C2 bottom plates (c2bp, c2bn) | 137, 137 | 52, 52 |
+| vcmfb | 133 | 93 |
 
-The settling row fails at ss_hot. The schematic, with its 10 fF wire estimates, gives 0.0141 % FS there, and the drawn wiring on the outputs and summing nodes slows the OTA's weakest corner past the limit. The common mode also has not settled by the end of the bench, because the drawn `vcmfb` carries about 15 times its estimated load. Both are described in `doc/failures/`, and the settling row is listed in `signoff/pending`.
+The settling row is met at every corner. The schematic gives 0.0098 % FS at ss_hot, so, read as a single pole, the drawn wiring makes the settling time constant there about 16 % longer. `doc/failures/mdac-layout-settling-ss-hot.md` lists what moved the figure and what did not.
+
+ADC_DC_PARAGRAPH
 
 ## Not characterised yet
 
-The SNDR, DNL and INL rows belong to the real-number model, and the calibration rows to the LMS engine; neither is built yet. Only the MDAC core is drawn, and only its own section below is from an extracted netlist. The kit's standard-cell netlists used in the clock generator carry no drain and source areas, so its delays are somewhat optimistic. These parts are listed in `signoff/pending`.
+The SNDR, DNL and INL rows belong to the real-number model, and the calibration rows to the LMS engine; neither is built yet. Only the MDAC core is drawn. Its section above is from its extracted netlist, and the configuration now simulates that netlist in `mdac_settling` and `adc_dc` too, while the Results table comes from the schematic run. The kit's standard-cell netlists used in the clock generator carry no drain and source areas, so its delays are somewhat optimistic. These parts are listed in `signoff/pending`.
