@@ -157,3 +157,29 @@ def test_block_gains_without_edges_fail():
     data["ph2e"] = np.zeros_like(data["time"])
     with pytest.raises(SystemExit):
         adc_dc.block_gains(data, 1.8, 4)
+
+
+SCHEMATIC_MDAC = """.subckt mdac vinp vinn outp outn vdd vss
+xarray vinp vinn sump sumn outp outn vdd vss mdac_array
+xota sumn sump outp outn vdd vss ota
+.ends mdac
+"""
+
+EXTRACTED_MDAC = """* mdac, extracted
+.subckt mdac vinp vinn outp outn vdd vss
+X0 outp xota_vbpc xota_pp vdd sky130_fd_pr__pfet_01v8 w=15 l=0.5
+Cw0 outp vss 1e-15
+.ends
+.subckt mdac_array_spare a b
+.ends mdac_array_spare
+"""
+
+
+def test_mdac_source_tells_schematic_from_extracted():
+    assert adc_dc.mdac_source(SCHEMATIC_MDAC) == "schematic"
+    assert adc_dc.mdac_source(EXTRACTED_MDAC) == "extracted layout"
+
+
+def test_mdac_source_needs_an_mdac():
+    with pytest.raises(SystemExit):
+        adc_dc.mdac_source(".subckt ota a b\n.ends ota\n")

@@ -45,7 +45,8 @@ def main():
     levels = chosen_levels(os.environ.get("ADC_DC_LEVELS"))
     work = Path(corner["dir"])
     print(f"adc_dc: corner {corner['name']}, working in {work}", file=sys.stderr)
-    print(f"adc_dc: MDAC from its {mdac_source(corner)}", file=sys.stderr)
+    netlist = Path(corner["netlist"]).read_text(errors="replace")
+    print(f"adc_dc: MDAC from its {mdac_source(netlist)}", file=sys.stderr)
 
     build_sequencer(work)
     gains = block_coefficients(work, corner)
@@ -122,9 +123,12 @@ def header(corner):
             f".include {ROOT / 'spice' / 'mdac.spice'}\n")
 
 
-def mdac_source(corner):
-    text = Path(corner["netlist"]).read_text(errors="replace")
-    return "extracted layout" if re.search(r"^\s*\.subckt\s+mdac\s", text, re.M | re.I) else "schematic"
+def mdac_source(text):
+    """Say whether a netlist's mdac is the flat extracted one or the schematic built on mdac_array."""
+    found = re.search(r"^\s*\.subckt\s+mdac\s(.*?)^\s*\.ends", text, re.M | re.I | re.S)
+    if not found:
+        raise SystemExit("adc_dc: the netlist defines no mdac")
+    return "schematic" if re.search(r"\bmdac_array\b", found.group(1), re.I) else "extracted layout"
 
 
 def block_coefficients(work, corner):
