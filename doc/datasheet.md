@@ -78,10 +78,12 @@ Each channel runs the supplies nearest its row, then the analog nets in rows wit
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | Limit |
 |---|---|---|---|---|---|
-| Extracted residue settling 4 ns before φ1 ends (% FS) | TT_ERR | SSH_ERR | SSC_ERR | FFC_ERR | 0.05 |
-| Extracted output common mode at the end of the long φ1 (mV from VCM) | TT_CM | SSH_CM | SSC_CM | FFC_CM | |
-| Extracted hold transfer error (% FS) | TT_HOLD | SSH_HOLD | SSC_HOLD | FFC_HOLD | |
-| CPU time of one `mdac_settling` run (s) | TT_CPU | SSH_CPU | SSC_CPU | FFC_CPU | |
+| Extracted residue settling 4 ns before φ1 ends (% FS) | 0.0046 | 0.0358 | 0.0042 | 0.0013 | 0.05 |
+| Extracted output common mode at the end of the long φ1 (mV from VCM) | +2.4 | +2.0 | +1.3 | +3.2 | |
+| Extracted hold transfer error (% FS) | 0.018 | 0.027 | 0.023 | 0.007 | |
+| CPU time of one `mdac_settling` run (s) | 272 | 249 | 175 | 191 | |
+
+These figures come from `signoff sim signoff/cyclic_adc.toml mdac_settling --corner C --samples 0`, one run a corner, with the bias block from its schematic. The CPU time includes the extraction, and up to six other simulations shared the machine.
 
 | Check | Result |
 |---|---|
@@ -100,7 +102,7 @@ Each channel runs the supplies nearest its row, then the analog nets in rows wit
 
 The settling row is met at every corner. The schematic gives 0.0098 % FS at ss_hot, so, read as a single pole, the drawn wiring makes the settling time constant there about 16 % longer. `doc/failures/mdac-layout-settling-ss-hot.md` lists what moved the figure and what did not.
 
-ADC_DC_PARAGRAPH
+With the extracted MDAC, `signoff sim signoff/cyclic_adc.toml adc_dc --corner tt --samples 0` converts the eight levels within 0.67 LSB and draws 1.132 mA, but it took 853 s of CPU time, with six simulations sharing the machine. The same command with `--schematic` took 308 s with two or three sharing it. The whole-circuit run needed only 8 % more time points, but each point cost 2.6 times as much, because Magic extracts every finger as its own transistor. The MDAC's 147 transistors become 551, and the converter's 539 become 943. `doc/failures/adc-dc-extracted-mdac-cpu.md` has a trial that merges the fingers back.
 
 ## Not characterised yet
 
