@@ -72,7 +72,7 @@ The MDAC core (`mdac` with its OTA and CMFB) is drawn by `layout/mdac.py` with g
 
 ![MDAC core layout](mdac_layout.png)
 
-The core is folded into two rows whose routing channels face each other. The upper row holds the capacitor arrays and their switches, with the output short in the middle. Next to it stand the reset, hold and amplify switches and then the feedback gates of each side, so the summing nodes and the top plates stay short. The lower row is drawn upside down under the upper one. From the left it holds the bias branch with its two res_high_po resistors and the MIM decoupling, the interdigitated PMOS loads and the tail, and then the first CMFB half beside the P-side cascodes. In the middle stands the interdigitated input pair with the common-mode sinks, between the two halves of the interdigitated fixed sinks. Every N half is the mirror image of its P half. Each capacitor array holds C1, C2 and CH as four 125 fF units each in a common-centroid 4 x 3 core, ringed by 18 shorted dummy units tied to VSS, with the top-plate exits towards the middle.
+The core is folded into two rows whose routing channels face each other. The upper row holds the capacitor arrays and their switches, with the output short in the middle. Outwards from it stand the reset, hold, amplify and top-plate switches of each side and then its feedback gates, so the summing nodes and the top plates stay short. The lower row is drawn upside down under the upper one. From the left it holds the bias branch with its two res_high_po resistors and the MIM decoupling, the interdigitated PMOS loads and the tail, and then the first CMFB half beside the P-side cascodes. In the middle stands the interdigitated input pair with the common-mode sinks, between the two halves of the interdigitated fixed sinks. Every N half is the mirror image of its P half. Each capacitor array holds C1, C2 and CH as four 125 fF units each in a common-centroid 4 x 3 core, ringed by 18 shorted dummy units tied to VSS, with the top-plate exits towards the middle.
 
 Each channel runs the supplies nearest its row, then the analog nets in rows with a ground shield above and below each row, and then the control nets. The outputs and the C2 plates, which load the outputs while amplifying, take the rows nearest the devices, then the summing nodes and the top plates. A P-side net and its N-side twin share a row where they can. A net that both rows use has a track in each channel, joined by one met4 bridge, and each N-side bridge is the mirror image of its P-side one.
 
@@ -89,8 +89,8 @@ These figures come from `signoff sim signoff/cyclic_adc.toml mdac_settling --cor
 |---|---|
 | Size | 886.3 x 170.7 um, 0.151 mm² |
 | DRC, KLayout deck and Magic's full rules | no error |
-| LVS, Magic and netgen | LVS_RESULT |
-| Wiring capacitance (`mdac.wiring_fF`) | WIRING fF in all |
+| LVS, Magic and netgen | 181 devices and 27 ports match |
+| Wiring capacitance (`mdac.wiring_fF`) | 7619 fF in all |
 
 | Net | Wiring capacitance (fF) | Of which to ground |
 |---|---|---|
@@ -100,7 +100,7 @@ These figures come from `signoff sim signoff/cyclic_adc.toml mdac_settling --cor
 | C2 bottom plates (c2bp, c2bn) | 137, 137 | 52, 52 |
 | vcmfb | 133 | 93 |
 
-The settling row is met at every corner. The schematic gives 0.0098 % FS at ss_hot, so, read as a single pole, the drawn wiring makes the settling time constant there about 16 % longer. `doc/failures/mdac-layout-settling-ss-hot.md` lists what moved the figure and what did not.
+The settling figure is within its limit at every corner. `signoff run signoff/mdac.toml` still counts the row open, because the bench takes its reference current and VCMI from the bias block, which has no layout yet, and the row stays in `signoff/pending` for that reason. The schematic gives 0.0098 % FS at ss_hot, so, read as a single pole, the drawn wiring makes the settling time constant there about 16 % longer. `doc/failures/mdac-layout-settling-ss-hot.md` lists what moved the figure and what did not.
 
 With the extracted MDAC, `signoff sim signoff/cyclic_adc.toml adc_dc --corner tt --samples 0` converts the eight levels within 0.67 LSB and draws 1.132 mA, but it took 853 s of CPU time, with six simulations sharing the machine. The same command with `--schematic` took 308 s with two or three sharing it. The whole-circuit run needed only 8 % more time points, but each point cost 2.6 times as much, because Magic extracts every finger as its own transistor. The MDAC's 147 transistors become 551, and the converter's 539 become 943. `doc/failures/adc-dc-extracted-mdac-cpu.md` has a trial that merges the fingers back.
 

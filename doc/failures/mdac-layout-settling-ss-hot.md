@@ -10,16 +10,16 @@ The first drawing was one row of devices 1.3 mm long over a shielded routing cha
 
 ## Fix
 
-The core is now folded into two rows whose routing channels face each other. The capacitor arrays and their switches stand in the upper row, the OTA and the CMFB in the lower one, and one met4 bridge joins the two tracks of each net that both rows use. The amplify, hold and reset switches stand next to the output short in the middle of the upper row, above the input pair, and the top-plate exits of both arrays face the middle. The CMFB halves stand beside the cascodes with their output gates nearest, and the fixed sinks are split into two interdigitated halves around the input pair. The cascodes keep met1 only at the strap end of each finger.
+The core is now folded into two rows whose routing channels face each other. The capacitor arrays and their switches stand in the upper row, the OTA and the CMFB in the lower one, and one met4 bridge joins the two tracks of each net that both rows use. The amplify, hold and reset switches stand next to the output short in the middle of the upper row, above the input pair, and the top-plate exits of both arrays face the middle. The CMFB halves stand beside the cascodes with their output gates nearest, and the fixed sinks are split into two interdigitated halves around the input pair. The cascodes keep met1 only at the strap end of each finger. In both channels the outputs and the C2 plates take the track rows nearest the devices, and each P-side net shares its row with its N-side twin.
 
-| Net | First layout (fF) | Folded layout (fF) |
+| Net | Single row, current devices (fF) | Folded layout (fF) |
 |---|---|---|
-| outp, outn | 392, 389 (current devices) | 293, 291 |
-| sump, sumn | 60, 65 | 37, 43 |
-| c2bp, c2bn | 190, 166 | 156, 142 |
-| fp, fn | 206 | 126 |
+| outp, outn | 392, 389 | 270, 276 |
+| sump, sumn | 60, 65 | 39, 44 |
+| c2bp, c2bn | 190, 166 | 137, 137 |
+| fp | 206 | 123 |
 
-The extracted figure at ss_hot went from 0.098 to 0.045 %FS.
+The extracted figure at ss_hot went from 0.098 %FS to 0.045 %FS with the fold, and to 0.036 %FS with the outputs and C2 plates nearest the rows. The other corners give 0.0046 %FS at tt, 0.0042 %FS at ss_cold and 0.0013 %FS at ff_cold. The row stays in `signoff/pending` only because the bench feeds the MDAC from the bias block, which has no layout yet.
 
 These changes were tried and not kept:
 
