@@ -100,7 +100,7 @@ These figures come from `signoff sim signoff/cyclic_adc.toml mdac_settling --cor
 | C2 bottom plates (c2bp, c2bn) | 137, 137 | 52, 52 |
 | vcmfb | 133 | 93 |
 
-The settling figure is within its limit at every corner. `signoff run signoff/mdac.toml` still counts the row open, because the bench takes its reference current and VCMI from the bias block, which has no layout yet, and the row stays in `signoff/pending` for that reason. The schematic gives 0.0098 % FS at ss_hot, so, read as a single pole, the drawn wiring makes the settling time constant there about 16 % longer. `doc/failures/mdac-layout-settling-ss-hot.md` lists what moved the figure and what did not.
+The settling figure is within its limit at every corner. `signoff run signoff/mdac.toml` still counts the row open, because the bench takes its reference current and VCMI from the bias block, which has no layout yet, and the row stays in `signoff/pending` for that reason. The same bench on the schematic (`--schematic`) gives 0.0114 % FS at ss_hot. `doc/failures/mdac-layout-settling-ss-hot.md` lists what moved the figure and what did not.
 
 With the extracted MDAC, `signoff sim signoff/cyclic_adc.toml adc_dc --corner tt --samples 0` converts the eight levels within 0.67 LSB and draws 1.132 mA, but it took 853 s of CPU time, with six simulations sharing the machine. The same command with `--schematic` took 308 s with two or three sharing it. The whole-circuit run needed only 8 % more time points, but each point cost 2.6 times as much, because Magic extracts every finger as its own transistor. The MDAC's 147 transistors become 551, and the converter's 539 become 943. `doc/failures/adc-dc-extracted-mdac-cpu.md` has a trial that merges the fingers back.
 

@@ -2,7 +2,7 @@
 
 ## What was seen
 
-On the first layout's extracted netlist, `mdac_settling.error_pct` was 0.017 %FS at tt, 0.021 %FS at ss_cold and 0.0014 %FS at ff_cold, but 0.091 %FS at ss_hot against 0.05. The schematic gave 0.014 %FS at ss_hot. With the OTA's wider cascodes and the smaller amplify and hold switches drawn into the same single row, and the bench fed from the bias block, the ss_hot figure became 0.098 %FS. The schematic now gives 0.0098 %FS there.
+On the first layout's extracted netlist, `mdac_settling.error_pct` was 0.017 %FS at tt, 0.021 %FS at ss_cold and 0.0014 %FS at ff_cold, but 0.091 %FS at ss_hot against 0.05. The schematic gave 0.014 %FS at ss_hot. With the OTA's wider cascodes and the smaller amplify and hold switches drawn into the same single row, and the bench fed from the bias block, the ss_hot figure became 0.098 %FS. The schematic gives 0.011 %FS there.
 
 ## Cause
 
