@@ -37,3 +37,5 @@ Note that this testbench needs accurate integration. With trapezoidal steps, dev
 ## Whole converter
 
 The `adc_dc` run at tt with this design failed under its own simulator options (trapezoidal steps, device bypass and steps of up to 2 ns). Icarus reported time reversals at the logic clock of two conversions, and most digit pairs held the high comparator's bit set with the low one clear, which a working pair never gives. The strobe now falls in a quiet part of phase 2, far from the clock edges where the simulator takes short steps, so the latches meet the same numerical fault as in the threshold testbench. The same deck rerun with Gear integration, no bypass and steps of at most 0.5 ns gave valid digits in every conversion, no time reversal, and a largest error of 0.55 LSB over the eight levels and the calibration conversions, with +0.26 Vref converted with D1 = +1. That run took 941 s of CPU time, against the 8 minutes planned for `adc_dc`.
+
+The whole-circuit bench now forces fine time steps through the strobe and logic-clock window of every phase 2 instead (`doc/failures/adc-dc-strobe-steps.md`), which keeps its own settings and gives valid digits at every corner.
