@@ -15,19 +15,19 @@ temp = 27
 
 [[spec]]
 name = "gain"
-figure = "loop.gain_db"
+figure = "ota_loop.gain_db"
 min = 60
 
 [[spec]]
 name = "current"
-figure = "loop.current_ma"
+figure = "ota_loop.current_ma"
 max = 3
 corners = ["tt"]
 reason = "typical only"
 
 [[spec]]
 name = "spread"
-figure = "loop.gain_db"
+figure = "ota_loop.gain_db"
 min = 60
 samples = 4
 
@@ -40,12 +40,21 @@ min = 55
 CONFIG = """include = "signoff/cyclic_adc.limits.toml"
 
 [[bench]]
-name = "loop"
-deck = "benches/loop.sp"
+name = "ota_loop"
+deck = "benches/ota_loop.sp"
+
+[[bench]]
+name = "switch_ron"
+deck = "benches/switch_ron.sp"
+
+[[spec]]
+name = "ron"
+figure = "switch_ron.ron_max_ohm"
+max = 500
 
 [[spec]]
 name = "own"
-figure = "loop.phase_deg"
+figure = "ota_loop.phase_deg"
 min = 45
 
 [[fault]]
@@ -61,6 +70,7 @@ def test_rewrite_keeps_corner_rows_of_own_benches():
     own = [row["name"] for row in tomllib.loads(config)["spec"]]
     assert own == ["own"]
     assert "fault" not in tomllib.loads(config)
+    assert [bench["name"] for bench in tomllib.loads(config)["bench"]] == ["ota_loop"]
 
 
 def test_rewrite_replaces_the_corners():

@@ -25,6 +25,11 @@ CROSSINGS = (
 )
 
 
+# Each block's shortest bench, the static residue transfer and the whole circuit
+BENCHES = ("ota_loop", "mdac_settling", "residue_transfer", "comparator", "caldac_levels",
+           "bias_startup", "clockgen", "dac_timing", "adc_dc")
+
+
 def blocks(text):
     """Split TOML text into a preamble and blocks that each start at a table header."""
     parts = re.split(r"(?m)^(?=\[)", text)
@@ -52,7 +57,7 @@ def kept_row(block, benches):
 
 def rewrite(config_text, limits_text, crossings=CROSSINGS):
     """Return the crossing configuration and its limits file as text."""
-    benches = {bench["name"] for bench in tomllib.loads(config_text).get("bench", [])}
+    benches = {bench["name"] for bench in tomllib.loads(config_text).get("bench", [])} & set(BENCHES)
     if not benches:
         raise SystemExit("crossings: the configuration has no benches")
 
@@ -72,6 +77,8 @@ def rewrite(config_text, limits_text, crossings=CROSSINGS):
     config = preamble.replace("signoff/cyclic_adc.limits.toml", str(OUT / "crossings.limits.toml"))
     for part in parts:
         if header(part) == "[[fault]]":
+            continue
+        if header(part) == "[[bench]]" and tomllib.loads(part)["bench"][0]["name"] not in benches:
             continue
         if header(part) == "[[spec]]" and not kept_row(part, benches):
             continue
