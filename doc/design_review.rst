@@ -182,10 +182,18 @@ and is covered by a bench or test that would show the case again.
      - Fix
      - Covered by
    * - 1
-     - COMPARATOR_CASE
+     - In the whole circuit the thresholds sat near +0.35 and -0.31 Vref. The strobe dropped the
+       signal pair's gates (40 fF behind 1.2 kohm) by 38 mV and the 1 pF threshold taps by 8 mV,
+       and in cycles 2 to 11 the strobe shared its edge with ``c1out``, whose plate dragged the
+       inputs by up to 0.4 V. The comparator bench hid both with 1 pF on the inputs.
      - serious
-     - COMPARATOR_FIX
-     - COMPARATOR_COVER
+     - Each threshold net reaches its gates through a copy of the input selectors, and the
+       strobe rises about 6 ns into phase 2 from an RC delay that tracks the logic clock's.
+       The whole-circuit bench forces fine steps through that window
+       (``doc/failures/adc-dc-strobe-steps.md``).
+     - ``comparator_circuit`` behind the MDAC and the real selectors, first and later digit;
+       project rows ``comparator_threshold_circuit`` at every corner and
+       ``comparator_threshold_mismatch`` over ten samples, both within Vref/16.
    * - 2
      - The second amplify phase had another gain than the first (-0.20 % at tt, -0.49 % at
        ff_cold), not from settling. The hold switch left residue-dependent charge on the
