@@ -68,7 +68,7 @@ Noise has not been estimated yet. ngspice devices are silent in transient, so th
 
 ## MDAC core layout
 
-The MDAC core (`mdac` with its OTA and CMFB) is drawn by `layout/mdac.py` with gdstk. You build it with `make layout`, which writes `build/gds/mdac.gds`, and you check it with `signoff run signoff/mdac.toml`. `make layout-picture` redraws the picture below from that GDS. The converter's configuration simulates this extracted netlist wherever a bench instantiates `mdac`, which is `mdac_settling` and `adc_dc`. `ota_loop`, `residue_transfer` and `switch_ron` build their circuits from `mdac_array`, `ota` and `cmfb` and stay on the schematic.
+The MDAC core (`mdac` with its OTA and CMFB) is drawn by `layout/mdac.py` with gdstk. You build it with `make layout`, which writes `build/gds/mdac.gds`, and you check it with `signoff run signoff/mdac.toml`. `make layout-picture` redraws the picture below from that GDS. The converter's configuration simulates this extracted netlist wherever a bench instantiates `mdac`, which is `mdac_settling`, `residue_transfer` and `adc_dc`. `ota_loop` and `switch_ron` build their circuits from `mdac_array`, `ota`, `cmfb` and `mdac_tg` and stay on the schematic.
 
 ![MDAC core layout](mdac_layout.png)
 
@@ -102,8 +102,10 @@ These figures come from `signoff sim signoff/cyclic_adc.toml mdac_settling --cor
 
 The settling figure is within its limit at every corner. `signoff run signoff/mdac.toml` still counts the row open, because the bench takes its reference current and VCMI from the bias block, which has no layout yet, and the row stays in `signoff/pending` for that reason. The same bench on the schematic (`--schematic`) gives 0.0114 % FS at ss_hot. `doc/failures/mdac-layout-settling-ss-hot.md` lists what moved the figure and what did not.
 
+Over four fixed-seed mismatch samples at tt (`--samples 4`), the extracted MDAC's output common mode reads -10.8 to +24.0 mV, outside the 10 mV of `vocm_mismatch`, where the schematic reads +0.2 to +6.3 mV. `doc/failures/mdac-layout-vocm-mismatch.md` describes what is known.
+
 With the extracted MDAC, `signoff sim signoff/cyclic_adc.toml adc_dc --corner tt --samples 0` converts the eight levels within 0.67 LSB and draws 1.132 mA, but it took 853 s of CPU time, with six simulations sharing the machine. The same command with `--schematic` took 308 s with two or three sharing it. The whole-circuit run needed only 8 % more time points, but each point cost 2.6 times as much, because Magic extracts every finger as its own transistor. The MDAC's 147 transistors become 551, and the converter's 539 become 943. `doc/failures/adc-dc-extracted-mdac-cpu.md` has a trial that merges the fingers back.
 
 ## Not characterised yet
 
-The SNDR, DNL and INL rows belong to the real-number model, and the calibration rows to the LMS engine; neither is built yet. Only the MDAC core is drawn. Its section above is from its extracted netlist, and the configuration now simulates that netlist in `mdac_settling` and `adc_dc` too, while the Results table comes from the schematic run. The kit's standard-cell netlists used in the clock generator carry no drain and source areas, so its delays are somewhat optimistic. These parts are listed in `signoff/pending`.
+The SNDR, DNL and INL rows belong to the real-number model, and the calibration rows to the LMS engine; neither is built yet. Only the MDAC core is drawn. Its section above is from its extracted netlist, and the configuration now simulates that netlist in `mdac_settling`, `residue_transfer` and `adc_dc` too, while the Results table comes from the schematic run. The kit's standard-cell netlists used in the clock generator carry no drain and source areas, so its delays are somewhat optimistic. These parts are listed in `signoff/pending`.
