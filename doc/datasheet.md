@@ -104,6 +104,8 @@ The settling figure is within its limit at every corner. `signoff run signoff/md
 
 Over four fixed-seed mismatch samples at tt (`--samples 4`), the extracted MDAC's output common mode reads -10.8 to +24.0 mV, outside the 10 mV of `vocm_mismatch`, where the schematic reads +0.2 to +6.3 mV. `doc/failures/mdac-layout-vocm-mismatch.md` describes what is known.
 
+`residue_transfer` also instantiates `mdac`, so it now runs on the extracted netlist. Its gain difference between the first and the later cycles is 0.092 % at tt, 0.094 % at ss_hot, 0.0997 % at ss_cold and 0.106 % at ff_cold against 0.1 %, where the schematic gives 0.008 to 0.028 %. Its fit error stays under 0.03 LSB. `doc/failures/mdac-layout-later-cycle-gain.md` has the figures.
+
 With the extracted MDAC, `signoff sim signoff/cyclic_adc.toml adc_dc --corner tt --samples 0` converts the eight levels within 0.67 LSB and draws 1.132 mA, but it took 853 s of CPU time, with six simulations sharing the machine. The same command with `--schematic` took 308 s with two or three sharing it. The whole-circuit run needed only 8 % more time points, but each point cost 2.6 times as much, because Magic extracts every finger as its own transistor. The MDAC's 147 transistors become 551, and the converter's 539 become 943. `doc/failures/adc-dc-extracted-mdac-cpu.md` has a trial that merges the fingers back.
 
 ## Not characterised yet
