@@ -6,8 +6,18 @@
 
 ## Cause
 
-Not established. The drawn wiring adds 0.07 to 0.08 % at every corner, so the difference behaves like a capacitance ratio rather than settling, which changes with the OTA's speed. The first cycle starts from a summing node that the reset switch has just set, while a later cycle starts from the charge that the hold phase left on the floating summing node and top plates (`doc/failures/mdac-later-cycle-transfer.md`). The drawn summing nodes carry 39 and 44 fF and the top plates 33 fF each to ground, against the schematic's device capacitance alone, which is where a search would start.
+The drawn wiring of the C1/C2 top plates sets it. The drawn wiring adds 0.07 to 0.08 % at every corner, so the difference behaves like a capacitance ratio rather than settling, which changes with the OTA's speed. The first cycle starts from top plates that the tops switch has just set, while a later cycle starts from the charge that the hold phase left on the floating top plates and summing nodes (`doc/failures/mdac-later-cycle-transfer.md`). Runs of `residue_transfer` at ff_cold on copies of the extracted netlist, each without one group of wiring capacitors (the capacitors between the top plates and C1/C2 bottom plates, which stand in parallel with C1 and C2, were kept), gave these figures.
+
+| Wiring capacitors taken out | transfer_gain_difference at ff_cold |
+|---|---|
+| none | 0.106 % |
+| those of the top plates and the summing nodes (107) | 0.017 % |
+| those of the top plates (24) | 0.034 % |
+| those of the summing nodes (83) | 0.088 % |
+| those of the hold plates (34) | 0.106 % |
+
+Each top plate carries 33 fF of wiring to ground, from its met4 lines through the array, its exit and its pin columns and track to the top-plate and amplify switches.
 
 ## Fix
 
-Not fixed. The row is listed in `signoff/pending`. Runs of the extracted netlist with the wiring capacitance of the summing nodes, the top plates and the hold plates taken out one group at a time would show which of them sets the figure.
+Not fixed. The row is listed in `signoff/pending`. The top plates' wiring to ground has to shrink, for example with their met4 lines kept off the dummy ring and their track moved next to the row, and the summing nodes' after that.
