@@ -16,7 +16,7 @@ The drawn wiring of the C1/C2 top plates sets it. The drawn wiring adds 0.07 to 
 | those of the summing nodes (83) | 0.088 % |
 | those of the hold plates (34) | 0.106 % |
 
-Each top plate carries 33 fF of wiring to ground, from its met4 lines through the array, its exit and its pin columns and track to the top-plate and amplify switches.
+In the extracted netlist each top plate carries 33 fF of wiring to ground.
 
 ## Fix
 
