@@ -1,4 +1,5 @@
 DAC gates after a +1 to -1 digit change
+.include spice/clockgen.spice
 
 * supply and clock
 vsup vdd 0 {vdd}

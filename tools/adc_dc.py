@@ -232,8 +232,11 @@ def whole_circuit(work, corner, levels):
     lines.append(f"vclk clk_s 0 pulse(0 {vdd} {FIRST_EDGE:.4e} 100p 100p {PERIOD / 2 - 100e-12:.5e} {PERIOD:.5e})")
     lines.append("rclk clk_s clk 50")
     # A 0.3 ns PD pulse resets the sequencer; the bias needs 250 ns after a real power-down
+    # CAL rises while PD is still high, so its synchroniser and PD's release on the same logic
+    # clock edges. Raised after PD fell, CAL lost a clock to a logic-clock edge at start-up at
+    # two crossing corners, and the calibration came after a VIN conversion.
     lines.append(f"vpd pd_s 0 pwl(0 0 1n 0 1.1n {vdd} 1.3n {vdd} 1.4n 0)\nrpd pd_s pd 1k")
-    lines.append(f"vcal cal_s 0 pwl(0 0 3n 0 3.2n {vdd} 400n {vdd} 400.2n 0)\nrcal cal_s cal 1k")
+    lines.append(f"vcal cal_s 0 pwl(0 0 1.0n 0 1.2n {vdd} 400n {vdd} 400.2n 0)\nrcal cal_s cal 1k")
     for side, sign in (("p", 1), ("n", -1)):
         points = [(0.0, vcm + sign * levels[0] * vref / 2)]
         for number, level in enumerate(levels):

@@ -1,17 +1,17 @@
 # Cyclic ADC datasheet
 
-The converter samples a 2 Vpp differential input once and resolves it in ten residue cycles of one 1.5-bit MDAC, giving eleven redundant digits D1 to D11 every twelve clocks. At 24 MHz that is 2 MS/s. All figures here are from transistor-level simulation of the schematics with estimated wire loads, run by `signoff run signoff/cyclic_adc.toml` on 2026-12-20 unless a row says otherwise.
+The converter samples a 2 Vpp differential input once and resolves it in ten residue cycles of one 1.5-bit MDAC, giving eleven redundant digits D1 to D11 every twelve clocks. At 24 MHz that is 2 MS/s. The figures come from transistor-level simulation in `signoff run` (RUN_NAME). The MDAC core is simulated from its extracted layout wherever a bench instantiates `mdac` (`mdac_settling`, `residue_transfer` and `adc_dc`), and every other block from its schematic with junction areas and estimated wire loads. The clock generator's kit cells are simulated from their own extracted layout.
 
 ## Operation
 
-Clock high is the amplify phase φ1 and clock low the hold and sample phase φ2. A clock generator makes non-overlapping φ1 and φ2, early phases φ1e and φ2e that fall 0.17 to 0.40 ns ahead of them, and a logic clock that rises near the middle of φ2.
+Clock high is the amplify phase φ1 and clock low the hold and sample phase φ2. A clock generator makes non-overlapping φ1 and φ2 (0.54 to 0.96 ns apart), early phases φ1e and φ2e that fall 0.18 to 0.43 ns ahead of them, and a logic clock that rises 7.3 ns (ff_cold) to 12.9 ns (ss_cold) after CLK falls. The comparators strobe about 6 ns into φ2 (4.8 ns at ff_cold, 9.2 ns at ss_cold), once C1 has rejoined the output and the residue has settled, and the digit is latched before the logic clock rises.
 
 | Clock | φ1 | φ2 |
 |---|---|---|
 | 11 and 0 | OTA reset; C1 and C2 track VIN (or a calibration level) until φ1e of clock 0 | comparators strobe on the input in clock 0 and give D1 |
 | 1 to 10 | C2 in feedback, C1 on the DAC level of D(k), CH tracks the residue until φ1e | CH flips into the feedback path and holds V(k), C1 and C2 sample it, the comparators give D(k+1) |
 
-CH is frozen by φ1e before the DAC and amplify switches open with φ1, so their charge never reaches the held residue. The sequencer updates its mode bits at the logic clock, at least 5 ns from every early-phase edge, and the decode latches the bits for φ2 while φ1 is high.
+CH is frozen by φ1e before the DAC and amplify switches open with φ1, so their charge never reaches the held residue. The sequencer reads the digits and updates its mode bits at the logic clock, and its outputs reach the decode 2 ns later, more than 5 ns from every early-phase edge. The decode latches the bits for φ2 while φ1 is high.
 
 ## Transfer function and correction
 
