@@ -50,6 +50,34 @@ with Wb = 1 / [(1 - efg)(2 + em)] and Wf = (1 + em) / (2 + em), and CODE = 512 (
 
 ![Differential residue through the first DC-level conversion at tt](residue.png)
 
+## Crossing corners
+
+The four sign-off corners leave out some crossings of process, supply, temperature and passives. `make crossings` runs each block's shortest bench, the residue transfer and `adc_dc` at seven of them, outside CI. The table below is from that run on 2026-12-20 (`build/crossings/table.md`), with `dac_timing` and two `adc_dc` corners rerun after a bench repair (`signoff sim build/crossings/crossings.toml BENCH --corner C`). All supplies are 1.71 V. Passives are typical where the corner name gives no resistor corner, and the kit's `sf` makes the NMOS faster and the PMOS slower than tt.
+
+| Figure | ss, -40 C, res low | ff, 85 C, res low | ff, 85 C, res high | sf, -40 C | sf, 85 C | fs, -40 C | fs, 85 C | Limit |
+|---|---|---|---|---|---|---|---|---|
+| Residue settling, extracted MDAC (% FS) | 0.0009 | 0.0055 | 0.0195 | 0.0140 | 0.0120 | 0.0046 | 0.0081 | 0.05 |
+| OTA phase margin (deg) | 67.7 | 66.6 | 69.6 | 67.4 | 68.6 | 67.5 | 66.8 | 60 |
+| CM loop phase margin (deg) | 82.8 | 87.3 | 84.4 | 85.7 | 85.7 | 82.1 | 83.5 | 45 |
+| OTA gain at ±0.5 V per side (dB) | 59.7 | 53.0 | 57.4 | 61.1 | 55.8 | 61.7 | 55.4 | 52 |
+| OTA tail headroom (mV) | 175 | 295 | 369 | 171 | 257 | 288 | 367 | 50 |
+| Comparator decision at 5 mV (ns) | 0.62 | 0.47 | 0.48 | 0.54 | 0.54 | 0.53 | 0.57 | 4 |
+| Comparator threshold (mV) | 249.2 | 250.0 | 250.3 | 251.0 | 250.6 | 249.2 | 249.3 | 187.5 to 312.5 |
+| Bias reference after start-up (uA) | 20.6 | 29.4 | 20.3 | 16.5 | 23.1 | 17.5 | 24.2 | 5 |
+| Calibration level error on 1 pF (%) | 0.0014 | 0.0016 | 0.0037 | 0.0021 | 0.0024 | 0.0021 | 0.0029 | 0.05 |
+| Non-overlap (ns) | 0.96 | 0.61 | 0.61 | 0.88 | 0.74 | 0.70 | 0.68 | 0.5 to 1 |
+| Early lead (ns) | 0.32 | 0.21 | 0.28 | 0.33 | 0.28 | 0.28 | 0.27 | 0.15 |
+| DAC gate after a digit change (V) | 0.0035 | 0.0080 | 0.0070 | 0.0029 | 0.0084 | 0.0064 | 0.0084 | 0.1 |
+| DC levels, largest corrected error (LSB) | 322 (fails) | 1.15 | 0.59 | stops (fails) | 1.21 | 121 (fails) | 1.21 | 2 |
+
+Three crossings fail in `adc_dc`, and they stand in `signoff/pending`:
+
+- At ss, -40 C with low resistors and capacitors, the block run's gains are normal, but from the second calibration conversion on the whole circuit gives D = 0 in almost every cycle, and the DC levels miss by up to 322 LSB.
+- At sf, -40 C, the block run's x2 gain is 1.004 and its DAC gain 0.502, so the amplify phase loses half its gain, and the bench stops on coefficients out of range.
+- At fs, -40 C, the first calibration conversion, 0.5 us after start-up, is 121 LSB off, while every later conversion is within 1.19 LSB. The sequencer starts the calibration before the stage has settled.
+
+None of the three has been diagnosed yet. The residue transfer bench did not finish within its time-out at any crossing in this run, and was not rerun. `ota_loop` gave 53.0 dB of swing gain at ff, 85 C, res low, 1 dB above its limit.
+
 ## Supply current
 
 The whole-circuit run draws VDD current for every transistor-level block. The sequencer runs in Icarus and draws nothing in ngspice, so its current is estimated from OpenSTA's power report on the sequencer synthesised by Yosys onto the kit's standard cells at the typical corner, 24 MHz and an input activity of 0.1 (`tools/logic_power.py`), and added. The place-and-route flow is not built yet, so this is a pre-layout estimate.
