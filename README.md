@@ -33,41 +33,44 @@ The top netlist is `spice/adc.spice` (subcircuit `adc`). Its sequencer presents 
 
 ## Results
 
-All figures are from `signoff run signoff/cyclic_adc.toml` on 2026-12-20 (verdict SIGNOFF OPEN), simulated from the schematics with estimated wire loads; no layout exists yet. "Pending" rows stand in `signoff/pending` with their reason.
+All figures are from the clean-clone CI run of `bash .ci/run` on 2026-12-20 (`signoff run signoff/cyclic_adc.toml`, verdict SIGNOFF OPEN), simulated from the schematics, with the clock generator's kit cells from their extracted layout. The drawn MDAC core is judged by `signoff run signoff/mdac.toml`. "Pending" rows stand in `signoff/pending` with their reason, and the datasheet, `doc/datasheet.md`, has every corner, the crossing corners and the layout.
 
-| Row | Limit | Figure | Where | Status |
+| Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
-| dc_levels_typical: eight DC levels, corrected error | 2 LSB | 0.55 LSB | tt | met |
-| dc_levels: the same at every corner | 2 LSB | 1.24 LSB | ss_cold (tt 0.55, ss_hot 0.75, ff_cold 1.12) | met |
-| dc_levels_mismatch: 4 fixed-seed samples | 2 LSB | 0.79 LSB | tt sample 3 | met |
-| supply_current: VDD current while converting | 3.5 mA | 1.177 mA (1.113 simulated, 0.064 logic estimate) | tt | met |
-| residue_settling: 4 ns before φ1 ends | 0.05 % FS | 0.014 % FS | ss_hot | met |
-| phase_margin: lower of amplify and hold loops | 60 deg | 79.5 deg | ff_cold | met |
-| cm_phase_margin: CMFB loop | 45 deg | 85.0 deg | ss_cold | met |
-| comparator_decision: 5 mV overdrive | 4 ns | 0.58 ns | ss_hot | met |
+| dc_levels_typical: eight DC levels, corrected error | 2 LSB | 0.45 LSB | tt | met |
+| dc_levels: the same at every corner | 2 LSB | 0.88 LSB | ff_cold (tt 0.45, ss_hot 0.56, ss_cold 0.57) | met |
+| dc_levels_mismatch: 4 fixed-seed samples | 2 LSB | 0.80 LSB | tt sample 2 | met |
+| supply_current: VDD current while converting | 3.5 mA | 1.072 mA (1.008 simulated, 0.064 logic estimate) | tt | met |
+| residue_settling: 4 ns before φ1 ends | 0.05 % FS | 0.014 % FS (schematic); 0.036 % FS extracted | ss_cold; ss_hot | met |
+| phase_margin: lower of amplify and hold loops | 60 deg | 64.9 deg | ff_cold | met |
+| cm_phase_margin: CMFB loop | 45 deg | 80.6 deg | ss_cold | met |
+| comparator_decision: 5 mV overdrive | 4 ns | 0.64 ns | ss_hot | met |
 | bias_startup: smallest reference after three start-ups | 5 uA | 14.2 uA | ss_cold | met |
-| sndr, model_agreement, dnl, inl | see `signoff/cyclic_adc.limits.toml` | not measured | model | pending: the model is not built |
-| lms_wb, lms_wf, lms_samples | | not measured | logic | pending: the LMS engine is not built |
-| logic_bench, logic_reset | | not measured | logic | pending: the logic bench is not built |
-| flow_setup_slack, flow_hold_slack, flow_violations | | not measured | flow | pending: the flow is not built |
+| sndr, model_agreement, lms_wb, lms_wf, lms_samples, logic_bench, logic_reset, flow rows | see `signoff/cyclic_adc.limits.toml` | not measured | | pending: the model, LMS engine, logic bench and flow are not built |
+| dnl, inl (stretch rows, gate nothing) | 0.7 LSB, 1 LSB | not measured | model | the model is not built |
+| mdac: residue_settling on the drawn block | 0.05 % FS | 0.036 % FS | ss_hot | pending: the bench's bias block has no layout |
 
-The project adds its own rows. All are met except one.
+The project adds its own rows. All are met except `x2_gain_agreement`.
 
-| Row | Limit | Figure | Where | Status |
-|---|---|---|---|---|
-| switch_ron: MDAC gate Ron, 0.4 to 1.4 V | 500 ohm | 416 ohm | ss_cold | met |
-| caldac_levels: levels sampled onto 1 pF | 0.05 % | 0.0044 % | ss_cold | met |
-| startup_current: start-up branch once running | 0.2 uA | 0.016 uA | tt | met |
-| tail_headroom: OTA tail Vsd - Vdsat | 50 mV | 150 mV | ss_cold | met |
-| ota_swing_gain: OTA gain at +-0.5 V per side | 52 dB | 44.4 dB | ss_hot | pending (`doc/failures/ota-swing-gain-ss-hot.md`) |
-| comparator_threshold: +Vref/4 threshold | 187.5 to 312.5 mV | 249.1 mV | ff_cold | met |
-| dac_timing: DAC gates after a +1 to -1 digit change | 0.1 V | 0.010 V | ss_hot | met |
-| nonoverlap_min, nonoverlap_max: φ1 to φ2 gap | 0.5 to 1 ns | 0.53 to 0.92 ns | ff_cold, ss_cold | met |
-| early_lead: φ1e and φ2e ahead of their phases | 0.15 ns | 0.17 ns | ff_cold | met |
-| logic_clock_gap, logic_gap: logic edges to early-phase edges | 5 ns | 6.83 ns (clock generator), 5.51 ns (whole circuit) | ss_cold, ff_cold | met |
-| analog_current: simulated blocks | 3.0 mA | 1.113 mA | tt | met |
+| Row | Limit | Worst figure | Where |
+|---|---|---|---|
+| switch_ron: MDAC gate Ron, 0.4 to 1.4 V | 500 ohm | 416 ohm | ss_cold |
+| caldac_levels, caldac_match: calibration levels on 1 pF, and at DC over 30 samples | 0.05 % | 0.0044 %, 3 sigma 0.039 % | ss_cold, tt |
+| startup_current: start-up branch once running | 0.2 uA | 0.016 uA | tt |
+| tail_headroom: OTA tail Vsd - Vdsat | 50 mV | 223 mV | ss_cold |
+| ota_swing_gain: OTA gain at ±0.5 V per side | 52 dB | 56.8 dB | ss_hot |
+| transfer_gain_difference, transfer_fit_error: first against later cycles | 0.1 %, 0.25 LSB | 0.028 %, 0.061 LSB | ff_cold, ss_cold |
+| vocm_mismatch: output common mode over 4 samples | ±10 mV | 6.3 mV | tt |
+| comparator_threshold: +Vref/4 threshold in its own bench | 187.5 to 312.5 mV | 249.2 mV | ss_cold |
+| comparator_threshold_circuit, _mismatch: in the circuit, and over 10 samples | 62.5 mV | 13.3 mV, mean + 3 sigma 38.9 mV | ss_cold, tt |
+| dac_timing: DAC gates after a +1 to -1 digit change | 0.1 V | 0.009 V | ss_hot |
+| nonoverlap_min, nonoverlap_max: φ1 to φ2 gap | 0.5 to 1 ns | 0.54 to 0.96 ns | ff_cold, ss_cold |
+| early_lead: φ1e and φ2e ahead of their phases | 0.15 ns | 0.18 ns | ff_cold |
+| logic_clock_gap, logic_gap: logic edges to early-phase edges | 5 ns | 6.12 ns (clock generator), 6.85 ns (whole circuit) | ff_cold, ss_cold |
+| x2_gain_agreement: block against circuit x2 gain | 0.02 % | 0.092 % | tt, pending |
+| analog_current: simulated blocks | 3.0 mA | 1.008 mA | tt |
 
-The whole-circuit bench `adc_dc` runs 147 clocks. It took 372 to 443 s of CPU time a corner in `signoff sim` runs with two to five runs sharing the machine, and 463 to 540 s in the sign-off run, where eight runs share it. The datasheet, `doc/datasheet.md`, has the figures of every corner.
+`adc_dc` runs 147 clocks and took 580 to 745 s of CPU a corner in that run, with eight runs sharing the machine, over its 480 s budget (pending).
 
 ## Tools
 
@@ -81,7 +84,7 @@ Set up a virtual environment, draw the layout, and run the tests and the whole s
 bash .ci/run
 ```
 
-`.ci/run` installs the Python packages into `build/venv`, runs `make build` (the MDAC layout) and then `make check`, which is `make test`, `make signoff` and `make pending`. On an idle 8-core machine it takes about RUNTIME_CI. Most of that is the whole-circuit bench `adc_dc`, eight runs of 147 clocks each (four corners and four mismatch samples).
+`.ci/run` installs the Python packages into `build/venv`, runs `make build` (the MDAC layout) and then `make check`, which is `make test`, `make signoff` and `make pending`. On this project's 8-core machine it took about RUNTIME_CI. Most of that is the whole-circuit bench `adc_dc`, eight runs of 147 clocks each (four corners and four mismatch samples).
 
 If you already have the packages, these targets do the parts:
 
@@ -89,7 +92,7 @@ If you already have the packages, these targets do the parts:
 |---|---|---|
 | `make test` | pytest tests of the Python measurements, the correction and the deck writers | seconds |
 | `make layout` | draws the MDAC core into `build/gds/mdac.gds` with `layout/mdac.py` | seconds |
-| `make sim` | converts the eight DC levels at `CORNER` (default tt) and prints the codes | RUNTIME_SIM CPU |
+| `make sim` | converts the eight DC levels at `CORNER` (default tt) and prints the codes | about 9 CPU-min |
 | `make bench BENCH=ota_loop CORNER=ss_hot` | one bench at one corner, while you design | 0.1 to 4 min |
 | `make signoff` | both configurations, `signoff/cyclic_adc.toml` and `signoff/mdac.toml` | most of CI |
 | `make levels` | sixteen other DC levels at tt, outside CI | about 12 CPU-min |

@@ -27,32 +27,51 @@ with Wb = 1 / [(1 - efg)(2 + em)] and Wf = (1 + em) / (2 + em), and CODE = 512 (
 
 ## Results
 
-| Figure | tt | ss_hot | ss_cold | ff_cold | Limit |
-|---|---|---|---|---|---|
-| DC levels, largest corrected error (LSB) | 0.55 | 0.75 | 1.24 | 1.12 | 2 |
-| DC levels, 4 mismatch samples at tt (LSB) | 0.55 to 0.79 | | | | 2 |
-| VDD current while converting (mA) | 1.177 | 1.129 | 0.800 | 1.209 | 3.5 at tt |
-| Wb from the MDAC block | 0.50243 | 0.50172 | 0.50313 | 0.50332 | |
-| Wf from the MDAC block | 0.50048 | 0.50025 | 0.50042 | 0.50087 | |
-| x2 gain, block / whole circuit | 1.9903 / 1.9931 | 1.9932 / 1.9964 | 1.9876 / 1.9928 | 1.9868 / 1.9936 | |
-| Residue settling 4 ns before φ1 ends (% FS) | 0.0027 | 0.0141 | 0.0019 | 0.0009 | 0.05 |
-| OTA phase margin, lower of amplify and hold (deg) | 81.2 | 82.9 | 82.3 | 79.5 | 60 |
-| Common-mode loop phase margin (deg) | 86.5 | 85.2 | 85.0 | 87.1 | 45 |
-| OTA gain at VOCM / at +-0.5 V per side (dB) | 64.7 / 58.0 | 64.7 / 44.4 | 68.4 / 57.5 | 64.9 / 61.2 | 52 at swing |
-| Comparator decision at 5 mV (ns) | 0.45 | 0.58 | 0.55 | 0.34 | 4 |
-| Bias reference after start-up (uA) | 21.1 | 19.8 | 14.2 | 22.2 | 5 |
-| Calibration level error on 1 pF (%) | 0.0022 | 0.0039 | 0.0044 | 0.0013 | 0.05 |
-| Largest switch Ron, 0.4 to 1.4 V (ohm) | 193 | 282 | 416 | 129 | 500 |
-| Logic edge to early-phase gap (ns) | 7.57 | 7.19 | 6.30 | 5.51 | 5 |
-| `adc_dc` CPU time (s) | 463 | 479 | 540 | 538 | |
+These figures are from the clean-clone CI run of `bash .ci/run` on 2026-12-20 (`signoff run signoff/cyclic_adc.toml`, verdict SIGNOFF OPEN), on the schematics with the MDAC from its schematic. Each row's limit is in `signoff/cyclic_adc.limits.toml` or, for the project's own rows, in `signoff/cyclic_adc.toml`. Samples rows ran at tt with fixed seeds.
+
+| Row | tt | ss_hot | ss_cold | ff_cold | Unit | Netlist |
+|---|---|---|---|---|---|---|
+| dc_levels_typical | 0.4512 |  |  |  | LSB | schematic |
+| dc_levels | 0.4512 | 0.561 | 0.5698 | 0.8828 | LSB | schematic |
+| dc_levels_mismatch, 4 samples at tt | 0.59 to 0.80 |  |  |  | LSB | schematic |
+| supply_current | 1.072 |  |  |  | mA | schematic |
+| residue_settling | 0.003185 | 0.01138 | 0.01426 | 0.00083 | %FS | schematic |
+| phase_margin | 67.32 | 69.27 | 70.58 | 64.88 | deg | schematic |
+| cm_phase_margin | 84.47 | 82.26 | 80.57 | 85.98 | deg | schematic |
+| comparator_decision | 0.4971 | 0.6449 | 0.6207 | 0.3783 | ns | schematic |
+| bias_startup | 21.06 | 19.84 | 14.24 | 22.19 | uA | schematic |
+| switch_ron | 193.4 | 282.5 | 416.5 | 129.1 | ohm | configured |
+| caldac_levels | 0.002185 | 0.003869 | 0.004431 | 0.001251 | % | schematic |
+| caldac_match, 3 sigma of 30 samples at tt | 0.039 |  |  |  | % | schematic |
+| startup_current | 0.01629 | 0.01526 | 0.0003738 | 0.01414 | uA | schematic |
+| tail_headroom | 353 | 317.7 | 223.4 | 388.2 | mV | schematic |
+| transfer_gain_difference | 0.008013 | 0.006106 | 0.02663 | 0.02824 | % | schematic |
+| transfer_fit_error | 0.01837 | 0.02134 | 0.06071 | 0.03666 | LSB | schematic |
+| vocm_mismatch, 4 samples at tt | 0.22 to 6.33 |  |  |  | mV | schematic |
+| ota_swing_gain | 61.59 | 56.79 | 60.69 | 62.97 | dB | schematic |
+| comparator_threshold | 250 | 249.8 | 249.2 | 249.9 | mV | schematic |
+| comparator_threshold_circuit | 8.957 | 9.035 | 13.26 | 8.934 | mV | schematic |
+| comparator_threshold_mismatch, mean + 3 sigma of 10 samples at tt | 38.9 |  |  |  | mV | schematic |
+| dac_timing | 0.009016 | 0.009151 | 0.005314 | 0.008339 | V | schematic |
+| nonoverlap_min | 0.6595 | 0.8812 | 0.9632 | 0.5368 | ns | configured |
+| nonoverlap_max | 0.6599 | 0.8812 | 0.9637 | 0.5371 | ns | configured |
+| early_lead | 0.2548 | 0.3882 | 0.426 | 0.1786 | ns | configured |
+| logic_clock_gap | 7.972 | 9.524 | 8.838 | 6.122 | ns | configured |
+| logic_gap | 9.804 | 7.542 | 6.85 | 7.996 | ns | schematic |
+| x2_gain_agreement | 0.09175 | 0.01384 | 0.03802 | 0.02127 | % | schematic |
+| analog_current | 1.008 |  |  |  | mA | schematic |
+
+Every row is met except `x2_gain_agreement` (limit 0.02 %), which stands in `signoff/pending`. The block run's coefficients at the four corners were Wb 0.50086 to 0.50199 and Wf 0.49974 to 0.50007. `adc_dc` took 580 to 745 s of CPU a corner with eight runs sharing the machine (`adc_dc.cpu_s`), over its 480 s budget (`signoff/pending`, `adc-dc-cpu`).
 
 ![Corrected error of the eight DC levels and the calibration conversions at tt](dc_errors.png)
 
 ![Differential residue through the first DC-level conversion at tt](residue.png)
 
+The two plots are from the first landing's run and have not been redrawn (`make plots`).
+
 ## Crossing corners
 
-The four sign-off corners leave out some crossings of process, supply, temperature and passives. `make crossings` runs each block's shortest bench, the residue transfer and `adc_dc` at seven of them, outside CI. The table below is from that run on 2026-12-20 (`build/crossings/table.md`), with `dac_timing` and two `adc_dc` corners rerun after a bench repair (`signoff sim build/crossings/crossings.toml BENCH --corner C`). All supplies are 1.71 V. Passives are typical where the corner name gives no resistor corner, and the kit's `sf` makes the NMOS faster and the PMOS slower than tt.
+The four sign-off corners leave out some crossings of process, supply, temperature and passives. `make crossings` runs each block's shortest bench, the residue transfer and `adc_dc` at seven of them, outside CI. The table below is from that run on 2026-12-20 (`build/crossings/table.md`), with `dac_timing` and two `adc_dc` corners rerun after a bench repair (`signoff sim build/crossings/crossings.toml BENCH --corner C`). At the time the converter's configuration simulated the extracted MDAC in `mdac_settling`, `residue_transfer` and `adc_dc`, so those rows are on the extracted MDAC, with the bias block from its schematic. All supplies are 1.71 V. Passives are typical where the corner name gives no resistor corner, and the kit's `sf` makes the NMOS faster and the PMOS slower than tt.
 
 | Figure | ss, -40 C, res low | ff, 85 C, res low | ff, 85 C, res high | sf, -40 C | sf, 85 C | fs, -40 C | fs, 85 C | Limit |
 |---|---|---|---|---|---|---|---|---|
@@ -76,7 +95,7 @@ Three crossings fail in `adc_dc`, and they stand in `signoff/pending`:
 - At sf, -40 C, the block run's x2 gain is 1.004 and its DAC gain 0.502, so the amplify phase loses half its gain, and the bench stops on coefficients out of range.
 - At fs, -40 C, the first calibration conversion, 0.5 us after start-up, is 121 LSB off, while every later conversion is within 1.19 LSB. The sequencer starts the calibration before the stage has settled.
 
-None of the three has been diagnosed yet. The residue transfer bench did not finish within its time-out at any crossing in this run, and was not rerun. `ota_loop` gave 53.0 dB of swing gain at ff, 85 C, res low, 1 dB above its limit.
+None of the three has been diagnosed yet. They were seen with the extracted MDAC, which also failed `adc_dc` at ss_cold and ff_cold (see the MDAC core layout section), so they may share that cause; they have not been rerun on the schematic MDAC. The residue transfer bench did not finish within its time-out at any crossing in this run, and was not rerun. `ota_loop` gave 53.0 dB of swing gain at ff, 85 C, res low, 1 dB above its limit.
 
 ## Supply current
 
@@ -84,9 +103,9 @@ The whole-circuit run draws VDD current for every transistor-level block. The se
 
 | Part | Current at tt (mA) |
 |---|---|
-| Simulated blocks (`adc_dc.analog_ma`) | 1.113 |
+| Simulated blocks (`adc_dc.analog_ma`) | 1.008 |
 | Sequencer estimate (`adc_dc.logic_ma`) | 0.064 |
-| Total (`adc_dc.supply_ma`) | 1.177 |
+| Total (`adc_dc.supply_ma`) | 1.072 |
 
 The reference pins also carry the two resistor strings' current, which is not part of the VDD figure. It is computed, not simulated here: 1 V across the strings' 4.84 kohm in parallel at tt is about 0.2 mA from VREFP.
 
@@ -132,10 +151,12 @@ The settling figure is within its limit at every corner. `signoff run signoff/md
 
 Over four fixed-seed mismatch samples at tt (`--samples 4`), the extracted MDAC's output common mode reads -10.8 to +24.0 mV, outside the 10 mV of `vocm_mismatch`, where the schematic reads +0.2 to +6.3 mV. `doc/failures/mdac-layout-vocm-mismatch.md` describes what is known.
 
-`residue_transfer` also instantiates `mdac`, so it now runs on the extracted netlist. Its gain difference between the first and the later cycles is 0.092 % at tt, 0.094 % at ss_hot, 0.0997 % at ss_cold and 0.106 % at ff_cold against 0.1 %, where the schematic gives 0.008 to 0.028 %. Its fit error stays under 0.03 LSB. `doc/failures/mdac-layout-later-cycle-gain.md` has the figures.
+`residue_transfer` instantiates `mdac`, so it ran on the extracted netlist too. Its gain difference between the first and the later cycles is 0.092 % at tt, 0.094 % at ss_hot, 0.0997 % at ss_cold and 0.106 % at ff_cold against 0.1 %, where the schematic gives 0.008 to 0.028 %. Its fit error stays under 0.03 LSB. `doc/failures/mdac-layout-later-cycle-gain.md` has the figures.
 
 With the extracted MDAC, `signoff sim signoff/cyclic_adc.toml adc_dc --corner tt --samples 0` converts the eight levels within 0.67 LSB and draws 1.132 mA, but it took 853 s of CPU time, with six simulations sharing the machine. The same command with `--schematic` took 308 s with two or three sharing it. The whole-circuit run needed only 8 % more time points, but each point cost 2.6 times as much, because Magic extracts every finger as its own transistor. The MDAC's 147 transistors become 551, and the converter's 539 become 943. `doc/failures/adc-dc-extracted-mdac-cpu.md` has a trial that merges the fingers back.
 
+A clean-clone CI run on 2026-12-20 with the extracted MDAC in the converter's configuration and the delayed comparator strobe gave `adc_dc` 1.20 LSB at tt and 1.26 LSB at ss_hot, but 424 LSB at ss_cold, and digit pairs with the high comparator set and the low one clear at ff_cold, about 1,000 to 1,090 s of CPU a run with eight sharing the machine. The earlier extracted run at tt above predates the delayed strobe. The cause has not been found, so the converter's configuration simulates the schematic MDAC, `signoff/mdac.toml` judges the drawn one, and the case stands in `signoff/pending` (`mdac-extracted-converter`). The two rows that missed only on the extracted netlist, `vocm_mismatch` and `transfer_gain_difference`, are judged on the schematic again.
+
 ## Not characterised yet
 
-The SNDR, DNL and INL rows belong to the real-number model, and the calibration rows to the LMS engine; neither is built yet. Only the MDAC core is drawn. Its section above is from its extracted netlist, and the configuration now simulates that netlist in `mdac_settling`, `residue_transfer` and `adc_dc` too, while the Results table comes from the schematic run. The kit's standard-cell netlists used in the clock generator carry no drain and source areas, so its delays are somewhat optimistic. These parts are listed in `signoff/pending`.
+The SNDR, DNL and INL rows belong to the real-number model, and the calibration rows to the LMS engine; neither is built yet. Only the MDAC core is drawn, and the converter's configuration simulates its schematic, because `adc_dc` failed at ss_cold and ff_cold with the extracted netlist. Noise is not estimated. These parts are listed in `signoff/pending`.
