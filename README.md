@@ -84,7 +84,7 @@ Set up a virtual environment, draw the layout, and run the tests and the whole s
 bash .ci/run
 ```
 
-`.ci/run` installs the Python packages into `build/venv`, runs `make build` (the MDAC layout) and then `make check`, which is `make test`, `make signoff` and `make pending`. On this project's 8-core machine it took about RUNTIME_CI. Most of that is the whole-circuit bench `adc_dc`, eight runs of 147 clocks each (four corners and four mismatch samples).
+`.ci/run` installs the Python packages into `build/venv`, runs `make build` (the MDAC layout) and then `make check`, which is `make test`, `make signoff` and `make pending`. On this project's 8-core machine it took 20 minutes of wall time and about 140 CPU-minutes on 2026-12-20. Most of that is the whole-circuit bench `adc_dc`, eight runs of 147 clocks each (four corners and four mismatch samples).
 
 If you already have the packages, these targets do the parts:
 
