@@ -48,15 +48,16 @@ xback2b back2a vss vss vdd vdd feedback2 sky130_fd_sc_hd__inv_1
 cwire1 feedback1 vss 5f
 cwire2 feedback2 vss 5f
 
-* logic clock delay, 37 kohm and 0.17 pF
-* The rising edge lands 7.3 ns (ff_cold) to 12.9 ns (ss_cold) after clk falls. The sequencer's
-* outputs follow 2 ns later, so they stay more than 5 ns from both ends of phase 2.
+* logic clock delay, 37 kohm and 0.19 pF
+* The rising edge lands 6.7 ns (ff_cold) to 11.3 ns (ss_cold) into phase 2, at least 2.2 ns
+* after the comparators decide. The sequencer's outputs follow 2 ns later, so they stay more
+* than 5 ns from both ends of phase 2.
 xrcdrive clock_b vss vss vdd vdd rc0 sky130_fd_sc_hd__buf_1
 xrc1 rc0 rc1 vss sky130_fd_pr__res_high_po w=1 l=28
 xrc2 rc1 rc2 vss sky130_fd_pr__res_high_po w=1 l=28
 xrc3 rc2 rc3 vss sky130_fd_pr__res_high_po w=1 l=28
 xrc4 rc3 rc vss sky130_fd_pr__res_high_po w=1 l=28
-xrccap rc vss sky130_fd_pr__cap_mim_m3_1 w=9 l=9
+xrccap rc vss sky130_fd_pr__cap_mim_m3_1 w=9.5 l=9.5
 
 * Schmitt restore of the slow RC edge
 * Hysteresis keeps supply bounce from the drivers off the logic clock.

@@ -68,18 +68,17 @@ xfn q gb x vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 p
 xfp q g x vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 .ends decode_latch
 
-* comparator strobe, about 6 ns into phase 2
+* comparator strobe, about 5.5 ns into phase 2
 * The rising edge waits for C1, which rejoins the output as phase 2 starts, to settle on the
 * residue. The RC of res_high_po and MIM tracks the logic clock's own delay over the corners,
-* so the digit is latched 1.9 ns or more before the logic clock rises. The falling edge
-* follows ph2.
+* so the decision leads the logic clock by 2.2 ns or more. The falling edge follows ph2.
 .subckt decode_strobe ph2 cmpclk vdd vss
 xin ph2 ph2b vdd vss decode_inv
 
-* delay, 26 kohm and 0.2 pF
-xr1 ph2b rc1 vss sky130_fd_pr__res_high_po w=1 l=24
-xr2 rc1 rc2 vss sky130_fd_pr__res_high_po w=1 l=24
-xr3 rc2 rc vss sky130_fd_pr__res_high_po w=1 l=24
+* delay, 22 kohm and 0.2 pF
+xr1 ph2b rc1 vss sky130_fd_pr__res_high_po w=1 l=20
+xr2 rc1 rc2 vss sky130_fd_pr__res_high_po w=1 l=20
+xr3 rc2 rc vss sky130_fd_pr__res_high_po w=1 l=20
 xc rc vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * Schmitt restore of the slow edge, inverting

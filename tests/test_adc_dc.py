@@ -7,7 +7,7 @@ from tools import adc_dc
 EFG, EM, OFFSET = 0.0015, -0.002, 0.003
 
 
-def synthetic_run(efg=EFG, em=EM, swap_cal=False):
+def synthetic_run(efg=EFG, em=EM, swap_cal=False, level_error=0.0):
     """Conversions as the whole-circuit run reports them, from the behavioural stage."""
     conversions = []
     for kind, level in adc_dc.CAL_KINDS:
@@ -15,11 +15,14 @@ def synthetic_run(efg=EFG, em=EM, swap_cal=False):
             level = -level
         first_zero = kind.startswith("x2")
         digits = stage.convert(level, efg, em, OFFSET, first_zero)
-        residue = (1 - efg) * (2 + em) * (level + OFFSET)
-        conversions.append({"kind": kind, "word": stage.word(digits), "vin": level, "residue": residue})
+        sampled = level * (1 + level_error)
+        residue = (1 - efg) * (2 + em) * (sampled + OFFSET)
+        conversions.append({"kind": kind, "word": stage.word(digits), "vin": 0.0, "sampled": sampled,
+                            "residue": residue})
     for level in adc_dc.LEVELS:
         digits = stage.convert(level, efg, em, OFFSET)
-        conversions.append({"kind": "vin", "word": stage.word(digits), "vin": level, "residue": 0.0})
+        conversions.append({"kind": "vin", "word": stage.word(digits), "vin": level, "sampled": level,
+                            "residue": 0.0})
     return {"conversions": conversions}
 
 
@@ -28,6 +31,11 @@ def test_true_coefficients_pass():
     result = adc_dc.judge(synthetic_run(), wb, wf)
     assert result["max_error_lsb"] < 1
     assert result["offset_lsb"] == pytest.approx(OFFSET * 512, abs=0.6)
+    assert result["x2_gain_circuit"] == pytest.approx((1 - EFG) * (2 + EM), rel=1e-9)
+
+
+def test_x2_gain_divides_by_the_sampled_levels():
+    result = adc_dc.judge(synthetic_run(level_error=0.002), *stage.true_coefficients(EFG, EM))
     assert result["x2_gain_circuit"] == pytest.approx((1 - EFG) * (2 + EM), rel=1e-9)
 
 
@@ -196,3 +204,19 @@ def test_mdac_source_tells_schematic_from_extracted():
 def test_mdac_source_needs_an_mdac():
     with pytest.raises(SystemExit):
         adc_dc.mdac_source(".subckt ota a b\n.ends ota\n")
+
+
+def test_decision_margin_known_lead():
+    clock = [10e-9, 51.7e-9, 93.3e-9]
+    assert adc_dc.decision_margin([7e-9, 49e-9], clock) == pytest.approx(2.7e-9)
+
+
+def test_decision_margin_late_edge_is_negative():
+    clock = [10e-9, 51.7e-9, 93.3e-9]
+    assert adc_dc.decision_margin([49e-9, 52.2e-9], clock) == pytest.approx(-0.5e-9)
+    assert adc_dc.decision_margin([52.2e-9, 49e-9], clock) == pytest.approx(-0.5e-9)
+
+
+def test_decision_margin_without_edges_fails():
+    with pytest.raises(ValueError):
+        adc_dc.decision_margin([], [10e-9, 51.7e-9])

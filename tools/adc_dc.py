@@ -28,11 +28,11 @@ LEVELS = (0.95, -0.95, 0.26, 0.24, -0.24, -0.26, 0.6, -0.45)
 OPTIONS = ".option reltol=1e-3 klu bypass=1"
 MAX_STEP = 2e-9
 
-# Forced time points from 4.5 to 12.5 ns into every phase 2, where the comparator strobe and the
+# Forced time points from 3.5 to 12.5 ns into every phase 2, where the comparator strobe and the
 # logic clock snap out of their RC delays through Schmitt triggers. Across a 2 ns step the snap
 # lands anywhere in the step and the StrongARM latches can stay unresolved.
-GUIDE_START = 4.5e-9
-GUIDE_SPAN = 8e-9
+GUIDE_START = 3.5e-9
+GUIDE_SPAN = 9e-9
 GUIDE_STEP = 0.5e-9
 
 # Calibration conversions in the sequencer's order, with their known inputs
@@ -80,6 +80,7 @@ def main():
         "logic_ma": logic["current_ma"],
         "supply_ma": analog_ma + logic["current_ma"],
         "logic_gap_min_ns": run["logic_gap_ns"],
+        "decision_margin_ns": run["decision_margin_ns"],
         "clocks": clock_count(levels),
         "cpu_s": cpu_seconds(),
         "wall_s": time.time() - started,
@@ -248,7 +249,8 @@ def whole_circuit(work, corner, levels):
     lines.append("xadc vinp vinn vrefp vrefn clk pd cal valid caldone vdd 0 adc")
     lines.append("cvalid valid 0 10f\nccaldone caldone 0 10f")
     probes = ["v(xadc.outp)", "v(xadc.outn)", "v(xadc.ph1e)", "v(xadc.ph2e)", "v(vinp)", "v(vinn)",
-              "v(vrefp)", "v(vrefn)", "i(vsup)"]
+              "v(vrefp)", "v(vrefn)", "i(vsup)", "v(xadc.qh)", "v(xadc.ql)", "v(xadc.lclk)",
+              "v(xadc.calp)", "v(xadc.caln)"]
     lines.append(".save " + " ".join(probes))
     lines += transient(stop)
     lines.append("rusage totcputime")
@@ -262,7 +264,8 @@ def whole_circuit(work, corner, levels):
     if table.ndim != 2 or table.shape[1] != 2 * len(probes):
         raise SystemExit("adc_dc: analog.txt does not hold the probed vectors")
     data = {"time": table[:, 0]}
-    for column, name in enumerate(["outp", "outn", "ph1e", "ph2e", "vinp", "vinn", "vrefp", "vrefn", "isup"]):
+    for column, name in enumerate(["outp", "outn", "ph1e", "ph2e", "vinp", "vinn", "vrefp", "vrefn", "isup",
+                                   "qh", "ql", "lclk", "calp", "caln"]):
         data[name] = table[:, 2 * column + 1]
     changes = vcd.read(work / "sequencer.vcd")
     changes = {name.split(".", 1)[1]: events for name, events in changes.items()}
@@ -287,9 +290,11 @@ def whole_circuit(work, corner, levels):
         sample_at = [t for t in ph1e_falls if t > start][1]
         hold_at = [t for t in ph2e_falls if t > start][3] - 0.2e-9
         vin = (interp(data, "vinp", sample_at) - interp(data, "vinn", sample_at))
+        level = (interp(data, "calp", sample_at) - interp(data, "caln", sample_at))
         vref_pins = interp(data, "vrefp", sample_at) - interp(data, "vrefn", sample_at)
         residue = interp(data, "outp", hold_at) - interp(data, "outn", hold_at)
-        conversions.append({"kind": kind, "word": word, "vin": vin / vref_pins,
+        sampled = vin if kind == "vin" else level
+        conversions.append({"kind": kind, "word": word, "vin": vin / vref_pins, "sampled": sampled / vref_pins,
                             "residue": residue / vref_pins, "start": start, "end": end})
 
     first_level = conversions[CAL_CONVERSIONS]["start"]
@@ -304,8 +309,13 @@ def whole_circuit(work, corner, levels):
         crossings(data["time"], data["ph2e"], vdd / 2, falling=False)]))
     logic_edges = [when for name in SEQUENCER_OUTPUTS for when, _ in changes[name][1:]
                    if when > 5e-9]
+
+    decisions = np.concatenate([crossings(data["time"], data[name], vdd / 2, falling=falling)
+                                for name in ("qh", "ql") for falling in (True, False)])
+    lclk_rises = crossings(data["time"], data["lclk"], vdd / 2, falling=False)
     return {"conversions": conversions, "supply_ma": supply_ma,
-            "logic_gap_ns": smallest_gap(logic_edges, phase_edges) * 1e9}
+            "logic_gap_ns": smallest_gap(logic_edges, phase_edges) * 1e9,
+            "decision_margin_ns": decision_margin(decisions[decisions > rising[0]], lclk_rises) * 1e9}
 
 
 def transient(stop):
@@ -394,7 +404,9 @@ def judge(run, wb, wf, levels=LEVELS):
         rows.append({"kind": "vin", "vin": conversion["vin"], "code": correction.code(conversion["estimate"] - offset),
                      "error_lsb": error})
         level_errors.append(abs(error))
-    x2_gain = (conversions[0]["residue"] - conversions[1]["residue"]) / (CAL_KINDS[0][1] - CAL_KINDS[1][1])
+    # The calibration DAC's own levels, as sampled, so that its ratio error stays out of the gain
+    x2_gain = ((conversions[0]["residue"] - conversions[1]["residue"])
+               / (conversions[0]["sampled"] - conversions[1]["sampled"]))
     return {"rows": rows, "max_error_lsb": max(level_errors + cal_errors),
             "level_error_lsb": max(level_errors), "cal_error_lsb": max(cal_errors),
             "offset_lsb": offset * correction.CODES / 2, "x2_gain_circuit": x2_gain}
@@ -428,6 +440,22 @@ def smallest_gap(edges, references):
     place = np.clip(np.searchsorted(references, edges), 1, len(references) - 1)
     gaps = np.minimum(np.abs(edges - references[place - 1]), np.abs(edges - references[place]))
     return float(gaps.min())
+
+
+def decision_margin(decisions, clock_rises):
+    """Smallest lead of a comparator output edge over the logic clock edge that samples it.
+
+    An edge is taken by the nearer of the clock edges around it, so one that comes just after a
+    clock edge gives a negative lead.
+    """
+    if len(decisions) == 0 or len(clock_rises) < 2:
+        raise ValueError("no comparator decisions or logic clock edges to compare")
+    clock_rises = np.sort(np.asarray(clock_rises))
+    decisions = np.asarray(decisions)
+    place = np.clip(np.searchsorted(clock_rises, decisions), 1, len(clock_rises) - 1)
+    ahead = clock_rises[place] - decisions
+    behind = decisions - clock_rises[place - 1]
+    return float(np.where(ahead <= behind, ahead, -behind).min())
 
 
 def interp(data, name, when):
