@@ -3,7 +3,8 @@
 
 module sequencer #(
     parameter int CAL_CONVERSIONS = 16400,
-    parameter int PD_HOLDOFF = 2
+    parameter int PD_HOLDOFF = 2,
+    parameter int PD_SETTLE = 16
 ) (
     input  logic lclk,
     input  logic pd,
@@ -32,7 +33,7 @@ module sequencer #(
     localparam logic [2:0] KIND_X2_ZERO = 3'd3;
     localparam logic [2:0] KIND_HALF = 3'd4;
 
-    logic [1:0] pd_sync;
+    logic [4:0] settle;
     logic [2:0] cal_sync;
     logic [1:0] clear_sync;
     logic reset;
@@ -51,17 +52,23 @@ module sequencer #(
     logic cal_finish;
     logic [19:0] shift;
 
-    // Synchronise the pins; PD asserts at once and releases on the clock
+    // Hold the reset for PD_SETTLE clocks after PD falls
+    // The bias restarts from zero after PD, and at ss, -40 C with the resistors low it takes
+    // about 500 ns before the stage draws its full current again.
     always_ff @(posedge lclk or posedge pd) begin
-        if (pd) pd_sync <= 2'b11;
-        else pd_sync <= {pd_sync[0], 1'b0};
+        if (pd) begin
+            settle <= 5'(PD_SETTLE - 1);
+            reset <= 1'b1;
+        end else begin
+            if (settle != 0) settle <= settle - 5'd1;
+            reset <= settle != 0;
+        end
     end
 
-    assign reset = pd_sync[1];
-
-    // Take CAL edges only once PD has fallen, so CAL held through PD reads as a fresh request
+    // Take CAL edges only once the reset has ended, so CAL held through it reads as a fresh request
     always_ff @(posedge lclk or posedge pd) begin
         if (pd) cal_sync <= 3'b000;
+        else if (reset) cal_sync <= 3'b000;
         else cal_sync <= {cal_sync[1:0], cal};
     end
 

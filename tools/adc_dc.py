@@ -38,8 +38,9 @@ GUIDE_STEP = 0.5e-9
 # Calibration conversions in the sequencer's order, with their known inputs
 CAL_KINDS = (("x2_pos", 0.25), ("x2_neg", -0.25), ("x2_zero", 0.0), ("half", 0.5))
 
-# Conversion j samples in bench clocks 3 + 12 j (phase 2) and 4 + 12 j (phase 1)
-FIRST_SAMPLE_CLOCK = 3
+# Conversion j samples in bench clocks 19 + 12 j (phase 2) and 20 + 12 j (phase 1), once the
+# sequencer's 16 clocks of settling after PD have passed
+FIRST_SAMPLE_CLOCK = 19
 
 SEQUENCER_OUTPUTS = ("run_d", "first0_d", "samp0_d", "samp11_d", "rst_d", "calmode_d",
                      "selp_d", "seln_d", "selz_d", "selh_d", "valid_d", "caldone_d")
@@ -232,12 +233,11 @@ def whole_circuit(work, corner, levels):
     lines.append(f"vrn vrefn_s 0 {corner['vrefn']}\nrrn vrefn_s vrefn 2\ncrn vrefn 0 10n")
     lines.append(f"vclk clk_s 0 pulse(0 {vdd} {FIRST_EDGE:.4e} 100p 100p {PERIOD / 2 - 100e-12:.5e} {PERIOD:.5e})")
     lines.append("rclk clk_s clk 50")
-    # A 0.3 ns PD pulse resets the sequencer; the bias needs 250 ns after a real power-down
-    # CAL rises while PD is still high, so its synchroniser and PD's release on the same logic
-    # clock edges. Raised after PD fell, CAL lost a clock to a logic-clock edge at start-up at
-    # two crossing corners, and the calibration came after a VIN conversion.
+    # A 0.3 ns PD pulse resets the sequencer and stops the bias, which the sequencer waits for.
+    # CAL rises inside the pulse and stays high past the sequencer's settling, which takes it as
+    # a request once its reset ends.
     lines.append(f"vpd pd_s 0 pwl(0 0 1n 0 1.1n {vdd} 1.3n {vdd} 1.4n 0)\nrpd pd_s pd 1k")
-    lines.append(f"vcal cal_s 0 pwl(0 0 1.0n 0 1.2n {vdd} 400n {vdd} 400.2n 0)\nrcal cal_s cal 1k")
+    lines.append(f"vcal cal_s 0 pwl(0 0 1.0n 0 1.2n {vdd} 1000n {vdd} 1000.2n 0)\nrcal cal_s cal 1k")
     for side, sign in (("p", 1), ("n", -1)):
         points = [(0.0, vcm + sign * levels[0] * vref / 2)]
         for number, level in enumerate(levels):
