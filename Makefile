@@ -33,9 +33,10 @@ build: layout
 test:
 	$(PYTHON) -m pytest -q tests
 
-# Draw the MDAC core into build/gds/mdac.gds
+# Draw the MDAC core and the bias block into build/gds
 layout:
 	$(PYTHON) layout/mdac.py
+	$(PYTHON) layout/bias.py
 
 # Redraw doc/mdac_layout.png from that GDS with KLayout's Python module
 layout-picture: layout

@@ -24,6 +24,17 @@ xbias1 pd1 ib1_1 ib2_1 vcmi1 vdd1 0 bias
 xbias2 pd2 ib1_2 ib2_2 vcmi2 vdd2 0 bias
 xbias3 pd3 ib1_3 ib2_3 vcmi3 vdd3 0 bias
 
+* output wires as in the converter
+cw_ib1_1 ib1_1 0 50f
+cw_ib1_2 ib1_2 0 50f
+cw_ib1_3 ib1_3 0 50f
+cw_ib2_1 ib2_1 0 50f
+cw_ib2_2 ib2_2 0 50f
+cw_ib2_3 ib2_3 0 50f
+cw_vcmi_1 vcmi1 0 100f
+cw_vcmi_2 vcmi2 0 100f
+cw_vcmi_3 vcmi3 0 100f
+
 * OTA and CMFB bias diodes, near vdd - 0.7 V at 20 uA
 .subckt diodeload out top
 xdiode out out top top sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58

@@ -147,6 +147,9 @@ cw_outn outn 0 30f
 cw_ph2 ph2 0 30f
 cw_vcm vcm 0 50f
 cw_vcmi vcmi 0 50f
+cw_ib1 ib1 0 50f
+cw_ib2 ib2 0 50f
+cw_vcmi_bias vcmi 0 100f
 
 .control
 save v(vinp) v(vinn) v(outp) v(outn) v(qh) v(ql) v(vrefp) v(vrefn) v(vdd) v(cmpclk) v(ph2)

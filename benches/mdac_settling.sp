@@ -14,6 +14,9 @@ ccm vcm 0 2p
 * bias block, running
 vpd pd 0 0
 xbias pd ibias ib2 vcmi vdd 0 bias
+* wires from the bias to the MDAC, not drawn
+cw_ibias ibias 0 50f
+cw_vcmi vcmi 0 100f
 
 * full-scale input, so that dacp gives the 1 V differential residue
 vip vip_s 0 {vrefp}

@@ -20,6 +20,8 @@ ccm vcm 0 2p
 * own bias block
 vpd pd 0 0
 xbias pd ibias ib2 vcmi vdd 0 bias
+cw_ibias ibias 0 50f
+cw_vcmi vcmi 0 100f
 
 * static controls
 vamp amp_s 0 {amp*vdd}
@@ -91,6 +93,8 @@ ici 0 cci_x dc 0 ac 1
 .subckt openloop outp outn vdd vcm vod=0
 vpd pd 0 0
 xbias pd ibias ib2 vcmi vdd 0 bias
+cw_ibias ibias 0 50f
+cw_vcmi vcmi 0 100f
 xota inp inn outp outn vcmfb vcmref vcmi ibias vdd 0 ota
 efb fbd 0 value={v(outp)-v(outn)-vod}
 rfb fbd fbf 1g

@@ -19,9 +19,11 @@ rcp calp_s calp 100
 vcn caln_s 0 {(vrefp+vrefn)/2}
 rcn caln_s caln 100
 
-* bias block, running
+* bias block, running, and its wires to the MDAC
 vpd pd 0 0
 xbias pd ibias ib2 vcmi vdd 0 bias
+cw_ibias ibias 0 50f
+cw_vcmi vcmi 0 100f
 
 * input levels through 50 ohm, one a conversion
 vip vip_s 0 pwl(2.000n {(vrefp+vrefn)/2+0*(vrefp-vrefn)/2} 3.000n {(vrefp+vrefn)/2+0*(vrefp-vrefn)/2}

@@ -51,4 +51,8 @@ cw_ph2e ph2e vss 30f
 cw_lclk lclk vss 20f
 cw_vcm vcm vss 50f
 cw_vcmi vcmi vss 50f
+* bias outputs to the OTA, the CMFB and the MDAC
+cw_ib1 ib1 vss 50f
+cw_ib2 ib2 vss 50f
+cw_vcmi_bias vcmi vss 100f
 .ends adc

@@ -25,9 +25,6 @@ xout1a ib1 ngate vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.5
 xout1b ib1 ngate vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xout2a ib2 ngate vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xout2b ib2 ngate vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* wire estimate to the OTA and CMFB 50 fF each
-cwire1 ib1 vss 50f
-cwire2 ib2 vss 50f
 
 * vcmi level, 5 uA into 65 kohm and a diode
 * The diode cancels the follower's Vgs, so vcmi is set by the poly drop
@@ -48,8 +45,6 @@ xnsink2 vcmi ngate vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16
 * 2.3 pF at nominal, 2.05 pF with cap low
 xcvcmi1 vcmi vss sky130_fd_pr__cap_mim_m3_1 w=24 l=24
 xcvcmi2 vcmi vss sky130_fd_pr__cap_mim_m3_1 w=24 l=24
-* wire estimate to the MDAC 100 fF
-cwire3 vcmi vss 100f
 
 * start-up
 * The pull-up gate sits on ngate, so once the core runs its current

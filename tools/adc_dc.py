@@ -173,6 +173,7 @@ def block_coefficients(work, corner):
                  " cmpres cmpresb cmpvin cmpvinb cmpcal cmpcalb cmpclk vdd 0 decode")
     lines.append("vpd pd 0 0")
     lines.append("xbias pd ib1 ib2 vcmi vdd 0 bias")
+    lines.append("cw_ib1 ib1 0 50f\ncw_ib2 ib2 0 50f\ncw_vcmi vcmi 0 100f")
     lines.append("xcal vrefp vrefn 0 0 0 0 calp caln thp thn vcm vdd 0 caldac")
     lines.append("xmdac vinp vinn calp caln vrefp vrefn vcm vcmi ph1 ph2 smp smpcal tops amp c1out c2out"
                  " dacp dacn dacz chtrk chhold orst ib1 outp outn vdd 0 mdac")
