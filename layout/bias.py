@@ -6,9 +6,9 @@ import gdstk
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import mdac  # noqa: E402
-from mdac import (GAP, LI, LICON, MCON, MET1, MET3, MET4, MIM_GAP, NPC, POLY, POLYRES, PSDM, RPM, Canvas,  # noqa: E402
-                  copy_into, inverter, mim_plate, mim_row, mos, mos_fingers, mos_pair, pin_spans, place_bridges, route, snap,
-                  via1_pin)
+from mdac import (GAP, LI, LICON, MCON, MET1, MET3, MET4, MIM_GAP, NPC, POLY, POLYRES, PSDM, RPM,  # noqa: E402
+                  Canvas, copy_into, inverter, mim_plate, mim_row, mos, mos_fingers, mos_pair, pin_spans,
+                  place_bridges, route, snap, via1_pin)
 
 PORTS = "pd ib1 ib2 vcmi vdd vss".split()
 
@@ -129,6 +129,7 @@ def draw_passive_row():
 
 def build():
     # draw both rows in their own frames, devices above y = 0
+    # The helpers of mdac.py draw into that module's canvas, so each row sets it there.
     upper_canvas = mdac.canvas = Canvas("device_row")
     upper_width = draw_device_row()
     lower_canvas = mdac.canvas = Canvas("passive_row")

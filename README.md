@@ -33,7 +33,7 @@ The top netlist is `spice/adc.spice` (subcircuit `adc`). Its sequencer presents 
 
 ## Results
 
-All figures are from the clean-clone CI run of `bash .ci/run` on 2026-12-20 (`signoff run signoff/cyclic_adc.toml`, verdict SIGNOFF OPEN), simulated from the schematics, with the clock generator's kit cells from their extracted layout. The drawn MDAC core is judged by `signoff run signoff/mdac.toml`. "Pending" rows stand in `signoff/pending` with their reason, and the datasheet, `doc/datasheet.md`, has every corner, the crossing corners and the layout.
+All figures are from the clean-clone CI run of `bash .ci/run` on 2026-12-20 (`signoff run signoff/cyclic_adc.toml`, verdict SIGNOFF OPEN), simulated from the schematics, with the clock generator's kit cells from their extracted layout. The drawn MDAC core and bias block are judged by `signoff run signoff/mdac.toml`. "Pending" rows stand in `signoff/pending` with their reason, and the datasheet, `doc/datasheet.md`, has every corner, the crossing corners and the layout.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
@@ -48,7 +48,7 @@ All figures are from the clean-clone CI run of `bash .ci/run` on 2026-12-20 (`si
 | bias_startup: smallest reference after three start-ups | 5 uA | 14.2 uA | ss_cold | met |
 | sndr, model_agreement, lms_wb, lms_wf, lms_samples, logic_bench, logic_reset, flow rows | see `signoff/cyclic_adc.limits.toml` | not measured | | pending: the model, LMS engine, logic bench and flow are not built |
 | dnl, inl (stretch rows, gate nothing) | 0.7 LSB, 1 LSB | not measured | model | the model is not built |
-| mdac: residue_settling on the drawn block | 0.05 % FS | 0.036 % FS | ss_hot | pending: the bench's bias block has no layout |
+| mdac: residue_settling on the drawn MDAC and bias blocks | 0.05 % FS | 0.035 % FS | ss_hot | met in `signoff run signoff/mdac.toml` on 2026-12-21 |
 
 The project adds its own rows. All are met except `x2_gain_agreement`.
 
@@ -84,14 +84,14 @@ Set up a virtual environment, draw the layout, and run the tests and the whole s
 bash .ci/run
 ```
 
-`.ci/run` installs the Python packages into `build/venv`, runs `make build` (the MDAC layout) and then `make check`, which is `make test`, `make signoff` and `make pending`. On this project's 8-core machine it took 20 minutes of wall time and about 140 CPU-minutes on 2026-12-20. Most of that is the whole-circuit bench `adc_dc`, eight runs of 147 clocks each (four corners and four mismatch samples).
+`.ci/run` installs the Python packages into `build/venv`, runs `make build` (the MDAC and bias layouts) and then `make check`, which is `make test`, `make signoff` and `make pending`. On this project's 8-core machine it took 20 minutes of wall time and about 140 CPU-minutes on 2026-12-20. Most of that is the whole-circuit bench `adc_dc`, eight runs of 147 clocks each (four corners and four mismatch samples).
 
 If you already have the packages, these targets do the parts:
 
 | Command | What it does | Time |
 |---|---|---|
 | `make test` | pytest tests of the Python measurements, the correction and the deck writers | seconds |
-| `make layout` | draws the MDAC core into `build/gds/mdac.gds` with `layout/mdac.py` | seconds |
+| `make layout` | draws the MDAC core and the bias block into `build/gds/mdac.gds` and `build/gds/bias.gds` with `layout/mdac.py` and `layout/bias.py` | seconds |
 | `make sim` | converts the eight DC levels at `CORNER` (default tt) and prints the codes | about 9 CPU-min |
 | `make bench BENCH=ota_loop CORNER=ss_hot` | one bench at one corner, while you design | 0.1 to 4 min |
 | `make signoff` | both configurations, `signoff/cyclic_adc.toml` and `signoff/mdac.toml` | most of CI |
@@ -107,7 +107,7 @@ If you already have the packages, these targets do the parts:
 |---|---|
 | `spice/` | one block a file: `ota`, `cmfb`, `mdac`, `comparator`, `comparators` (the pair with its selectors), `caldac`, `bias`, `clockgen`, `decode`, and the top `adc` |
 | `rtl/` | `sequencer.sv` |
-| `layout/` | `mdac.py`, the gdstk script of the MDAC core, and `picture.py` |
+| `layout/` | `mdac.py` and `bias.py`, the gdstk scripts of the MDAC core and the bias block, and `picture.py` |
 | `benches/` | ngspice decks, one a bench; `residue_transfer.sp` is written by `tools/transfer_deck.py` |
 | `tools/` | `adc_dc.py` (the whole-converter bench), `crossings.py`, the correction, the switch schedule, gm/ID and delay tables, the logic power estimate |
 | `tests/` | pytest tests, and the planted faults in `tests/faults/` |

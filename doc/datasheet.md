@@ -147,7 +147,7 @@ These figures come from `signoff sim signoff/cyclic_adc.toml mdac_settling --cor
 | C2 bottom plates (c2bp, c2bn) | 137, 137 | 52, 52 |
 | vcmfb | 133 | 93 |
 
-The settling figure is within its limit at every corner. `signoff run signoff/mdac.toml` still counts the row open, because the bench takes its reference current and VCMI from the bias block, which has no layout yet, and the row stays in `signoff/pending` for that reason. The same bench on the schematic (`--schematic`) gives 0.0114 % FS at ss_hot. `doc/failures/mdac-layout-settling-ss-hot.md` lists what moved the figure and what did not.
+The settling figure is within its limit at every corner. With the bias block drawn too, `signoff run signoff/mdac.toml` judges the row on extracted blocks only and gives 0.0046 % FS at tt, 0.0350 % FS at ss_hot, 0.0014 % FS at ss_cold and 0.0014 % FS at ff_cold. The same bench on the schematic (`--schematic`) gives 0.0114 % FS at ss_hot. `doc/failures/mdac-layout-settling-ss-hot.md` lists what moved the figure and what did not.
 
 Over four fixed-seed mismatch samples at tt (`--samples 4`), the extracted MDAC's output common mode reads -10.8 to +24.0 mV, outside the 10 mV of `vocm_mismatch`, where the schematic reads +0.2 to +6.3 mV. `doc/failures/mdac-layout-vocm-mismatch.md` describes what is known.
 
@@ -157,6 +157,10 @@ With the extracted MDAC, `signoff sim signoff/cyclic_adc.toml adc_dc --corner tt
 
 A clean-clone CI run on 2026-12-20 with the extracted MDAC in the converter's configuration and the delayed comparator strobe gave `adc_dc` 1.20 LSB at tt and 1.26 LSB at ss_hot, but 424 LSB at ss_cold, and digit pairs with the high comparator set and the low one clear at ff_cold, about 1,000 to 1,090 s of CPU a run with eight sharing the machine. The earlier extracted run at tt above predates the delayed strobe. The cause has not been found, so the converter's configuration simulates the schematic MDAC, `signoff/mdac.toml` judges the drawn one, and the case stands in `signoff/pending` (`mdac-extracted-converter`). The two rows that missed only on the extracted netlist, `vocm_mismatch` and `transfer_gain_difference`, are judged on the schematic again.
 
+## Bias block layout
+
+`layout/bias.py` draws the bias block into `build/gds/bias.gds`, 144.1 x 106.4 um, with its transistors in one row and the start-up pull-ups, the res_high_po resistors and the two stacked VCMI MIM units in a second row under it. `signoff/mdac.toml` feeds the drawn MDAC from this extracted block in `mdac_settling`, and the converter's configuration still simulates the bias schematic with the output wire estimates in `spice/adc.spice`.
+
 ## Not characterised yet
 
-The SNDR, DNL and INL rows belong to the real-number model, and the calibration rows to the LMS engine; neither is built yet. Only the MDAC core is drawn, and the converter's configuration simulates its schematic, because `adc_dc` failed at ss_cold and ff_cold with the extracted netlist. Noise is not estimated. These parts are listed in `signoff/pending`.
+The SNDR, DNL and INL rows belong to the real-number model, and the calibration rows to the LMS engine; neither is built yet. Only the MDAC core and the bias block are drawn. The converter's configuration simulates both from their schematics, the MDAC because `adc_dc` failed at ss_cold and ff_cold with its extracted netlist. Noise is not estimated. These parts are listed in `signoff/pending`.
