@@ -33,9 +33,10 @@ build: extracted
 test:
 	$(PYTHON) -m pytest -q tests
 
-# Draw the MDAC core into build/gds/mdac.gds
+# Draw the MDAC core and the bias block into build/gds
 layout:
 	$(PYTHON) layout/mdac.py
+	$(PYTHON) layout/bias.py
 
 # Extract it, and merge each device's fingers for the converter's whole-circuit runs
 extracted: layout
