@@ -65,10 +65,11 @@ module sequencer #(
         end
     end
 
-    // Take CAL edges only once the reset has ended, so CAL held through it reads as a fresh request
+    // Keep the edge detector's last stage low through the reset, so CAL held high through PD and
+    // the settling reads as a fresh request on the first clock after the reset
     always_ff @(posedge lclk or posedge pd) begin
         if (pd) cal_sync <= 3'b000;
-        else if (reset) cal_sync <= 3'b000;
+        else if (reset) cal_sync <= {1'b0, cal_sync[0], cal};
         else cal_sync <= {cal_sync[1:0], cal};
     end
 

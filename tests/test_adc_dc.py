@@ -118,7 +118,7 @@ def test_garbled_levels_fail(text):
 def test_levels_default_and_override():
     assert adc_dc.chosen_levels(None) == adc_dc.LEVELS
     assert adc_dc.chosen_levels("0.1, -0.35") == (0.1, -0.35)
-    assert adc_dc.clock_count(adc_dc.LEVELS) == 163
+    assert adc_dc.clock_count(adc_dc.LEVELS) == 161
 
 
 def test_cosim_delay_covers_the_step():

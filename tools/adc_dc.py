@@ -38,9 +38,9 @@ GUIDE_STEP = 0.5e-9
 # Calibration conversions in the sequencer's order, with their known inputs
 CAL_KINDS = (("x2_pos", 0.25), ("x2_neg", -0.25), ("x2_zero", 0.0), ("half", 0.5))
 
-# Conversion j samples in bench clocks 19 + 12 j (phase 2) and 20 + 12 j (phase 1), once the
+# Conversion j samples in bench clocks 17 + 12 j (phase 2) and 18 + 12 j (phase 1), once the
 # sequencer's 16 clocks of settling after PD have passed
-FIRST_SAMPLE_CLOCK = 19
+FIRST_SAMPLE_CLOCK = 17
 
 SEQUENCER_OUTPUTS = ("run_d", "first0_d", "samp0_d", "samp11_d", "rst_d", "calmode_d",
                      "selp_d", "seln_d", "selz_d", "selh_d", "valid_d", "caldone_d")
