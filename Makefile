@@ -38,9 +38,9 @@ layout:
 	$(PYTHON) layout/mdac.py
 	$(PYTHON) layout/bias.py
 
-# Extract it, and merge each device's fingers for the converter's whole-circuit runs
+# Extract the MDAC core and merge the fingers of each device, which both configurations simulate
 extracted: layout
-	signoff extract signoff/mdac.toml mdac
+	signoff extract layout/extract.toml mdac
 	$(PYTHON) tools/merge_fingers.py build/extracted/mdac.spice build/extracted/mdac_merged.spice
 
 # Redraw doc/mdac_layout.png from that GDS with KLayout's Python module
