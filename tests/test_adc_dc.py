@@ -127,8 +127,9 @@ def test_cosim_delay_covers_the_step():
 
 def block_waveforms(gain, dac, offset, swap_phases=False):
     """Block-run vectors with known gains: four cases of three clocks each."""
-    period, first = adc_dc.PERIOD, adc_dc.FIRST_EDGE
-    time = np.linspace(0, first + 13 * period, 40001)
+    period = adc_dc.PERIOD
+    first = adc_dc.FIRST_EDGE + adc_dc.BLOCK_WARMUP * period
+    time = np.linspace(0, first + 13 * period, 80001)
     data = {"time": time, "vrefp": np.full_like(time, 1.4), "vrefn": np.full_like(time, 0.4)}
     phase = (time - first) % period
     ph1e = np.where(phase < period / 2 - 0.6e-9, 1.8, 0.0)

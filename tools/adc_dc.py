@@ -35,6 +35,11 @@ GUIDE_START = 3.5e-9
 GUIDE_SPAN = 9e-9
 GUIDE_STEP = 0.5e-9
 
+# Clocks of OTA reset ahead of the block run's first case, as the sequencer settles after PD.
+# The extracted MDAC's common mode starts 0.4 V low and takes about 400 ns to reach VCM; read
+# at once, the x2 gain came out 0.2 % under the whole circuit's at ss_cold and ss_hot.
+BLOCK_WARMUP = 10
+
 # Calibration conversions in the sequencer's order, with their known inputs
 CAL_KINDS = (("x2_pos", 0.25), ("x2_neg", -0.25), ("x2_zero", 0.0), ("half", 0.5))
 
@@ -151,7 +156,7 @@ def block_coefficients(work, corner):
     vcm = (corner["vrefp"] + corner["vrefn"]) / 2
     vdd = corner["vdd"]
     cases = ((0.25, True), (-0.25, True), (0.5, False), (-0.5, False))
-    clocks = [(index, x2) for _, x2 in cases for index in (11, 0, 1)]
+    clocks = [(11, True)] * BLOCK_WARMUP + [(index, x2) for _, x2 in cases for index in (11, 0, 1)]
     stop = FIRST_EDGE + (len(clocks) + 0.9) * PERIOD
 
     lines = ["* MDAC coefficient run", header(corner), f".include {ROOT / 'spice' / 'clockgen.spice'}"]
@@ -165,7 +170,7 @@ def block_coefficients(work, corner):
     for side, sign in (("p", 1), ("n", -1)):
         points = [(0.0, vcm + sign * cases[0][0] * vref / 2)]
         for number, (level, _) in enumerate(cases[1:], start=1):
-            begin = FIRST_EDGE + (3 * number - 0.5) * PERIOD
+            begin = FIRST_EDGE + (BLOCK_WARMUP + 3 * number - 0.5) * PERIOD
             points += [(begin, points[-1][1]), (begin + 1e-9, vcm + sign * level * vref / 2)]
         text = " ".join(f"{when:.5e} {value:.6f}" for when, value in points)
         lines.append(f"vin{side} vin{side}_s 0 pwl({text})\nrin{side} vin{side}_s vin{side} 50")
@@ -206,8 +211,8 @@ def block_gains(data, vdd, count):
     out = []
     inp = []
     for number in range(count):
-        sampled = FIRST_EDGE + (3 * number + 1) * PERIOD
-        held = FIRST_EDGE + (3 * number + 2.5) * PERIOD
+        sampled = FIRST_EDGE + (BLOCK_WARMUP + 3 * number + 1) * PERIOD
+        held = FIRST_EDGE + (BLOCK_WARMUP + 3 * number + 2.5) * PERIOD
         sample_at = [when for when in ph1e_falls if when > sampled]
         hold_at = [when for when in ph2e_falls if when > held]
         if not sample_at or not hold_at:

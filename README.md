@@ -23,8 +23,8 @@ Every analog block is hand-written SPICE at transistor level on the kit's device
 | VINP, VINN | input | 2 Vpp differential full scale about VCM = (VREFP + VREFN)/2 |
 | VREFP, VREFN | input | 1.4 V and 0.4 V, so Vref = 1.0 V differential |
 | CLK | input | 24 MHz, 50 % duty |
-| PD | input | power-down when high; resets the sequencer and VALID, keeps the coefficients |
-| CAL | input | a rising edge starts the foreground calibration at the next conversion; PD and CAL high together clear CAL_DONE |
+| PD | input | power-down when high; resets the sequencer and VALID, keeps the coefficients; the first conversion starts 16 clocks after PD falls, once the bias has restarted |
+| CAL | input | a rising edge starts the foreground calibration at the next conversion; CAL held high through PD and its 16 clocks of settling starts it with the first conversion; PD and CAL high together clear CAL_DONE |
 | VALID | output | one logic-clock strobe with each new conversion of VIN; low for two conversions after PD falls and from a CAL edge until the first VIN conversion after the calibration |
 | CAL_DONE | output | cleared by every CAL edge, set when that calibration completes |
 | VDD, VSS | supply | 1.71 to 1.89 V for analog and logic |
