@@ -159,7 +159,8 @@ def block_coefficients(work, corner):
     clocks = [(11, True)] * BLOCK_WARMUP + [(index, x2) for _, x2 in cases for index in (11, 0, 1)]
     stop = FIRST_EDGE + (len(clocks) + 0.9) * PERIOD
 
-    lines = ["* MDAC coefficient run", header(corner), f".include {ROOT / 'spice' / 'clockgen.spice'}"]
+    lines = ["* MDAC coefficient run", header(corner), f".include {ROOT / 'spice' / 'clockgen.spice'}",
+             f".include {ROOT / 'spice' / 'comparators.spice'}"]
     lines.append(f"vsup vdd 0 {vdd}")
     lines.append(f"vrp vrefp_s 0 {corner['vrefp']}\nrrp vrefp_s vrefp 2\ncrp vrefp 0 10n")
     lines.append(f"vrn vrefn_s 0 {corner['vrefn']}\nrrn vrefn_s vrefn 2\ncrn vrefn 0 10n")
@@ -180,13 +181,17 @@ def block_coefficients(work, corner):
                  " cmpres cmpresb cmpvin cmpvinb cmpcal cmpcalb cmpclk vdd 0 decode")
     lines.append("vpd pd 0 0")
     lines.append("xbias pd ib1 ib2 vcmi vdd 0 bias")
-    lines.append("cw_ib1 ib1 0 50f\ncw_ib2 ib2 0 50f\ncw_vcmi vcmi 0 100f")
+    # Wire estimates of the top level
+    lines.append("cw_ib1 ib1 0 50f\ncw_ib2 ib2 0 50f\ncw_vcmi vcmi 0 150f\ncw_vcm vcm 0 50f")
+    lines.append("cw_outp outp 0 30f\ncw_outn outn 0 30f\ncw_lclk lclk 0 20f")
+    lines.append("cw_ph1 ph1 0 30f\ncw_ph2 ph2 0 30f\ncw_ph1e ph1e 0 30f\ncw_ph2e ph2e 0 30f")
     lines.append("xcal vrefp vrefn 0 0 0 0 calp caln thp thn vcm vdd 0 caldac")
     lines.append("xmdac vinp vinn calp caln vrefp vrefn vcm vcmi ph1 ph2 smp smpcal tops amp c1out c2out"
                  " dacp dacn dacz chtrk chhold orst ib1 outp outn vdd 0 mdac")
-    # The comparators read VIN, so D1 is +1 and -1 for the +-Vref/2 cases
-    lines.append("xch vinp vinn thp thn cmpclk qh qhb vdd 0 comparator")
-    lines.append("xcl vinp vinn thn thp cmpclk ql qlb vdd 0 comparator")
+    # The comparators and their selectors as in the converter, so that their kick on the held
+    # residue is part of the gains; D1 is +1 and -1 for the +-Vref/2 cases
+    lines.append("xcmp outp outn vinp vinn calp caln thp thn cmpres cmpresb cmpvin cmpvinb cmpcal cmpcalb"
+                 " cmpclk qh qhb ql qlb vdd 0 comparators")
     lines.append("rib2 ib2 vdd 10k")
     probes = ["v(outp)", "v(outn)", "v(vinp)", "v(vinn)", "v(vrefp)", "v(vrefn)", "v(ph1e)", "v(ph2e)"]
     lines.append(".save " + " ".join(probes))
