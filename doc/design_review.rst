@@ -209,8 +209,9 @@ and is covered by a bench or test that would show the case again.
      - serious
      - Both runs share one set of settings. Converged runs showed that 0.27 % of the gap came
        from the block's ideal control edges, so the block now runs through the real clock
-       generator and decode. The calibration conversions still differ from the block by up to
-       0.13 % and stay pending.
+       generator and decode. On the extracted MDAC the block also settles its common mode for
+       ten clocks and carries the converter's comparators and wire loads; the calibration
+       conversions still differ from it by 0.08 to 0.27 % and stay pending.
      - ``adc_dc`` prints ``x2_gain_gap_pct``; project row ``x2_gain_agreement`` (pending);
        ``doc/failures/adc-dc-block-coefficients.md``.
    * - 4
@@ -249,7 +250,9 @@ and is covered by a bench or test that would show the case again.
    * - 9
      - A clean-clone CI run on a loaded machine failed by the 20-minute time-out of ``adc_dc``.
      - moderate
-     - ``adc_dc`` keeps to about 5 to 8 CPU-minutes a corner and its time-out is 30 minutes.
+     - The time-out is 60 minutes, and the extracted MDAC's fingers are merged, which halves
+       the cost of each time point. ``adc_dc`` still takes about 9 CPU-minutes a corner alone
+       and up to 18 on a loaded machine, against 8, and stays pending (``adc-dc-cpu``).
      - ``adc_dc.cpu_s`` at every corner; the CI log.
    * - 10
      - The README gave no run times, listed the stretch rows as pending, and did not mention
@@ -258,3 +261,21 @@ and is covered by a bench or test that would show the case again.
      - README rewritten; ``.ci/run`` installs into a virtual environment under ``build/`` and
        builds only what sign-off reads.
      - ``.ci/run`` on a clean clone with an empty HOME.
+   * - 11
+     - With the extracted MDAC, ``adc_dc`` gave 424 to 512 LSB at ss_cold and invalid digit
+       pairs at ff_cold: the logic clock stored the digits about 0.1 ns before the comparators
+       decided, where the margin had been about 1 ns at every corner.
+     - serious
+     - The strobe's RC is 15 % shorter and the logic clock's capacitor 12 % larger, so the
+       decision leads the logic clock by 2.2 to 3.6 ns.
+     - Project rows ``decision_lead`` (``dac_timing``, 2 ns at least) and ``decision_margin``
+       (``adc_dc``, every decision of the whole run, 1 ns at least);
+       ``doc/failures/comparator-decision-after-logic-clock.md``.
+   * - 12
+     - The PD pulse that resets the sequencer also stops the bias, which took 320 to 500 ns to
+       restart at the cold crossings, while the calibration started two clocks after PD.
+     - serious
+     - The sequencer holds its reset for 16 logic clocks after PD and takes a CAL held through
+       it on the first clock after.
+     - ``adc_dc`` at every corner and at the crossings (``make crossings``);
+       ``doc/failures/sequencer-bias-restart.md``.

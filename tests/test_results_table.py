@@ -1,0 +1,44 @@
+import pytest
+
+from tools import results_table
+
+VALUES = """row,where,value,unit,netlist
+dc_levels,tt,0.45,LSB,extracted
+dc_levels,ff_cold,0.88,LSB,extracted
+dc_levels_mismatch,tt sample 1,0.8,LSB,extracted
+dc_levels_mismatch,tt sample 2,0.59,LSB,extracted
+"""
+
+
+def write(tmp_path, text):
+    path = tmp_path / "values.csv"
+    path.write_text(text)
+    return path
+
+
+def test_corners_land_in_their_columns(tmp_path):
+    lines = results_table.table(results_table.read(write(tmp_path, VALUES)))
+    assert lines[2] == "| dc_levels | 0.45 |  |  | 0.88 | LSB | extracted |"
+
+
+def test_samples_give_their_span_in_either_order(tmp_path):
+    lines = results_table.table(results_table.read(write(tmp_path, VALUES)))
+    assert lines[3].startswith("| dc_levels_mismatch, 2 samples at tt | 0.59 to 0.8 |")
+    swapped = VALUES.replace("sample 1,0.8", "sample 1,0.59").replace("sample 2,0.59", "sample 2,0.8")
+    lines = results_table.table(results_table.read(write(tmp_path, swapped)))
+    assert lines[3].startswith("| dc_levels_mismatch, 2 samples at tt | 0.59 to 0.8 |")
+
+
+def test_garbled_value_fails(tmp_path):
+    with pytest.raises(ValueError):
+        results_table.read(write(tmp_path, VALUES.replace("0.88", "n/a")))
+
+
+def test_other_columns_fail(tmp_path):
+    with pytest.raises(ValueError):
+        results_table.read(write(tmp_path, VALUES.replace("netlist", "source")))
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(SystemExit):
+        results_table.main(["results_table.py", str(tmp_path / "none.csv")])

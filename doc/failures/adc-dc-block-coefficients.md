@@ -26,4 +26,16 @@ The block run in `tools/adc_dc.py` now drives the MDAC through `clockgen` and `d
 
 ## Still open
 
-`adc_dc` prints `x2_gain_gap_pct`, the distance between the block's x2 gain and the x2 gain of the whole circuit's calibration conversions. After the later-cycle repair it read 0.050 % (tt), 0.127 % (ss_hot) and 0.037 % (ff_cold) in `signoff sim` runs, against 0.02 %. The VIN conversions of the same runs agree with the block much better: at ss_hot the pairs at ±0.26 and ±0.24 Vref with equal first digits give 1.9941 and 1.9952 against the block's 1.9946. The gap sits in the calibration conversions alone. Their first residues miss the block's prediction by up to 1.1 mV, on the +Vref/4 conversion at ss_hot and on the -Vref/4 conversion at tt, while `caldac_levels` reads the levels within 0.004 % in its own bench. The cause has not been found. The row `x2_gain_agreement` stays in `signoff/pending`, because the foreground calibration measures Wb through these conversions.
+`adc_dc` prints `x2_gain_gap_pct`, the distance between the block's x2 gain and the x2 gain of the whole circuit's calibration conversions. After the later-cycle repair it read 0.050 % (tt), 0.127 % (ss_hot) and 0.037 % (ff_cold) in `signoff sim` runs, against 0.02 %. The VIN conversions of the same runs agree with the block much better: at ss_hot the pairs at ±0.26 and ±0.24 Vref with equal first digits give 1.9941 and 1.9952 against the block's 1.9946. The gap sits in the calibration conversions alone. Their first residues miss the block's prediction by up to 1.1 mV, on the +Vref/4 conversion at ss_hot and on the -Vref/4 conversion at tt, while `caldac_levels` reads the levels within 0.004 % in its own bench. The cause was not found then.
+
+## With the extracted MDAC
+
+With the MDAC from its extracted layout (fingers merged), `adc_dc` read 2.24 LSB at ss_cold, with the VIN conversions' first residues 0.42 % above the block's prediction (+3.8 mV at +0.95 Vref, -4.3 mV at -0.95 Vref) and `x2_gain_gap_pct` 0.23 % (ss_cold) and 0.19 % (ss_hot). Three changes were tried, each on the same whole-circuit runs (`signoff sim signoff/cyclic_adc.toml adc_dc --corner C --samples 0`), with the block run repeated alone and the conversions judged again with its coefficients:
+
+| Attempt | Block x2 gain tt / ss_cold / ss_hot / ff_cold | Gap to the circuit (%) | Largest DC-level error (LSB) |
+|---|---|---|---|
+| Block as above, read at once | 1.99248 / 1.98589 / 1.98922 / 1.98775 | 0.010 / 0.233 / 0.194 / 0.142 | 0.45 / 2.24 / 1.26 / 1.12 |
+| Ten clocks of OTA reset before the first case | 1.99248 / 1.98646 / 1.98859 / 1.98957 | 0.011 / 0.204 / 0.226 / 0.050 | not run |
+| Also the converter's comparators, selectors and wire loads on the outputs | 1.98937 / 1.98725 / 1.98774 / 1.98887 | 0.167 / 0.164 / 0.268 / 0.085 | 1.20 / 1.24 / 1.26 / 1.12 |
+
+The extracted common mode starts 0.4 V low and takes about 400 ns to settle, so the warm-up removes a start-up that the circuit no longer sees (its sequencer waits 16 clocks after PD). With the comparators on the outputs the block sees their strobe kick on the held residue as the converter does, and the held residue still moves by about 0.06 mV/ns at the end of phase 2 at ss_cold, so 0.5 mV of difference between two decks is 0.1 % of gain. The last version is kept, since it meets `dc_levels` at every corner with 0.7 LSB to spare. The row `x2_gain_agreement` stays in `signoff/pending` with its best figure, because the foreground calibration measures Wb through these conversions.

@@ -10,4 +10,8 @@ Magic extracts every finger as a transistor of its own, so the MDAC's 147 transi
 
 ## Fix
 
-Not fixed. A trial netlist that merges the parallel fingers of each device back into one transistor, with the sum of their widths and junction areas and every capacitor that Magic extracted, ran the same bench in 338 s with two simulations sharing the machine. It gave 0.45 LSB, 1.131 mA and block gains within 0.01 % of the per-finger netlist's. It would enter the configuration through the cell's `extracted` key. It draws one mismatch sample for each merged device where the extraction draws one for each finger, which changes the `vocm_mismatch` samples, so it is not used yet.
+`make extracted` now merges the fingers (`tools/merge_fingers.py`): parallel fingers with the same gate, bulk, length and finger width become one transistor with their widths and junction areas summed and `nf` set to their count, so the kit bins it by w/nf and scales its mismatch by the whole area, as in the schematic. Every extracted capacitor is kept. Both configurations take this netlist through the cell's `extracted` key, and signoff matches it against the schematic before each run. The MDAC's 551 transistors become 129.
+
+## Still open
+
+The whole run is still over its budget. A 1.6 us piece of the tt deck, run alone, took 126 s: 8360 accepted time points, 45,400 Newton iterations (4.5 a point) and 68 s of device evaluation. Run beside three other simulations, the same piece took 330 s, with the device evaluation 3.4 times slower, so the CPU seconds that `adc_dc` prints depend on how busy the machine is (about 920 to 1,100 s a corner with six to eight simulations running). Without the forced time points the piece needed 32 % fewer points but only 2 % fewer iterations, and looser `abstol` or `vntol` saved nothing. The row stays in `signoff/pending` as `adc-dc-cpu`.
