@@ -36,12 +36,15 @@ SD = 0.29          # source and drain length between fingers
 PIN_PITCH = 0.6    # met2 pin columns
 GAP = 1.0          # between elements of the row
 MIM_GAP = 2.0      # between MIM plates' capm edges
+LANE = 1.2         # over the inner dummy column, for the top-plate line
 
 # Nets whose tracks sit nearest the row, in this order, to keep their pin columns short; the outputs and the
 # C2 plates, which load the outputs while amplifying, come first
-NEAR = ["outp", "outn", "sump", "sumn", "xarray_topp", "xarray_topn", "xarray_c2bp", "xarray_c2bn",
-        "xota_fp", "xota_fn", "xarray_chbp", "xarray_chbn", "xota_pp", "xota_pn", "vcmfb", "xota_tail",
+NEAR = ["outp", "outn", "sump", "sumn", "xarray_c2bp", "xarray_c2bn", "xota_fp", "xota_fn", "xarray_chbp", "xarray_chbn", "xota_pp", "xota_pn", "vcmfb", "xota_tail",
         "xarray_c1bp", "xarray_c1bn"]
+# Top plates, which leave the channel for met4 straps over the ground track so that their pin columns cross
+# no output track
+STRAPPED = ["xarray_topp", "xarray_topn"]
 DIGITAL = ["smp", "smpcal", "tops", "amp", "c1out", "c2out", "dacp", "dacn", "dacz", "chtrk", "chhold", "rst",
            "ph1", "ph2", "xcmfb_ph1b", "xcmfb_ph2b"] + ["xarray_%s_b" % n for n in
                                                        ("smp", "smpcal", "c1out", "c2out", "dacp", "dacn", "dacz", "rst")]
@@ -265,16 +268,20 @@ def shield_pin(x, net):
 
 # Capacitors
 
-def mim_plate(cx, cy, size):
-    """Draw one MIM unit whose capm sits at (cx, cy); its plate has a 0.5 um strip below for vias."""
+def mim_plate(cx, cy, size, lane=0.0):
+    """Draw one MIM unit whose capm sits at (cx, cy); its plate has a 0.5 um strip below for vias. A lane
+    at the right of the capm stays free of met4 for another net's line."""
     canvas.rect(CAPM, cx, cy, cx + size, cy + size)
     canvas.rect(MET3, cx - 0.14, cy - 0.5, cx + size + 0.14, cy + size + 0.14)
     n = int((size - 0.6) / 0.8) + 1
     start = cx + size / 2 - (n - 1) * 0.4
+    edge = cx + size - 0.1 - lane
     for i in range(n):
+        if start + i * 0.8 + 0.165 > edge:
+            continue
         for k in range(n):
             canvas.square(VIA3, start + i * 0.8, cy + size / 2 - (n - 1) * 0.4 + k * 0.8, 0.2)
-    canvas.rect(MET4, cx + 0.1, cy + 0.1, cx + size - 0.1, cy + size - 0.1)
+    canvas.rect(MET4, cx + 0.1, cy + 0.1, edge, cy + size - 0.1)
 
 
 def plate_via2(x, cy):
@@ -303,7 +310,7 @@ def mim_array(x, side):
     """Draw C1, C2 and CH of one side in a common-centroid 4 x 3 core ringed by dummy units."""
     unit = 7.75
     step = unit + MIM_GAP
-    pattern = ["ABAB", "CCCC", "BABA"]
+    pattern = ["CCCC", "ABAB", "BABA"]
     top = "top" + side
     nets = {"A": ("xarray_" + top, "xarray_c1b" + side), "B": ("xarray_" + top, "xarray_c2b" + side),
             "C": ("xarray_chb" + side, "out" + side)}
@@ -323,7 +330,7 @@ def mim_array(x, side):
             core = 0 < i < cols - 1 and 0 < k < rows - 1
             name = pattern[k - 1][i - 1] if core else "D"
             cx, cy = corner(i, k)
-            mim_plate(cx, cy, unit)
+            mim_plate(cx, cy, unit, LANE if i == 0 and k < rows - 1 else 0.0)
             bottom = nets[name][1] if core else "vss"
             if bottom not in column_nets:
                 column_nets.append(bottom)
@@ -340,25 +347,23 @@ def mim_array(x, side):
             canvas.rect(MET2, lx - 0.15, ytop - 0.15, lx + 0.15, 0)
             canvas.pin(lx, n)
 
-    # top plates of C1 and C2 on met4 lines outside the core, away from the CH plates
-    left_x = corner(1, 0)[0] - MIM_GAP / 2
+    # top plates of C1 and C2 chained along their rows and joined over the inner dummy column
+    # Every fF from a top plate to the output is sampled at the reset level in the first cycle only and
+    # raises the later cycles' gain by 0.1 %, so the lines keep off the gaps where the output's
+    # bottom-plate columns run and away from the CH plates.
+    left_x = corner(0, 0)[0] + unit - LANE + 0.6
     right_x = corner(cols - 1, 0)[0] - MIM_GAP / 2
-    for k_low in (0, 3):
-        t = corner(0, k_low)[1] + unit
-        canvas.rect(MET4, left_x - 0.4, t + 0.5, corner(cols - 2, 0)[0] + unit, t + 1.1)
-    for i in range(1, cols - 1):
-        cx, cy = corner(i, 1)
-        canvas.rect(MET4, cx + 2.0, cy - 1.4, cx + unit - 2.0, cy + 0.2)
-        cx, cy = corner(i, 3)
-        canvas.rect(MET4, cx + 2.0, cy + unit - 0.2, cx + unit - 2.0, cy + unit + 1.0)
-    canvas.rect(MET4, left_x - 0.4, corner(0, 3)[1] + unit + 1.1, left_x + 0.4, 0.9)
+    for k in (2, 3):
+        cy = corner(0, k)[1]
+        canvas.rect(MET4, left_x - 0.3, cy + 2.0, corner(cols - 2, 0)[0] + unit - 0.1, cy + unit - 2.0)
+    canvas.rect(MET4, left_x - 0.3, 0.9, left_x + 0.3, corner(0, 3)[1] + unit - 2.0)
     via_stack_m4_m2(left_x, 1.2)
     canvas.rect(MET2, left_x - 0.15, 1.4, left_x + 0.15, 0)
     canvas.pin(left_x, nets["A"][0])
 
     # CH top plates chained along their row, out through the gap above it
-    cy = corner(0, 2)[1]
-    canvas.rect(MET4, corner(1, 2)[0] + 2.0, cy + 2.0, right_x + 0.4, cy + unit - 2.0)
+    cy = corner(0, 1)[1]
+    canvas.rect(MET4, corner(1, 1)[0] + 2.0, cy + 2.0, right_x + 0.4, cy + unit - 2.0)
     canvas.rect(MET4, right_x - 0.4, cy + 2.0, right_x + 0.4, cy + unit + 1.1)
     exit_x = corner(cols - 1, 0)[0] + unit + 1.8
     canvas.rect(MET4, right_x - 0.4, cy + unit + 0.5, exit_x + 0.4, cy + unit + 1.1)
@@ -421,6 +426,12 @@ def route(pins, bridges, labels):
         tracks[net] = (min(xs) - 0.5, max(xs) + 0.5, y - 3.0, y)
         y -= 3.6
 
+    # top-plate straps over the upper half of the ground track
+    ground_top = tracks["vss"][3]
+    for net in STRAPPED:
+        if net in by_net:
+            tracks[net] = (min(by_net[net]) - 0.3, max(by_net[net]) + 0.3, ground_top - 1.1, ground_top - 0.5)
+
     # analog nets, packed into rows with a ground shield above and below every row
     shields = [y]
     rows = []
@@ -474,16 +485,23 @@ def route(pins, bridges, labels):
         tracks[net] = (x0, x1, slot["y"] - 0.4, slot["y"])
 
     for net, (x0, x1, ya, yb) in tracks.items():
-        canvas.rect(MET3, x0, ya, x1, yb)
+        canvas.rect(MET4 if net in STRAPPED else MET3, x0, ya, x1, yb)
 
     # pin columns; a shield column reaches as deep as its neighbours and ties the ground shields
     def depth(x, net):
+        if net in STRAPPED:
+            return ground_top + 0.6
         x0, x1, ya, yb = tracks[net]
         return (ya + yb) / 2 if yb - ya < 1 else yb - 0.3
 
     last_tie = -1e9
     for x, net in pins:
         yc = depth(x, net)
+        if net in STRAPPED:
+            canvas.rect(MET2, x - 0.15, yc - 0.2, x + 0.15, 0)
+            via_stack_m4_m2(x, yc)
+            canvas.rect(MET4, x - 0.2, tracks[net][2], x + 0.2, yc + 0.25)
+            continue
         ylow = yc
         if x in canvas.shields:
             near = [depth(xn, n) for xn, n in pins if 0 < abs(xn - x) < PIN_PITCH + 0.1]
@@ -805,6 +823,10 @@ def build():
         _, _, ua, ub = upper_tracks[net]
         _, _, la, lb = lower_tracks[net]
         yu = (ua + ub) / 2 if ub - ua < 1 else ub - 0.3
+        # Ground bridges land on the lower edge of the switch row's ground track, whose upper half
+        # carries the top-plate straps.
+        if net == "vss":
+            yu = ua + 0.3
         yl = mirror_at - ((la + lb) / 2 if lb - la < 1 else lb - 0.3)
         for x in xs:
             top.add(gdstk.rectangle((snap(x - 0.2), snap(yl - 0.2)), (snap(x + 0.2), snap(yu + 0.2)),
