@@ -408,7 +408,7 @@ def res_high_po(x, length, a, b):
 
 # Routing channel below the row
 
-def route(pins, bridges, labels):
+def route(pins, bridges, labels, near_order=NEAR):
     """Run every net on its own met3 track below the row: supplies first, then the analog nets between
     ground shields, then the control nets. A net that the other row shares also reaches its bridge."""
     pins = sorted(set(pins))
@@ -430,7 +430,7 @@ def route(pins, bridges, labels):
     ground_top = tracks["vss"][3]
     for net in STRAPPED:
         if net in by_net:
-            tracks[net] = (min(by_net[net]) - 0.3, max(by_net[net]) + 0.3, ground_top - 1.1, ground_top - 0.5)
+            tracks[net] = (min(by_net[net]) - 0.3, max(by_net[net]) + 0.3, ground_top - 1.8, ground_top - 1.2)
 
     # analog nets, packed into rows with a ground shield above and below every row
     shields = [y]
@@ -450,7 +450,7 @@ def route(pins, bridges, labels):
         return rows[-1]
 
     # a P-side net and its N-side twin share a row where they can, so that both sides see the same depth
-    near = [n for n in NEAR if n in by_net]
+    near = [n for n in near_order if n in by_net]
     groups = []
     for net in near + quiet:
         twin_of_last = (groups and len(groups[-1]) == 1 and net in near and groups[-1][0] in near
@@ -809,7 +809,8 @@ def build():
     # route each row into its own channel
     canvas = switch_canvas
     upper_tracks, upper_bottom = route(switch_canvas.pins,
-                                       [(snap(b - dx), n) for n, bs in bridges.items() for b in bs], upper_labels)
+                                       [(snap(b - dx), n) for n, bs in bridges.items() for b in bs], upper_labels,
+                                       ["sump", "sumn"] + [n for n in NEAR if n not in ("sump", "sumn")])
     canvas = ota_canvas
     lower_tracks, lower_bottom = route(ota_canvas.pins, [(b, n) for n, bs in bridges.items() for b in bs],
                                        lower_labels)
