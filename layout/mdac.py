@@ -644,13 +644,13 @@ def ota_bias(x):
     x = mos(x, "nfet_01v8", w=14.3, l=1, nf=2, d=o + "vbn", g=o + "vbn", s="vss", b="vss") + GAP  # xmb3
     x = mos(x, "pfet_01v8", w=60, l=1, nf=4, d=o + "vbn", g="ibias", s="vdd", b="vdd") + GAP  # xmb1
     x = mos(x, "pfet_01v8", w=60, l=1, nf=4, d="ibias", g="ibias", s="vdd", b="vdd") + GAP  # xmb0
-    x = mos(x, "pfet_01v8", w=48, l=1, nf=4, d=o + "rpn", g="ibias", s="vdd", b="vdd") + GAP  # xmr11
-    x = mos(x, "pfet_01v8", w=90, l=0.5, nf=6, d="vcmref", g=o + "vbpc", s=o + "rpn", b="vdd") + GAP  # xmr9
-    x = mos(x, "nfet_01v8", w=30, l=1, nf=2, d="vcmref", g=o + "vbnc", s=o + "rfn", b="vss") + GAP  # xmr7
-    x = mos(x, "nfet_01v8", w=2.4, l=0.5, nf=1, d=o + "rfn", g="vcmref", s="vss", b="vss") + GAP  # xmr5
-    x = mos(x, "nfet_01v8", w=19.7, l=1, nf=2, d=o + "rfn", g=o + "vbn", s="vss", b="vss") + GAP  # xmr3
-    x = mos(x, "pfet_01v8", w=10, l=0.3, nf=1, d=o + "rfn", g="vcmi", s=o + "rtail", b=o + "rtail") + GAP  # xmr1
-    return mos(x, "pfet_01v8", w=33, l=0.5, nf=2, d=o + "rtail", g=o + "vbt", s="vdd", b="vdd") + GAP  # xmrt
+    x = mos(x, "pfet_01v8", w=192, l=1, nf=16, d=o + "rpn", g="ibias", s="vdd", b="vdd") + GAP  # xmr11
+    x = mos(x, "pfet_01v8", w=360, l=0.5, nf=24, d="vcmref", g=o + "vbpc", s=o + "rpn", b="vdd") + GAP  # xmr9
+    x = mos(x, "nfet_01v8", w=120, l=1, nf=8, d="vcmref", g=o + "vbnc", s=o + "rfn", b="vss") + GAP  # xmr7
+    x = mos(x, "nfet_01v8", w=9.6, l=0.5, nf=4, d=o + "rfn", g="vcmref", s="vss", b="vss") + GAP  # xmr5_*
+    x = mos(x, "nfet_01v8", w=78.8, l=1, nf=8, d=o + "rfn", g=o + "vbn", s="vss", b="vss") + GAP  # xmr3
+    x = mos(x, "pfet_01v8", w=40, l=0.3, nf=4, d=o + "rfn", g="vcmi", s=o + "rtail", b=o + "rtail") + GAP  # xmr1
+    return mos(x, "pfet_01v8", w=132, l=0.5, nf=8, d=o + "rtail", g=o + "vbt", s="vdd", b="vdd") + GAP  # xmrt
 
 
 def cmfb(x, k):

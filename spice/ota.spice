@@ -74,15 +74,20 @@ xm10 outp vbpc pp vdd sky130_fd_pr__pfet_01v8 w=900 l=0.5 nf=60 ad=130.5 as=130.
 xm11 pn ibias vdd vdd sky130_fd_pr__pfet_01v8 w=480 l=1 nf=40 ad=69.6 as=69.6 pd=491.6 ps=491.6
 xm12 pp ibias vdd vdd sky130_fd_pr__pfet_01v8 w=480 l=1 nf=40 ad=69.6 as=69.6 pd=491.6 ps=491.6
 
-* common-mode reference, a tenth of one output branch with its CM sink diode-connected,
+* common-mode reference, four tenths of one output branch with its CM sinks diode-connected,
 * so vcmref is the vcmfb level at which the currents balance
-xmrt rtail vbt vdd vdd sky130_fd_pr__pfet_01v8 w=33 l=0.5 nf=2 ad=4.785 as=4.785 pd=33.58 ps=33.58
-xmr1 rfn vcmi rtail rtail sky130_fd_pr__pfet_01v8 w=10 l=0.3 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmr3 rfn vbn vss vss sky130_fd_pr__nfet_01v8 w=19.7 l=1 nf=2 ad=2.857 as=2.857 pd=20.28 ps=20.28
-xmr5 rfn vcmref vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.5 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
-xmr7 vcmref vbnc rfn vss sky130_fd_pr__nfet_01v8 w=30 l=1 nf=2 ad=4.35 as=4.35 pd=30.58 ps=30.58
-xmr9 vcmref vbpc rpn vdd sky130_fd_pr__pfet_01v8 w=90 l=0.5 nf=6 ad=13.05 as=13.05 pd=91.74 ps=91.74
-xmr11 rpn ibias vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=1 nf=4 ad=6.96 as=6.96 pd=49.16 ps=49.16
+* At a tenth of a branch the replica's own mismatch spread VOCM by about 5 mV (sigma), so it
+* is four times larger, at 0.11 mA more supply current.
+xmrt rtail vbt vdd vdd sky130_fd_pr__pfet_01v8 w=132 l=0.5 nf=8 ad=19.14 as=19.14 pd=134.32 ps=134.32
+xmr1 rfn vcmi rtail rtail sky130_fd_pr__pfet_01v8 w=40 l=0.3 nf=4 ad=5.8 as=5.8 pd=41.16 ps=41.16
+xmr3 rfn vbn vss vss sky130_fd_pr__nfet_01v8 w=78.8 l=1 nf=8 ad=11.426 as=11.426 pd=81.12 ps=81.12
+xmr5_0 rfn vcmref vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.5 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
+xmr5_1 rfn vcmref vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.5 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
+xmr5_2 rfn vcmref vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.5 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
+xmr5_3 rfn vcmref vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.5 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
+xmr7 vcmref vbnc rfn vss sky130_fd_pr__nfet_01v8 w=120 l=1 nf=8 ad=17.4 as=17.4 pd=122.32 ps=122.32
+xmr9 vcmref vbpc rpn vdd sky130_fd_pr__pfet_01v8 w=360 l=0.5 nf=24 ad=52.2 as=52.2 pd=366.96 ps=366.96
+xmr11 rpn ibias vdd vdd sky130_fd_pr__pfet_01v8 w=192 l=1 nf=16 ad=27.84 as=27.84 pd=196.64 ps=196.64
 
 * decoupling for the CMFB refresh charge
 xcd1 vcmref vss sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75
