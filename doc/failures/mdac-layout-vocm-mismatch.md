@@ -2,12 +2,25 @@
 
 ## What was seen
 
-With the MDAC taken from its extracted layout, the `vocm_mismatch` row (`signoff sim signoff/cyclic_adc.toml mdac_settling --corner tt --samples 4`) read -10.8 to +24.0 mV, with two of the four samples outside 10 mV and a spread (sigma) of 16.6 mV. The same command with `--schematic` read +0.2 to +6.3 mV with a spread of 2.7 mV. Without mismatch the extracted netlist reads +2.4 mV and the schematic +0.3 mV.
+With the MDAC taken from its extracted layout, the `vocm_mismatch` row (`signoff sim signoff/cyclic_adc.toml mdac_settling --corner tt --samples 4`) read -10.8 to +24.0 mV, with two of the four samples outside 10 mV and a spread (sigma) of 16.6 mV. The same command with `--schematic` read +0.2 to +6.3 mV with a spread of 2.7 mV. Without mismatch the extracted netlist reads +2.4 mV and the schematic +0.3 mV. A netlist with the fingers merged back into one device each read -10.0 to +0.2 mV. After the top-plate rework of `doc/failures/mdac-layout-later-cycle-gain.md`, the merged netlist read +2.4 mV without mismatch and -3.8, +14.0, +7.9 and +7.3 mV over the four samples.
 
 ## Cause
 
-Not established. Magic extracts each finger as a transistor of its own, so each finger gets its own mismatch draw, where the schematic draws once for each multi-finger device. If the kit's mismatch followed the area law in both forms, the two spreads would agree. A trial netlist with the fingers merged back into one device each, and every extracted capacitor kept, read -10.0 to +0.2 mV with a spread of 4.9 mV. With four samples each these spreads are rough, but the per-finger netlist spreads about three times as far as either of the other two. Whether the kit scales a multi-finger device's mismatch by its whole area, and so whether the schematic has understated the spread, was not checked.
+The common-mode reference is a replica of one output branch, and its CM sink is a single 2.4 x 0.5 um unit. The SC CMFB settles where vcmfb - vcmref equals the output common mode less VCM, so every millivolt that the replica's mismatch puts on vcmref appears on the output. The kit's Vth mismatch for that unit alone is 3.7 mV (sigma), and the replica's tail and fixed sink add current errors that the CM sink turns into a few millivolts more. The OTA's own CM sinks were ten units a side and its other devices ten times wider than the replica's, so their share was smaller.
+
+The three netlists differ in their draws, not in their spread. The kit divides a device's Vth mismatch by the square root of its whole area (l·w·mult, with w summed over the fingers), so a merged device spreads as its fingers drawn apart do. Each netlist orders its devices differently and so gives every device another draw, and four samples cannot tell spreads of 3 to 7 mV apart.
 
 ## Fix
 
-Not fixed. The row is listed in `signoff/pending`. The common-mode reference compares one small replica branch against the OTA's output branches, so a larger replica, or a common-mode reference that does not rest on a replica's match, is where a fix would start once the kit's per-finger mismatch is understood.
+The layout cannot reduce the replica's own mismatch, so the circuit changed. The replica is now four tenths of an output branch instead of a tenth: every replica device has four times the fingers, and the CM sink is four 2.4 um units. It costs 0.11 mA of supply current. Its Vth share falls by half, to about 1.8 mV for the CM sink.
+
+`signoff sim signoff/cyclic_adc.toml mdac_settling --samples 4 --corner tt` on the merged extracted netlist now reads +3.0, +1.0, +7.6 and -2.9 mV, within the 10 mV of the row, and +1.6 mV without mismatch (about 390 s of CPU for the five runs). Without mismatch (`--samples 0`) the output common mode reads as below.
+
+| Corner | vocm_error_mv |
+|---|---|
+| tt | +1.6 |
+| ss_hot | +0.5 |
+| ss_cold | +0.02 |
+| ff_cold | +2.7 |
+
+Four samples still leave the worst reading 2.4 mV from the limit, and a new netlist order draws again, so the row can move by a few millivolts whenever the layout changes.
