@@ -40,8 +40,8 @@ LANE = 1.2         # over the inner dummy column, for the top-plate line
 
 # Nets whose tracks sit nearest the row, in this order, to keep their pin columns short; the outputs and the
 # C2 plates, which load the outputs while amplifying, come first
-NEAR = ["outp", "outn", "sump", "sumn", "xarray_c2bp", "xarray_c2bn", "xota_fp", "xota_fn", "xarray_chbp", "xarray_chbn", "xota_pp", "xota_pn", "vcmfb", "xota_tail",
-        "xarray_c1bp", "xarray_c1bn"]
+NEAR = ["outp", "outn", "sump", "sumn", "xarray_c2bp", "xarray_c2bn", "xota_fp", "xota_fn", "xarray_chbp",
+        "xarray_chbn", "xota_pp", "xota_pn", "vcmfb", "xota_tail", "xarray_c1bp", "xarray_c1bn"]
 # Top plates, which leave the channel for met4 straps over the ground track so that their pin columns cross
 # no output track
 STRAPPED = ["xarray_topp", "xarray_topn"]
@@ -410,7 +410,8 @@ def res_high_po(x, length, a, b):
 
 def route(pins, bridges, labels, near_order=NEAR):
     """Run every net on its own met3 track below the row: supplies first, then the analog nets between
-    ground shields, then the control nets. A net that the other row shares also reaches its bridge."""
+    ground shields, then the control nets. The top plates run on met4 over the ground track instead. A net
+    that the other row shares also reaches its bridge."""
     pins = sorted(set(pins))
     by_net = {}
     for x, net in pins + bridges:
@@ -426,7 +427,7 @@ def route(pins, bridges, labels, near_order=NEAR):
         tracks[net] = (min(xs) - 0.5, max(xs) + 0.5, y - 3.0, y)
         y -= 3.6
 
-    # top-plate straps over the upper half of the ground track
+    # top-plate straps over the middle of the ground track
     ground_top = tracks["vss"][3]
     for net in STRAPPED:
         if net in by_net:
@@ -807,6 +808,7 @@ def build():
     lower_labels = [n for n in PORTS if n not in upper_labels]
 
     # route each row into its own channel
+    # The summing nodes take the switch row's nearest tracks, so that their pin columns cross no output track.
     canvas = switch_canvas
     upper_tracks, upper_bottom = route(switch_canvas.pins,
                                        [(snap(b - dx), n) for n, bs in bridges.items() for b in bs], upper_labels,
@@ -824,8 +826,8 @@ def build():
         _, _, ua, ub = upper_tracks[net]
         _, _, la, lb = lower_tracks[net]
         yu = (ua + ub) / 2 if ub - ua < 1 else ub - 0.3
-        # Ground bridges land on the lower edge of the switch row's ground track, whose upper half
-        # carries the top-plate straps.
+        # Ground bridges land on the lower edge of the switch row's ground track, so that they stay
+        # clear of the top-plate straps over its middle.
         if net == "vss":
             yu = ua + 0.3
         yl = mirror_at - ((la + lb) / 2 if lb - la < 1 else lb - 0.3)
