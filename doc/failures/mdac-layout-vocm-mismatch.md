@@ -6,13 +6,13 @@ With the MDAC taken from its extracted layout, the `vocm_mismatch` row (`signoff
 
 ## Cause
 
-The common-mode reference is a replica of one output branch, and its CM sink is a single 2.4 x 0.5 um unit. The SC CMFB settles where vcmfb - vcmref equals the output common mode less VCM, so every millivolt that the replica's mismatch puts on vcmref appears on the output. The kit's Vth mismatch for that unit alone is 3.7 mV (sigma), and the replica's tail and fixed sink add current errors that the CM sink turns into a few millivolts more. The OTA's own CM sinks were ten units a side and its other devices ten times wider than the replica's, so their share was smaller.
+The common-mode reference is a replica of one output branch, and its CM sink is a single 2.4 x 0.5 um unit. The SC CMFB settles where vcmfb - vcmref equals the output common mode less VCM, so every millivolt that the replica's mismatch puts on vcmref appears on the output. The kit's Vth mismatch for that unit alone is 3.8 mV (sigma), and the replica's tail and fixed sink add current errors that the CM sink turns into a few millivolts more. The OTA's own CM sinks were ten units a side and its other devices ten times wider than the replica's, so their share was smaller.
 
 The three netlists differ in their draws, not in their spread. The kit divides a device's Vth mismatch by the square root of its whole area (l·w·mult, with w summed over the fingers), so a merged device spreads as its fingers drawn apart do. Each netlist orders its devices differently and so gives every device another draw, and four samples cannot tell spreads of 3 to 7 mV apart.
 
 ## Fix
 
-The layout cannot reduce the replica's own mismatch, so the circuit changed. The replica is now four tenths of an output branch instead of a tenth: every replica device has four times the fingers, and the CM sink is four 2.4 um units. It costs 0.11 mA of supply current. Its Vth share falls by half, to about 1.8 mV for the CM sink.
+The layout cannot reduce the replica's own mismatch, so the circuit changed. The replica is now four tenths of an output branch instead of a tenth: every replica device has four times the fingers, and the CM sink is four 2.4 um units. It costs 0.11 mA of supply current (`supply_ma` of `mdac_settling` at tt rose from 0.944 to 1.055 mA). The CM sink's Vth share falls by half, to 1.7 mV.
 
 `signoff sim signoff/cyclic_adc.toml mdac_settling --samples 4 --corner tt` on the merged extracted netlist now reads +3.0, +1.0, +7.6 and -2.9 mV, within the 10 mV of the row, and +1.6 mV without mismatch (about 390 s of CPU for the five runs). Without mismatch (`--samples 0`) the output common mode reads as below.
 
