@@ -302,6 +302,12 @@ def mim_row(x, units, size):
         via_stack_m4_m2(xt, 1.2)
         canvas.rect(MET2, xt - 0.15, 1.4, xt + 0.15, 0)
         canvas.pin(xt, top)
+
+        # A ground column keeps the next element's gate pin off the top plate's column. On the CMFB's
+        # floating vcmfb, 1 fF more from one phase than from the other moved VOCM by 4 mV.
+        canvas.rect(MET2, xt + PIN_PITCH - 0.15, 1.4, xt + PIN_PITCH + 0.15, 0)
+        canvas.pin(xt + PIN_PITCH, "vss")
+        canvas.shields.add(canvas.pins[-1][0])
         cx += size + MIM_GAP
     return cx - MIM_GAP + 0.6
 
