@@ -119,39 +119,38 @@ The MDAC core (`mdac` with its OTA and CMFB) is drawn by `layout/mdac.py` with g
 
 ![MDAC core layout](mdac_layout.png)
 
-The core is folded into two rows whose routing channels face each other. The upper row holds the capacitor arrays and their switches, with the output short in the middle. Outwards from it stand the reset, hold, amplify and top-plate switches of each side and then its feedback gates, so the summing nodes and the top plates stay short. The lower row is drawn upside down under the upper one. From the left it holds the bias branch with its two res_high_po resistors and the MIM decoupling, the interdigitated PMOS loads and the tail, and then the first CMFB half beside the P-side cascodes. In the middle stands the interdigitated input pair with the common-mode sinks, between the two halves of the interdigitated fixed sinks. Every N half is the mirror image of its P half. Each capacitor array holds C1, C2 and CH as four 125 fF units each in a common-centroid 4 x 3 core, ringed by 18 shorted dummy units tied to VSS, with the top-plate exits towards the middle.
+The core is folded into two rows whose routing channels face each other. The upper row holds the capacitor arrays and their switches, with the output short in the middle. Outwards from it stand the reset, hold, amplify and top-plate switches of each side and then its feedback gates, so the summing nodes and the top plates stay short. The lower row is drawn upside down under the upper one. From the left it holds the bias branch with its two res_high_po resistors and the MIM decoupling, the interdigitated PMOS loads and the tail, and then the first CMFB half beside the P-side cascodes. In the middle stands the interdigitated input pair with the common-mode sinks, between the two halves of the interdigitated fixed sinks. Every N half is the mirror image of its P half. Each capacitor array holds C1, C2 and CH as four 125 fF units each in a common-centroid 4 x 3 core, ringed by 18 shorted dummy units tied to VSS, with the top-plate exits towards the middle. The CH units form the lowest core row, so the output's bottom-plate columns pass under no C1 or C2 plate. The C1 and C2 top plates are chained along their two rows and joined by one met4 line over the inner dummy column, clear of the output's columns and of the CH plates (`doc/failures/mdac-layout-later-cycle-gain.md`).
 
-Each channel runs the supplies nearest its row, then the analog nets in rows with a ground shield above and below each row, and then the control nets. The outputs and the C2 plates, which load the outputs while amplifying, take the rows nearest the devices, then the summing nodes and the top plates. A P-side net and its N-side twin share a row where they can. A net that both rows use has a track in each channel, joined by one met4 bridge, and each N-side bridge is the mirror image of its P-side one.
+Each channel runs the supplies nearest its row, then the analog nets in rows with a ground shield above and below each row, and then the control nets. The outputs and the C2 plates, which load the outputs while amplifying, take the rows nearest the devices, except in the switch row's channel, where the summing nodes come first so that their pin columns cross no output track. The top plates leave that channel for met4 straps over the middle of its ground track, and the ground bridges land on the track's lower edge. A P-side net and its N-side twin share a row where they can. A net that both rows use has a track in each channel, joined by one met4 bridge, and each N-side bridge is the mirror image of its P-side one.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | Limit |
 |---|---|---|---|---|---|
-| Extracted residue settling 4 ns before φ1 ends (% FS) | 0.0046 | 0.0358 | 0.0042 | 0.0013 | 0.05 |
-| Extracted output common mode at the end of the long φ1 (mV from VCM) | +2.4 | +2.0 | +1.3 | +3.2 | |
-| Extracted hold transfer error (% FS) | 0.018 | 0.027 | 0.023 | 0.007 | |
-| CPU time of one `mdac_settling` run (s) | 272 | 249 | 175 | 191 | |
+| Extracted residue settling 4 ns before φ1 ends (% FS) | 0.0045 | 0.0329 | 0.0062 | 0.0014 | 0.05 |
+| Extracted output common mode at the end of the long φ1 (mV from VCM) | -2.1 | -2.5 | -3.0 | -1.6 | |
+| Extracted hold transfer error (% FS) | 0.024 | 0.032 | 0.028 | 0.014 | |
 
-These figures come from `signoff sim signoff/cyclic_adc.toml mdac_settling --corner C --samples 0`, one run a corner, with the bias block from its schematic. The CPU time includes the extraction, and up to six other simulations shared the machine.
+These figures come from `signoff sim signoff/cyclic_adc.toml mdac_settling --corner C --samples 0` on the merged extracted netlist, one run a corner, with the bias block from its schematic. A run took 72 to 83 s of CPU at ss_hot, ss_cold and ff_cold. `signoff run signoff/mdac.toml`, which simulates the netlist with one transistor a finger, gives 0.0045, 0.0334, 0.0068 and 0.0013 % FS.
 
 | Check | Result |
 |---|---|
-| Size | 886.3 x 170.7 um, 0.151 mm² |
+| Size | 940.4 x 167.6 um, 0.158 mm² |
 | DRC, KLayout deck and Magic's full rules | no error |
-| LVS, Magic and netgen | 181 devices and 27 ports match |
-| Wiring capacitance (`mdac.wiring_fF`) | 7619 fF in all |
+| LVS, Magic and netgen | 171 devices and 27 ports match |
+| Wiring capacitance (`mdac.wiring_fF`) | 7821 fF in all |
 
 | Net | Wiring capacitance (fF) | Of which to ground |
 |---|---|---|
-| outp, outn | 270, 276 | 83, 88 |
-| sump, sumn | 39, 44 | 22, 28 |
-| C1/C2 top plates (topp, topn) | 86, 86 | 33, 33 |
-| C2 bottom plates (c2bp, c2bn) | 137, 137 | 52, 52 |
-| vcmfb | 133 | 93 |
+| outp, outn | 271, 276 | 87, 92 |
+| sump, sumn | 35, 41 | 19, 24 |
+| C1/C2 top plates (topp, topn) | 75, 75 | 25, 25 |
+| C2 bottom plates (c2bp, c2bn) | 129, 129 | 45, 45 |
+| vcmfb | 136 | 97 |
 
 The settling figure is within its limit at every corner. `signoff run signoff/mdac.toml` still counts the row open, because the bench takes its reference current and VCMI from the bias block, which has no layout yet, and the row stays in `signoff/pending` for that reason. The same bench on the schematic (`--schematic`) gives 0.0114 % FS at ss_hot. `doc/failures/mdac-layout-settling-ss-hot.md` lists what moved the figure and what did not.
 
-Over four fixed-seed mismatch samples at tt (`--samples 4`), the extracted MDAC's output common mode reads -10.8 to +24.0 mV, outside the 10 mV of `vocm_mismatch`, where the schematic reads +0.2 to +6.3 mV. `doc/failures/mdac-layout-vocm-mismatch.md` describes what is known.
+Over four fixed-seed mismatch samples at tt (`--samples 4`), the merged extracted MDAC's output common mode reads -6.6 to +4.0 mV, within the 10 mV of `vocm_mismatch`, since the common-mode replica was made four times larger and a ground column shields the CMFB's vcmfb from a phase-2 gate pin. The per-finger netlist of the first layout read -10.8 to +24.0 mV. `doc/failures/mdac-layout-vocm-mismatch.md` has the figures.
 
-`residue_transfer` instantiates `mdac`, so it ran on the extracted netlist too. Its gain difference between the first and the later cycles is 0.092 % at tt, 0.094 % at ss_hot, 0.0997 % at ss_cold and 0.106 % at ff_cold against 0.1 %, where the schematic gives 0.008 to 0.028 %. Its fit error stays under 0.03 LSB. `doc/failures/mdac-layout-later-cycle-gain.md` has the figures.
+`residue_transfer` instantiates `mdac`, so it runs on the merged extracted netlist too. Its gain difference between the first and the later cycles is 0.036 % at tt, 0.045 % at ss_hot, 0.050 % at ss_cold and 0.043 % at ff_cold against 0.1 %, where the schematic gives 0.008 to 0.028 %. Its fit error stays under 0.03 LSB. The first layout gave 0.092 to 0.106 %, because its top plates and summing nodes coupled to the outputs. `doc/failures/mdac-layout-later-cycle-gain.md` has the figures.
 
 With the extracted MDAC, `signoff sim signoff/cyclic_adc.toml adc_dc --corner tt --samples 0` converts the eight levels within 0.67 LSB and draws 1.132 mA, but it took 853 s of CPU time, with six simulations sharing the machine. The same command with `--schematic` took 308 s with two or three sharing it. The whole-circuit run needed only 8 % more time points, but each point cost 2.6 times as much, because Magic extracts every finger as its own transistor. The MDAC's 147 transistors become 551, and the converter's 539 become 943. `doc/failures/adc-dc-extracted-mdac-cpu.md` has a trial that merges the fingers back.
 

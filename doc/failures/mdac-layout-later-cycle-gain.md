@@ -25,18 +25,20 @@ The layout now keeps every top plate and summing node clear of the outputs.
 
 - The CH row is the lowest row of each capacitor core, so the output's bottom-plate columns pass only under the dummy row. The C1 and C2 rows above it (ABAB, then BABA) stay common-centroid.
 - The C1 and C2 top plates are chained along their rows in met4 and joined by one line over the inner dummy column, whose plates leave a lane free of met4 for it. No top-plate line runs in a gap that an output column crosses.
-- In the routing channel each array's top plate leaves its pin columns at the edge of the row and runs as a met4 strap over the middle of the ground track, so it crosses no output track. The ground bridges land on the lower edge of that track.
+- In the routing channel the top plates leave their pin columns just under the row and run as met4 straps over the middle of the ground track, so they cross no output track. The ground bridges land on the lower edge of that track.
 - In the switch row's channel the summing nodes take the track row nearest the devices, so their pin columns cross no output track.
+
+With the first three changes `residue_transfer` read 0.050 % at ff_cold, and 0.042 % once the summing nodes had moved too.
 
 A ground shield in met3 between the capacitors was tried and dropped, because Magic's full rules keep unrelated met3 1.34 um from a MIM plate (capm.11). The plates are kept apart by distance and by the dummy column instead.
 
-`signoff sim signoff/cyclic_adc.toml residue_transfer --corner C --samples 0` on the merged extracted netlist of the final layout gives these figures, each run about 100 s of CPU.
+`signoff sim signoff/cyclic_adc.toml residue_transfer --corner C --samples 0` on the merged extracted netlist of the final layout gives these figures, each run 100 to 125 s of CPU.
 
 | Corner | transfer_gain_difference | transfer_fit_error |
 |---|---|---|
-| tt | 0.036 % | 0.020 LSB |
+| tt | 0.036 % | 0.021 LSB |
 | ss_hot | 0.045 % | 0.026 LSB |
-| ss_cold | 0.050 % | 0.022 LSB |
-| ff_cold | 0.043 % | 0.026 LSB |
+| ss_cold | 0.050 % | 0.023 LSB |
+| ff_cold | 0.043 % | 0.027 LSB |
 
 What remains above the schematic is mostly the coupling between the lower C1 and C2 row and the CH row under it (0.065 fF), and between the top-plate strap and the output columns that pass under the ground track (0.067 fF).
