@@ -10,4 +10,4 @@ The switched-capacitor CMFB converges by a fraction of Cs / (Cs + Cc + the load 
 
 ## Fix
 
-The plate nets run on shielded rows, which removed their coupling to `vcmfb` and `vcmref`. In the folded layout each CMFB half stands in one place beside its output's cascodes, and the N half is the mirror image of the P half. The extracted common mode at the end of the long phase is now +1.4 mV at tt, +1.2 mV at ss_hot and +0.2 mV at ss_cold. The single-row layout with the current devices and the bias block still read -17.2 mV at ss_hot, so the bias block is not what moved it. `vcmfb` still carries 139 fF and each plate net 64 to 72 fF, so the load alone does not explain the change, and which part of the fold did it was not isolated. With the larger common-mode replica and the reworked capacitor cores, `signoff run signoff/mdac.toml` reads +1.6 mV at tt, +1.2 mV at ss_hot, +0.7 mV at ss_cold and +2.0 mV at ff_cold. The `vocm_mismatch` row now judges this figure on the extracted netlist, where it spreads further over mismatch than on the schematic (`doc/failures/mdac-layout-vocm-mismatch.md`).
+The plate nets run on shielded rows, which removed their coupling to `vcmfb` and `vcmref`. In the folded layout each CMFB half stands in one place beside its output's cascodes, and the N half is the mirror image of the P half. The extracted common mode at the end of the long phase is now +1.4 mV at tt, +1.2 mV at ss_hot and +0.2 mV at ss_cold. The single-row layout with the current devices and the bias block still read -17.2 mV at ss_hot, so the bias block is not what moved it. `vcmfb` still carries 139 fF and each plate net 64 to 72 fF, so the load alone does not explain the change, and which part of the fold did it was not isolated. With the larger common-mode replica, the reworked capacitor cores and a ground column beside the vcmfb capacitor's pin (`doc/failures/mdac-layout-vocm-mismatch.md`), `signoff run signoff/mdac.toml` reads -2.1 mV at tt, -1.8 mV at ss_hot, -2.3 mV at ss_cold and -2.4 mV at ff_cold. The `vocm_mismatch` row now judges this figure on the extracted netlist, where it spreads further over mismatch than on the schematic (`doc/failures/mdac-layout-vocm-mismatch.md`).

@@ -19,7 +19,7 @@ The core is now folded into two rows whose routing channels face each other. The
 | c2bp, c2bn | 190, 166 | 137, 137 |
 | fp | 206 | 123 |
 
-The extracted figure at ss_hot went from 0.098 %FS to 0.045 %FS with the fold, and to 0.036 %FS with the outputs and C2 plates nearest the rows. The other corners give 0.0046 %FS at tt, 0.0042 %FS at ss_cold and 0.0013 %FS at ff_cold. After the top plates were moved clear of the outputs (`doc/failures/mdac-layout-later-cycle-gain.md`) and the summing nodes took the switch row's nearest tracks, `signoff run signoff/mdac.toml` gives 0.0331 %FS at ss_hot, 0.0044 %FS at tt, 0.0008 %FS at ss_cold and 0.0014 %FS at ff_cold. The row stays in `signoff/pending` only because the bench feeds the MDAC from the bias block, which has no layout yet.
+The extracted figure at ss_hot went from 0.098 %FS to 0.045 %FS with the fold, and to 0.036 %FS with the outputs and C2 plates nearest the rows. The other corners give 0.0046 %FS at tt, 0.0042 %FS at ss_cold and 0.0013 %FS at ff_cold. After the top plates were moved clear of the outputs (`doc/failures/mdac-layout-later-cycle-gain.md`) and the summing nodes took the switch row's nearest tracks, `signoff run signoff/mdac.toml` gives 0.0334 %FS at ss_hot, 0.0045 %FS at tt, 0.0068 %FS at ss_cold and 0.0013 %FS at ff_cold. The row stays in `signoff/pending` only because the bench feeds the MDAC from the bias block, which has no layout yet.
 
 These changes were tried and not kept:
 
