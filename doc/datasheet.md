@@ -131,7 +131,7 @@ Each channel runs the supplies nearest its row, then the analog nets in rows wit
 | Extracted output common mode at the end of the long φ1 (mV from VCM) | -2.1 | -2.5 | -3.0 | -1.6 | |
 | Extracted hold transfer error (% FS) | 0.024 | 0.032 | 0.028 | 0.014 | |
 
-These figures come from `signoff sim signoff/cyclic_adc.toml mdac_settling --corner C --samples 0` on the merged extracted netlist, one run a corner, with the bias block from its schematic. A run took 72 to 83 s of CPU at ss_hot, ss_cold and ff_cold. `signoff run signoff/mdac.toml`, which simulates the netlist with one transistor a finger, gives 0.0045, 0.0334, 0.0068 and 0.0013 % FS.
+These figures come from `signoff sim signoff/cyclic_adc.toml mdac_settling --corner C --samples 0` on the merged extracted netlist, one run a corner, with the bias block from its schematic. A run took 72 to 83 s of CPU at ss_hot, ss_cold and ff_cold.
 
 | Check | Result |
 |---|---|
@@ -154,14 +154,14 @@ Over four fixed-seed mismatch samples at tt (`--samples 4`), the merged extracte
 
 `residue_transfer` instantiates `mdac`, so it runs on the merged extracted netlist too. Its gain difference between the first and the later cycles is 0.036 % at tt, 0.045 % at ss_hot, 0.050 % at ss_cold and 0.043 % at ff_cold against 0.1 %, where the schematic gives 0.008 to 0.028 %. Its fit error stays under 0.03 LSB. The first layout gave 0.092 to 0.106 %, because its top plates and summing nodes coupled to the outputs. `doc/failures/mdac-layout-later-cycle-gain.md` has the figures.
 
-With the extracted MDAC, `signoff sim signoff/cyclic_adc.toml adc_dc --corner tt --samples 0` converts the eight levels within 0.67 LSB and draws 1.132 mA, but it took 853 s of CPU time, with six simulations sharing the machine. The same command with `--schematic` took 308 s with two or three sharing it. The whole-circuit run needed only 8 % more time points, but each point cost 2.6 times as much, because Magic extracts every finger as its own transistor. The MDAC's 147 transistors become 551, and the converter's 539 become 943. `doc/failures/adc-dc-extracted-mdac-cpu.md` has a trial that merges the fingers back.
+Magic extracts every finger as its own transistor, which made each time point of `adc_dc` 2.6 times as costly as on the schematic. `make extracted` therefore merges each device's parallel fingers into one transistor with `nf` fingers and their summed widths and junction areas (`tools/merge_fingers.py`), keeping every extracted capacitor, and both configurations simulate that netlist through the cell's `extracted` key. The MDAC's 605 fingers become 129 transistors.
 
-A clean-clone CI run on 2026-12-20 with the extracted MDAC in the converter's configuration and the delayed comparator strobe gave `adc_dc` 1.20 LSB at tt and 1.26 LSB at ss_hot, but 424 LSB at ss_cold, and digit pairs with the high comparator set and the low one clear at ff_cold, about 1,000 to 1,090 s of CPU a run with eight sharing the machine. The earlier extracted run at tt above predates the delayed strobe. The cause has not been found, so the converter's configuration simulates the schematic MDAC, `signoff/mdac.toml` judges the drawn one, and the case stands in `signoff/pending` (`mdac-extracted-converter`). The two rows that missed only on the extracted netlist, `vocm_mismatch` and `transfer_gain_difference`, are judged on the schematic again.
+The first whole-circuit runs on the extracted MDAC failed at ss_cold (424 to 512 LSB) and gave invalid digit pairs at ff_cold, because the logic clock stored the comparators' outputs about 0.1 ns before they had decided (`doc/failures/comparator-decision-after-logic-clock.md`). With the strobe earlier and the logic clock later, the sequencer's 16 clocks of settling after PD, and the block run's warm-up and comparators, the converter meets `dc_levels` at every corner on the extracted MDAC (Results).
 
 ## Bias block layout
 
-`layout/bias.py` draws the bias block into `build/gds/bias.gds`, 144.1 x 106.4 um, with its transistors in one row and the start-up pull-ups, the res_high_po resistors and the two stacked VCMI MIM units in a second row under it. `signoff/mdac.toml` feeds the drawn MDAC from this extracted block in `mdac_settling`, and the converter's configuration still simulates the bias schematic with the output wire estimates in `spice/adc.spice`.
+`layout/bias.py` draws the bias block into `build/gds/bias.gds`, 144.1 x 106.4 um, with its transistors in one row and the start-up pull-ups, the res_high_po resistors and the two stacked VCMI MIM units in a second row under it. `signoff/mdac.toml` feeds the drawn MDAC from this extracted block in `mdac_settling`, so its `residue_settling` row stands on drawn blocks alone. The converter's configuration still simulates the bias schematic, with the output wire estimates in `spice/adc.spice`.
 
 ## Not characterised yet
 
-The SNDR, DNL and INL rows belong to the real-number model, and the calibration rows to the LMS engine; neither is built yet. Only the MDAC core and the bias block are drawn. The converter's configuration simulates both from their schematics, the MDAC because `adc_dc` failed at ss_cold and ff_cold with its extracted netlist. Noise is not estimated. These parts are listed in `signoff/pending`.
+The SNDR, DNL and INL rows belong to the real-number model, and the calibration rows to the LMS engine; neither is built yet. Only the MDAC core and the bias block are drawn, and the converter's configuration simulates the bias block from its schematic. Noise is not estimated. These parts are listed in `signoff/pending`.
