@@ -33,31 +33,32 @@ def cell(value):
     return f"{value:.4g}"
 
 
-def table(rows):
+def table(rows, corners=CORNERS):
     """Markdown lines: one column a corner, or the span of the samples of a mismatch row."""
-    lines = ["| Row | " + " | ".join(CORNERS) + " | Unit | Netlist |",
-             "|---|" + "---|" * len(CORNERS) + "---|---|"]
+    lines = ["| Row | " + " | ".join(corners) + " | Unit | Netlist |",
+             "|---|" + "---|" * len(corners) + "---|---|"]
     for name, entry in rows.items():
         values = entry["values"]
         samples = [value for where, value in values.items() if re.search(r"\bsample\b", where)]
         if samples:
             where = sorted({where.split()[0] for where in values})
             label = f"{name}, {len(samples)} samples at {', '.join(where)}"
-            cells = [f"{cell(min(samples))} to {cell(max(samples))}"] + [""] * (len(CORNERS) - 1)
+            cells = [f"{cell(min(samples))} to {cell(max(samples))}"] + [""] * (len(corners) - 1)
         else:
             label = name
-            cells = [cell(values[corner]) if corner in values else "" for corner in CORNERS]
+            cells = [cell(values[corner]) if corner in values else "" for corner in corners]
         lines.append(f"| {label} | " + " | ".join(cells) + f" | {entry['unit']} | {entry['netlist']} |")
     return lines
 
 
 def main(argv):
-    if len(argv) != 2:
-        raise SystemExit("usage: results_table.py build/signoff/NAME/spec/values.csv")
+    if len(argv) not in (2, 3):
+        raise SystemExit("usage: results_table.py build/signoff/NAME/spec/values.csv [CORNER,CORNER,...]")
     path = Path(argv[1])
     if not path.is_file():
         raise SystemExit(f"results_table: no file {path}")
-    print("\n".join(table(read(path))))
+    corners = tuple(argv[2].split(",")) if len(argv) == 3 else CORNERS
+    print("\n".join(table(read(path), corners)))
 
 
 if __name__ == "__main__":

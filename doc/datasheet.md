@@ -73,31 +73,40 @@ The two plots are from the first landing's run and have not been redrawn (`make 
 
 ## Crossing corners
 
-The four sign-off corners leave out some crossings of process, supply, temperature and passives. `make crossings` runs each block's shortest bench, the residue transfer and `adc_dc` at seven of them, outside CI. The table below is from that run on 2026-12-20 (`build/crossings/table.md`), with `dac_timing` and two `adc_dc` corners rerun after a bench repair (`signoff sim build/crossings/crossings.toml BENCH --corner C`). At the time the converter's configuration simulated the extracted MDAC in `mdac_settling`, `residue_transfer` and `adc_dc`, so those rows are on the extracted MDAC, with the bias block from its schematic. All supplies are 1.71 V. Passives are typical where the corner name gives no resistor corner, and the kit's `sf` makes the NMOS faster and the PMOS slower than tt.
+The four sign-off corners leave out some crossings of process, supply, temperature and passives. `make crossings` runs each block's shortest bench, the residue transfer and `adc_dc` at seven of them, outside CI. The table below is from that run on 2026-12-21 on commit 32f88c3 (`build/signoff/crossings/spec/values.csv`, printed by `tools/results_table.py`). Every bench that instantiates `mdac` simulates its merged extraction, and the other blocks are from their schematics, which is why signoff labels the rows "schematic". All supplies are 1.71 V. Passives are typical where the corner name gives no resistor corner (rlow and rhigh set resistors and capacitors low or high), and the kit's `sf` makes the NMOS faster and the PMOS slower than tt.
 
-| Figure | ss, -40 C, res low | ff, 85 C, res low | ff, 85 C, res high | sf, -40 C | sf, 85 C | fs, -40 C | fs, 85 C | Limit |
-|---|---|---|---|---|---|---|---|---|
-| Residue settling, extracted MDAC (% FS) | 0.0009 | 0.0055 | 0.0195 | 0.0140 | 0.0120 | 0.0046 | 0.0081 | 0.05 |
-| OTA phase margin (deg) | 67.7 | 66.6 | 69.6 | 67.4 | 68.6 | 67.5 | 66.8 | 60 |
-| CM loop phase margin (deg) | 82.8 | 87.3 | 84.4 | 85.7 | 85.7 | 82.1 | 83.5 | 45 |
-| OTA gain at ±0.5 V per side (dB) | 59.7 | 53.0 | 57.4 | 61.1 | 55.8 | 61.7 | 55.4 | 52 |
-| OTA tail headroom (mV) | 175 | 295 | 369 | 171 | 257 | 288 | 367 | 50 |
-| Comparator decision at 5 mV (ns) | 0.62 | 0.47 | 0.48 | 0.54 | 0.54 | 0.53 | 0.57 | 4 |
-| Comparator threshold (mV) | 249.2 | 250.0 | 250.3 | 251.0 | 250.6 | 249.2 | 249.3 | 187.5 to 312.5 |
-| Bias reference after start-up (uA) | 20.6 | 29.4 | 20.3 | 16.5 | 23.1 | 17.5 | 24.2 | 5 |
-| Calibration level error on 1 pF (%) | 0.0014 | 0.0016 | 0.0037 | 0.0021 | 0.0024 | 0.0021 | 0.0029 | 0.05 |
-| Non-overlap (ns) | 0.96 | 0.61 | 0.61 | 0.88 | 0.74 | 0.70 | 0.68 | 0.5 to 1 |
-| Early lead (ns) | 0.32 | 0.21 | 0.28 | 0.33 | 0.28 | 0.28 | 0.27 | 0.15 |
-| DAC gate after a digit change (V) | 0.0035 | 0.0080 | 0.0070 | 0.0029 | 0.0084 | 0.0064 | 0.0084 | 0.1 |
-| DC levels, largest corrected error (LSB) | 322 (fails) | 1.15 | 0.59 | stops (fails) | 1.21 | 121 (fails) | 1.21 | 2 |
+| Row | ss_cold_rlow | ff_hot_lv_rlow | ff_hot_lv_rhigh | sf_cold | sf_hot | fs_cold | fs_hot | Unit | Netlist |
+|---|---|---|---|---|---|---|---|---|---|
+| dc_levels | 1.117 | 0.7567 | 1.262 | 1.189 | 1.213 | 1.187 | 24.21 | LSB | schematic |
+| residue_settling | 0.00115 | 0.004105 | 0.0188 | 0.01291 | 0.01086 | 0.00437 | 0.00748 | %FS | schematic |
+| phase_margin | 67.67 | 66.61 | 69.63 | 67.43 | 68.6 | 67.47 | 66.79 | deg | schematic |
+| cm_phase_margin | 84.48 | 88.48 | 85.61 | 87.28 | 87.01 | 83.71 | 84.81 | deg | schematic |
+| comparator_decision | 0.6177 | 0.4724 | 0.4759 | 0.5399 | 0.5407 | 0.5284 | 0.57 | ns | schematic |
+| bias_startup | 20.59 | 29.37 | 20.25 | 16.52 | 23.13 | 17.51 | 24.18 | uA | schematic |
+| caldac_levels | 0.001405 | 0.001648 | 0.003706 | 0.002146 | 0.002408 | 0.002064 | 0.002949 | % | schematic |
+| startup_current | 0.0002362 | 0.01979 | 0.02552 | 0.0003459 | 0.01507 | 0.0007738 | 0.02065 | uA | schematic |
+| tail_headroom | 175.4 | 294.7 | 369 | 171.5 | 256.7 | 288.3 | 367.1 | mV | schematic |
+| transfer_gain_difference | 0.05279 | 0.05721 | 0.03854 | 0.05066 | 0.04691 | 0.02905 | 0.04957 | % | schematic |
+| transfer_fit_error | 0.01759 | 0.029 | 0.02907 | 0.03861 | 0.02098 | 0.03875 | 0.02433 | LSB | schematic |
+| ota_swing_gain | 59.67 | 52.98 | 57.38 | 61.13 | 55.82 | 61.67 | 55.43 | dB | schematic |
+| comparator_threshold | 249.2 | 250 | 250.3 | 251 | 250.6 | 249.2 | 249.3 | mV | schematic |
+| dac_timing | 0.005312 | 0.008258 | 0.007282 | 0.002907 | 0.008455 | 0.006331 | 0.008667 | V | schematic |
+| decision_lead | 1.563 | 2.555 | 4.049 | 1.726 | 1.912 | 3.336 | 4.154 | ns | schematic |
+| decision_margin | 0.5411 | 1.899 | 3.669 | 0.7619 | 1.424 | 2.648 | -17.46 | ns | schematic |
+| nonoverlap_min | 0.9639 | 0.6109 | 0.6105 | 0.8773 | 0.7406 | 0.7002 | 0.6787 | ns | configured |
+| nonoverlap_max | 0.964 | 0.6109 | 0.6106 | 0.878 | 0.7407 | 0.7003 | 0.6787 | ns | configured |
+| early_lead | 0.3165 | 0.2103 | 0.2811 | 0.3243 | 0.2781 | 0.2758 | 0.2705 | ns | configured |
+| logic_clock_gap | 7.439 | 6.989 | 9.167 | 8.727 | 8.326 | 9.909 | 9.602 | ns | configured |
+| logic_gap | 9.08 | 8.657 | 7.242 | 8.977 | 9.605 | 7.998 | 8.354 | ns | schematic |
+| x2_gain_agreement | 0.1476 | 0.1249 | 0.1611 | 0.1996 | 0.2159 | 0.2005 | 0.08189 | % | schematic |
 
-Three crossings fail in `adc_dc`, and they stand in `signoff/pending`:
+Every block row is met at every crossing. These rows miss:
 
-- At ss, -40 C with low resistors and capacitors, the block run's gains are normal, but from the second calibration conversion on the whole circuit gives D = 0 in almost every cycle, and the DC levels miss by up to 322 LSB.
-- At sf, -40 C, the block run's x2 gain is 1.004 and its DAC gain 0.502, so the amplify phase loses half its gain, and the bench stops on coefficients out of range.
-- At fs, -40 C, the first calibration conversion, 0.5 us after start-up, is 121 LSB off, while every later conversion is within 1.19 LSB. The sequencer starts the calibration before the stage has settled.
+- `dc_levels` at fs, 85 C (24.2 LSB). In the +0.95 Vref conversion the high comparator's output fell 6 ns into a phase 1, with no strobe, and the DAC level changed in the middle of the amplify phase, so the residue saturated and every later digit was +1. No other conversion at that corner was affected. The cause has not been found.
+- `decision_lead` and `decision_margin` at ss, -40 C with low resistors (1.56 ns and 0.54 ns) and at sf, -40 C (1.73 ns and 0.76 ns), and `decision_lead` at sf, 85 C (1.91 ns). The strobe and the logic clock are both RC delays, and low resistors shorten both while the cold comparator decides no faster. Storing the digits on the logic clock's falling edge, in the next phase 1, would remove this race, and is left for the logic rework.
+- `x2_gain_agreement` (0.08 to 0.22 %), as at the four sign-off corners.
 
-None of the three has been diagnosed yet. They were seen with the extracted MDAC, which also failed `adc_dc` at ss_cold and ff_cold (see the MDAC core layout section), so they may share that cause; they have not been rerun on the schematic MDAC. The residue transfer bench did not finish within its time-out at any crossing in this run, and was not rerun. `ota_loop` gave 53.0 dB of swing gain at ff, 85 C, res low, 1 dB above its limit.
+The residue transfer now runs within its time-out at every crossing. The three failures of the previous crossing run (ss, -40 C, res low; sf, -40 C; fs, -40 C) were the comparator-to-logic-clock race, the block run read before the common mode had settled, and a calibration that started before the bias had restarted after PD (`doc/failures/comparator-decision-after-logic-clock.md`, `doc/failures/adc-dc-block-coefficients.md`, `doc/failures/sequencer-bias-restart.md`).
 
 ## Supply current
 
