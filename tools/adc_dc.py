@@ -59,7 +59,10 @@ def main():
     work = Path(corner["dir"])
     print(f"adc_dc: corner {corner['name']}, working in {work}", file=sys.stderr)
     netlist = Path(corner["netlist"]).read_text(errors="replace")
-    print(f"adc_dc: MDAC from its {mdac_source(netlist)}", file=sys.stderr)
+    # With mdac left out of the bench's cells, adc.spice brings in the schematic
+    given = re.search(r"^\s*\.subckt\s+mdac\s", netlist, re.M | re.I)
+    source = mdac_source(netlist) if given else "schematic, from spice/mdac.spice"
+    print(f"adc_dc: MDAC from its {source}", file=sys.stderr)
 
     build_sequencer(work)
     gains = block_coefficients(work, corner)
@@ -171,7 +174,10 @@ def block_coefficients(work, corner):
     for side, sign in (("p", 1), ("n", -1)):
         points = [(0.0, vcm + sign * cases[0][0] * vref / 2)]
         for number, (level, _) in enumerate(cases[1:], start=1):
-            begin = FIRST_EDGE + (BLOCK_WARMUP + 3 * number - 0.5) * PERIOD
+            # Step VIN while the OTA is reset and C1 and C2 track it. The extracted VIN wiring
+            # couples into the MDAC, and a step at the end of the previous case's amplify phase
+            # took 1.5 to 2.4 mV from its held residue.
+            begin = FIRST_EDGE + (BLOCK_WARMUP + 3 * number + 0.25) * PERIOD
             points += [(begin, points[-1][1]), (begin + 1e-9, vcm + sign * level * vref / 2)]
         text = " ".join(f"{when:.5e} {value:.6f}" for when, value in points)
         lines.append(f"vin{side} vin{side}_s 0 pwl({text})\nrin{side} vin{side}_s vin{side} 50")

@@ -84,7 +84,7 @@ Set up a virtual environment, draw the layout, and run the tests and the whole s
 bash .ci/run
 ```
 
-`.ci/run` installs the Python packages into `build/venv`, runs `make build` (the MDAC and bias layouts) and then `make check`, which is `make test`, `make signoff` and `make pending`. On this project's 8-core machine it took 20 minutes of wall time and about 140 CPU-minutes on 2026-12-20. Most of that is the whole-circuit bench `adc_dc`, eight runs of 147 clocks each (four corners and four mismatch samples).
+`.ci/run` installs the Python packages into `build/venv`, runs `make build` (the MDAC and bias layouts and the MDAC's merged extraction) and then `make check`, which is `make test`, `make signoff` and `make pending`. On this project's 8-core machine it took 20 minutes of wall time and about 140 CPU-minutes on 2026-12-20. Most of that is the whole-circuit bench `adc_dc`, eight runs of 147 clocks each (four corners and four mismatch samples).
 
 If you already have the packages, these targets do the parts:
 
@@ -92,14 +92,15 @@ If you already have the packages, these targets do the parts:
 |---|---|---|
 | `make test` | pytest tests of the Python measurements, the correction and the deck writers | seconds |
 | `make layout` | draws the MDAC core and the bias block into `build/gds/mdac.gds` and `build/gds/bias.gds` with `layout/mdac.py` and `layout/bias.py` | seconds |
+| `make extracted` | extracts the MDAC core with `signoff extract` and merges each device's fingers into `build/extracted/mdac_merged.spice`, the netlist both configurations simulate | about 10 s |
 | `make sim` | converts the eight DC levels at `CORNER` (default tt) and prints the codes | about 9 CPU-min |
 | `make bench BENCH=ota_loop CORNER=ss_hot` | one bench at one corner, while you design | 0.1 to 4 min |
 | `make signoff` | both configurations, `signoff/cyclic_adc.toml` and `signoff/mdac.toml` | most of CI |
 | `make levels` | sixteen other DC levels at tt, outside CI | about 12 CPU-min |
-| `make crossings` | the blocks' shortest benches, the residue transfer and `adc_dc` at seven crossing corners, outside CI; the table lands in `build/crossings/table.md` | about an hour on 8 cores |
+| `make crossings` | the blocks' shortest benches, the residue transfer and `adc_dc` at seven crossing corners, outside CI; the table lands in `build/crossings/table.md` | about 20 minutes on 8 cores |
 | `make plots`, `make layout-picture` | redraw the datasheet's plots from the last sign-off run, and the layout picture from the GDS | seconds |
 
-`make plots` needs matplotlib (`python3 -m pip install matplotlib`). The converter's configuration simulates the extracted MDAC in `mdac_settling` and `adc_dc`, so build the layout before you run those benches.
+`make plots` needs matplotlib (`python3 -m pip install matplotlib`). The converter's configuration simulates the merged extraction of the MDAC in every bench that instantiates it (`mdac_settling`, `residue_transfer`, `comparator_circuit`, `adc_dc`), so run `make extracted` before you run those benches.
 
 ## Layout of the project
 
@@ -107,9 +108,9 @@ If you already have the packages, these targets do the parts:
 |---|---|
 | `spice/` | one block a file: `ota`, `cmfb`, `mdac`, `comparator`, `comparators` (the pair with its selectors), `caldac`, `bias`, `clockgen`, `decode`, and the top `adc` |
 | `rtl/` | `sequencer.sv` |
-| `layout/` | `mdac.py` and `bias.py`, the gdstk scripts of the MDAC core and the bias block, and `picture.py` |
+| `layout/` | `mdac.py` and `bias.py`, the gdstk scripts of the MDAC core and the bias block, `picture.py`, and `extract.toml`, the configuration that `make extracted` hands to `signoff extract` |
 | `benches/` | ngspice decks, one a bench; `residue_transfer.sp` is written by `tools/transfer_deck.py` |
-| `tools/` | `adc_dc.py` (the whole-converter bench), `crossings.py`, the correction, the switch schedule, gm/ID and delay tables, the logic power estimate |
+| `tools/` | `adc_dc.py` (the whole-converter bench), `crossings.py`, `merge_fingers.py`, `results_table.py`, the correction, the switch schedule, gm/ID and delay tables, the logic power estimate |
 | `tests/` | pytest tests, and the planted faults in `tests/faults/` |
 | `signoff/` | the two configurations, the locked limits and the pending list |
 | `doc/` | the datasheet, the design review and one note per design failure in `doc/failures/` |
