@@ -210,8 +210,9 @@ and is covered by a bench or test that would show the case again.
      - Both runs share one set of settings. Converged runs showed that 0.27 % of the gap came
        from the block's ideal control edges, so the block now runs through the real clock
        generator and decode. On the extracted MDAC the block also settles its common mode for
-       ten clocks and carries the converter's comparators and wire loads; the calibration
-       conversions still differ from it by 0.08 to 0.27 % and stay pending.
+       ten clocks, carries the converter's comparators and wire loads, and steps VIN only
+       while C1 and C2 track it, because the extracted VIN wiring couples into the held
+       residue.
      - ``adc_dc`` prints ``x2_gain_gap_pct``; project row ``x2_gain_agreement`` (pending);
        ``doc/failures/adc-dc-block-coefficients.md``.
    * - 4

@@ -29,6 +29,13 @@ def test_samples_give_their_span_in_either_order(tmp_path):
     assert lines[3].startswith("| dc_levels_mismatch, 2 samples at tt | 0.59 to 0.8 |")
 
 
+def test_statistic_rows_keep_their_label(tmp_path):
+    text = VALUES + 'caldac_match,"tt, 3sigma of 30 samples",-0.013,%,schematic\n' \
+        + 'caldac_match,"tt, 3sigma of 30 samples",0.039,%,schematic\n'
+    lines = results_table.table(results_table.read(write(tmp_path, text)))
+    assert lines[4].startswith("| caldac_match, tt, 3sigma of 30 samples | -0.013 to 0.039 |")
+
+
 def test_garbled_value_fails(tmp_path):
     with pytest.raises(ValueError):
         results_table.read(write(tmp_path, VALUES.replace("0.88", "n/a")))

@@ -22,8 +22,8 @@ def read(path):
             except (TypeError, ValueError):
                 raise ValueError(f"{path}:{number}: value {record['value']!r} is not a number") from None
             entry = rows.setdefault(record["row"], {"unit": record["unit"], "netlist": record["netlist"],
-                                                    "values": {}})
-            entry["values"][record["where"]] = value
+                                                    "values": []})
+            entry["values"].append((record["where"], value))
     if not rows:
         raise ValueError(f"{path}: no values")
     return rows
@@ -39,14 +39,16 @@ def table(rows, corners=CORNERS):
              "|---|" + "---|" * len(corners) + "---|---|"]
     for name, entry in rows.items():
         values = entry["values"]
-        samples = [value for where, value in values.items() if re.search(r"\bsample\b", where)]
+        samples = [value for where, value in values if re.search(r"\bsamples?\b", where)]
+        statistic = [where for where, _ in values if "sigma" in where]
         if samples:
-            where = sorted({where.split()[0] for where in values})
-            label = f"{name}, {len(samples)} samples at {', '.join(where)}"
+            places = sorted({where.split()[0].rstrip(",") for where, _ in values})
+            label = f"{name}, {statistic[0]}" if statistic else f"{name}, {len(samples)} samples at {', '.join(places)}"
             cells = [f"{cell(min(samples))} to {cell(max(samples))}"] + [""] * (len(corners) - 1)
         else:
             label = name
-            cells = [cell(values[corner]) if corner in values else "" for corner in corners]
+            found = dict(values)
+            cells = [cell(found[corner]) if corner in found else "" for corner in corners]
         lines.append(f"| {label} | " + " | ".join(cells) + f" | {entry['unit']} | {entry['netlist']} |")
     return lines
 

@@ -33,22 +33,22 @@ The top netlist is `spice/adc.spice` (subcircuit `adc`). Its sequencer presents 
 
 ## Results
 
-All figures are from the clean-clone CI run of `bash .ci/run` on 2026-12-20 (`signoff run signoff/cyclic_adc.toml`, verdict SIGNOFF OPEN), simulated from the schematics, with the clock generator's kit cells from their extracted layout. The drawn MDAC core and bias block are judged by `signoff run signoff/mdac.toml`. "Pending" rows stand in `signoff/pending` with their reason, and the datasheet, `doc/datasheet.md`, has every corner, the crossing corners and the layout.
+All figures are from the clean-clone CI run of `bash .ci/run` on 2026-12-21 on commit d11e16e. `signoff run signoff/cyclic_adc.toml` gave SIGNOFF OPEN, with the MDAC from its merged extraction in every bench that instantiates it, the other blocks from their schematics, and the clock generator's kit cells from their extracted layout. `signoff run signoff/mdac.toml` gave SIGNOFF PASS on the drawn MDAC and bias blocks. "Pending" rows stand in `signoff/pending` with their reason, and the datasheet, `doc/datasheet.md`, has every corner, the crossing corners and the layout.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
 | dc_levels_typical: eight DC levels, corrected error | 2 LSB | 0.45 LSB | tt | met |
-| dc_levels: the same at every corner | 2 LSB | 0.88 LSB | ff_cold (tt 0.45, ss_hot 0.56, ss_cold 0.57) | met |
-| dc_levels_mismatch: 4 fixed-seed samples | 2 LSB | 0.80 LSB | tt sample 2 | met |
-| supply_current: VDD current while converting | 3.5 mA | 1.072 mA (1.008 simulated, 0.064 logic estimate) | tt | met |
-| residue_settling: 4 ns before φ1 ends | 0.05 % FS | 0.014 % FS (schematic); 0.036 % FS extracted | ss_cold; ss_hot | met |
+| dc_levels: the same at every corner | 2 LSB | 0.57 LSB | ss_cold (tt 0.45, ss_hot 0.54, ff_cold 0.50) | met |
+| dc_levels_mismatch: 4 fixed-seed samples | 2 LSB | 0.80 LSB | tt | met |
+| supply_current: VDD current while converting | 3.5 mA | 1.256 mA (1.192 simulated, 0.064 logic estimate) | tt | met |
+| residue_settling: 4 ns before φ1 ends | 0.05 % FS | 0.033 % FS | ss_hot | met |
 | phase_margin: lower of amplify and hold loops | 60 deg | 64.9 deg | ff_cold | met |
-| cm_phase_margin: CMFB loop | 45 deg | 80.6 deg | ss_cold | met |
+| cm_phase_margin: CMFB loop | 45 deg | 82.3 deg | ss_cold | met |
 | comparator_decision: 5 mV overdrive | 4 ns | 0.64 ns | ss_hot | met |
 | bias_startup: smallest reference after three start-ups | 5 uA | 14.2 uA | ss_cold | met |
 | sndr, model_agreement, lms_wb, lms_wf, lms_samples, logic_bench, logic_reset, flow rows | see `signoff/cyclic_adc.limits.toml` | not measured | | pending: the model, LMS engine, logic bench and flow are not built |
 | dnl, inl (stretch rows, gate nothing) | 0.7 LSB, 1 LSB | not measured | model | the model is not built |
-| mdac: residue_settling on the drawn MDAC and bias blocks | 0.05 % FS | 0.035 % FS | ss_hot | met in `signoff run signoff/mdac.toml` on 2026-12-21 |
+| mdac: residue_settling on the drawn MDAC and bias blocks | 0.05 % FS | 0.032 % FS | ss_hot | met, SIGNOFF PASS |
 
 The project adds its own rows. All are met except `x2_gain_agreement`.
 
@@ -59,18 +59,19 @@ The project adds its own rows. All are met except `x2_gain_agreement`.
 | startup_current: start-up branch once running | 0.2 uA | 0.016 uA | tt |
 | tail_headroom: OTA tail Vsd - Vdsat | 50 mV | 223 mV | ss_cold |
 | ota_swing_gain: OTA gain at ±0.5 V per side | 52 dB | 56.8 dB | ss_hot |
-| transfer_gain_difference, transfer_fit_error: first against later cycles | 0.1 %, 0.25 LSB | 0.028 %, 0.061 LSB | ff_cold, ss_cold |
-| vocm_mismatch: output common mode over 4 samples | ±10 mV | 6.3 mV | tt |
+| transfer_gain_difference, transfer_fit_error: first against later cycles | 0.1 %, 0.25 LSB | 0.050 %, 0.027 LSB | ss_cold, ff_cold |
+| vocm_mismatch: output common mode over 4 samples | ±10 mV | -6.6 mV | tt |
 | comparator_threshold: +Vref/4 threshold in its own bench | 187.5 to 312.5 mV | 249.2 mV | ss_cold |
-| comparator_threshold_circuit, _mismatch: in the circuit, and over 10 samples | 62.5 mV | 13.3 mV, mean + 3 sigma 38.9 mV | ss_cold, tt |
+| comparator_threshold_circuit, _mismatch: in the circuit, and over 10 samples | 62.5 mV | 9.5 mV, mean + 3 sigma 48.8 mV | ss_hot, tt |
 | dac_timing: DAC gates after a +1 to -1 digit change | 0.1 V | 0.009 V | ss_hot |
+| decision_lead, decision_margin: comparator decision ahead of the logic clock | 2 ns, 1 ns | 2.23 ns, 1.51 ns | ff_cold |
 | nonoverlap_min, nonoverlap_max: φ1 to φ2 gap | 0.5 to 1 ns | 0.54 to 0.96 ns | ff_cold, ss_cold |
 | early_lead: φ1e and φ2e ahead of their phases | 0.15 ns | 0.18 ns | ff_cold |
-| logic_clock_gap, logic_gap: logic edges to early-phase edges | 5 ns | 6.12 ns (clock generator), 6.85 ns (whole circuit) | ff_cold, ss_cold |
-| x2_gain_agreement: block against circuit x2 gain | 0.02 % | 0.092 % | tt, pending |
-| analog_current: simulated blocks | 3.0 mA | 1.008 mA | tt |
+| logic_clock_gap, logic_gap: logic edges to early-phase edges | 5 ns | 6.77 ns (clock generator), 5.78 ns (whole circuit) | ff_cold, ss_cold |
+| x2_gain_agreement: block against circuit x2 gain | 0.02 % | 0.047 % (tt 0.018, ss_cold 0.023, ff_cold 0.017) | ss_hot, pending |
+| analog_current: simulated blocks | 3.0 mA | 1.192 mA | tt |
 
-`adc_dc` runs 147 clocks and took 580 to 745 s of CPU a corner in that run, with eight runs sharing the machine, over its 480 s budget (pending).
+`adc_dc` runs 161 clocks and took 684 to 831 s of CPU a corner in that run, with eight runs sharing the machine, over its 480 s budget (pending).
 
 ## Tools
 
@@ -84,7 +85,7 @@ Set up a virtual environment, draw the layout, and run the tests and the whole s
 bash .ci/run
 ```
 
-`.ci/run` installs the Python packages into `build/venv`, runs `make build` (the MDAC and bias layouts and the MDAC's merged extraction) and then `make check`, which is `make test`, `make signoff` and `make pending`. On this project's 8-core machine it took 20 minutes of wall time and about 140 CPU-minutes on 2026-12-20. Most of that is the whole-circuit bench `adc_dc`, eight runs of 147 clocks each (four corners and four mismatch samples).
+`.ci/run` installs the Python packages into `build/venv`, runs `make build` (the MDAC and bias layouts and the MDAC's merged extraction) and then `make check`, which is `make test`, `make signoff` and `make pending`. On this project's 8-core machine it took 22 minutes of wall time and about 154 CPU-minutes on 2026-12-21 (commit d11e16e). Most of that is the whole-circuit bench `adc_dc`, eight runs of 161 clocks each (four corners and four mismatch samples).
 
 If you already have the packages, these targets do the parts:
 

@@ -29,41 +29,45 @@ with Wb = 1 / [(1 - efg)(2 + em)] and Wf = (1 + em) / (2 + em), and CODE = 512 (
 
 ## Results
 
-These figures are from the clean-clone CI run of `bash .ci/run` on 2026-12-20 (`signoff run signoff/cyclic_adc.toml`, verdict SIGNOFF OPEN), on the schematics with the MDAC from its schematic. Each row's limit is in `signoff/cyclic_adc.limits.toml` or, for the project's own rows, in `signoff/cyclic_adc.toml`. Samples rows ran at tt with fixed seeds.
+These figures are from the clean-clone CI run of `bash .ci/run` on 2026-12-21 on commit d11e16e (`signoff run signoff/cyclic_adc.toml`, verdict SIGNOFF OPEN), printed from its `values.csv` by `tools/results_table.py`. Every bench that instantiates `mdac` (`mdac_settling`, `residue_transfer`, `comparator_circuit` and `adc_dc`) simulates the MDAC's merged extraction, and the other blocks come from their schematics, which is why signoff labels the rows "schematic". Each row's limit is in `signoff/cyclic_adc.limits.toml` or, for the project's own rows, in `signoff/cyclic_adc.toml`. Sample rows ran at tt with fixed seeds, and a 3-sigma row gives mean minus and plus three sigma.
 
 | Row | tt | ss_hot | ss_cold | ff_cold | Unit | Netlist |
 |---|---|---|---|---|---|---|
-| dc_levels_typical | 0.4512 |  |  |  | LSB | schematic |
-| dc_levels | 0.4512 | 0.561 | 0.5698 | 0.8828 | LSB | schematic |
-| dc_levels_mismatch, 4 samples at tt | 0.59 to 0.80 |  |  |  | LSB | schematic |
-| supply_current | 1.072 |  |  |  | mA | schematic |
-| residue_settling | 0.003185 | 0.01138 | 0.01426 | 0.00083 | %FS | schematic |
+| dc_levels_typical | 0.4527 |  |  |  | LSB | schematic |
+| dc_levels | 0.4527 | 0.537 | 0.5715 | 0.5025 | LSB | schematic |
+| dc_levels_mismatch, 4 samples at tt | 0.5894 to 0.8009 |  |  |  | LSB | schematic |
+| supply_current | 1.256 |  |  |  | mA | schematic |
+| residue_settling | 0.004465 | 0.03286 | 0.006185 | 0.00135 | %FS | schematic |
 | phase_margin | 67.32 | 69.27 | 70.58 | 64.88 | deg | schematic |
-| cm_phase_margin | 84.47 | 82.26 | 80.57 | 85.98 | deg | schematic |
+| cm_phase_margin | 85.81 | 83.65 | 82.27 | 87.35 | deg | schematic |
 | comparator_decision | 0.4971 | 0.6449 | 0.6207 | 0.3783 | ns | schematic |
 | bias_startup | 21.06 | 19.84 | 14.24 | 22.19 | uA | schematic |
 | switch_ron | 193.4 | 282.5 | 416.5 | 129.1 | ohm | configured |
 | caldac_levels | 0.002185 | 0.003869 | 0.004431 | 0.001251 | % | schematic |
-| caldac_match, 3 sigma of 30 samples at tt | 0.039 |  |  |  | % | schematic |
+| caldac_match, tt, 3sigma of 30 samples | -0.01294 to 0.03926 |  |  |  | % | schematic |
 | startup_current | 0.01629 | 0.01526 | 0.0003738 | 0.01414 | uA | schematic |
 | tail_headroom | 353 | 317.7 | 223.4 | 388.2 | mV | schematic |
-| transfer_gain_difference | 0.008013 | 0.006106 | 0.02663 | 0.02824 | % | schematic |
-| transfer_fit_error | 0.01837 | 0.02134 | 0.06071 | 0.03666 | LSB | schematic |
-| vocm_mismatch, 4 samples at tt | 0.22 to 6.33 |  |  |  | mV | schematic |
+| transfer_gain_difference | 0.03631 | 0.04509 | 0.05031 | 0.04339 | % | schematic |
+| transfer_fit_error | 0.02122 | 0.02598 | 0.02278 | 0.02686 | LSB | schematic |
+| vocm_mismatch, 4 samples at tt | -6.579 to 3.977 |  |  |  | mV | schematic |
 | ota_swing_gain | 61.59 | 56.79 | 60.69 | 62.97 | dB | schematic |
 | comparator_threshold | 250 | 249.8 | 249.2 | 249.9 | mV | schematic |
-| comparator_threshold_circuit | 8.957 | 9.035 | 13.26 | 8.934 | mV | schematic |
-| comparator_threshold_mismatch, mean + 3 sigma of 10 samples at tt | 38.9 |  |  |  | mV | schematic |
-| dac_timing | 0.009016 | 0.009151 | 0.005314 | 0.008339 | V | schematic |
-| nonoverlap_min | 0.6595 | 0.8812 | 0.9632 | 0.5368 | ns | configured |
+| comparator_threshold_circuit | 9.367 | 9.494 | 3.839 | 9.115 | mV | schematic |
+| comparator_threshold_mismatch, tt, 3sigma of 10 samples | -9.875 to 48.77 |  |  |  | mV | schematic |
+| dac_timing | 0.009058 | 0.009241 | 0.005304 | 0.008404 | V | schematic |
+| decision_lead | 2.666 | 3.567 | 3.048 | 2.232 | ns | schematic |
+| decision_margin | 2.167 | 2.609 | 1.807 | 1.515 | ns | schematic |
+| nonoverlap_min | 0.6595 | 0.8812 | 0.9632 | 0.5369 | ns | configured |
 | nonoverlap_max | 0.6599 | 0.8812 | 0.9637 | 0.5371 | ns | configured |
-| early_lead | 0.2548 | 0.3882 | 0.426 | 0.1786 | ns | configured |
-| logic_clock_gap | 7.972 | 9.524 | 8.838 | 6.122 | ns | configured |
-| logic_gap | 9.804 | 7.542 | 6.85 | 7.996 | ns | schematic |
-| x2_gain_agreement | 0.09175 | 0.01384 | 0.03802 | 0.02127 | % | schematic |
-| analog_current | 1.008 |  |  |  | mA | schematic |
+| early_lead | 0.2548 | 0.3882 | 0.426 | 0.1795 | ns | configured |
+| logic_clock_gap | 8.723 | 8.657 | 7.864 | 6.765 | ns | configured |
+| logic_gap | 9.276 | 6.616 | 5.78 | 8.399 | ns | schematic |
+| x2_gain_agreement | 0.01758 | 0.04681 | 0.02302 | 0.01746 | % | schematic |
+| analog_current | 1.192 |  |  |  | mA | schematic |
 
-Every row is met except `x2_gain_agreement` (limit 0.02 %), which stands in `signoff/pending`. The block run's coefficients at the four corners were Wb 0.50086 to 0.50199 and Wf 0.49974 to 0.50007. `adc_dc` took 580 to 745 s of CPU a corner with eight runs sharing the machine (`adc_dc.cpu_s`), over its 480 s budget (`signoff/pending`, `adc-dc-cpu`).
+Every row is met except `x2_gain_agreement` (limit 0.02 %), which stands in `signoff/pending`. The block run's coefficients at the four corners were Wb 0.50153 to 0.50193 and Wf 0.49928 to 0.49950. `adc_dc` runs 161 clocks and took 684 to 831 s of CPU a corner with eight runs sharing the machine (`adc_dc.cpu_s`), over its 480 s budget (`signoff/pending`, `adc-dc-cpu`).
+
+`signoff run signoff/mdac.toml` in the same CI run judged the drawn MDAC, fed from the drawn bias block, and gave SIGNOFF PASS: no DRC error in either deck, LVS match for both blocks, and `residue_settling` of 0.0045 (tt), 0.0322 (ss_hot), 0.0035 (ss_cold) and 0.0014 (ff_cold) % FS on their extracted netlists.
 
 ![Corrected error of the eight DC levels and the calibration conversions at tt](dc_errors.png)
 
@@ -114,9 +118,11 @@ The whole-circuit run draws VDD current for every transistor-level block. The se
 
 | Part | Current at tt (mA) |
 |---|---|
-| Simulated blocks (`adc_dc.analog_ma`) | 1.008 |
+| Simulated blocks (`adc_dc.analog_ma`) | 1.192 |
 | Sequencer estimate (`adc_dc.logic_ma`) | 0.064 |
-| Total (`adc_dc.supply_ma`) | 1.072 |
+| Total (`adc_dc.supply_ma`) | 1.256 |
+
+These are from the CI run of commit d11e16e. The simulated share rose from 1.008 mA in the previous landing, mostly because the OTA's common-mode replica is four times larger (0.11 mA).
 
 The reference pins also carry the two resistor strings' current, which is not part of the VDD figure. It is computed, not simulated here: 1 V across the strings' 4.84 kohm in parallel at tt is about 0.2 mA from VREFP.
 
@@ -157,7 +163,7 @@ These figures come from `signoff sim signoff/cyclic_adc.toml mdac_settling --cor
 | C2 bottom plates (c2bp, c2bn) | 129, 129 | 45, 45 |
 | vcmfb | 136 | 97 |
 
-The settling figure is within its limit at every corner. With the bias block drawn too, `signoff run signoff/mdac.toml` judges the row on extracted blocks only and gives 0.0046 % FS at tt, 0.0350 % FS at ss_hot, 0.0014 % FS at ss_cold and 0.0014 % FS at ff_cold. The same bench on the schematic (`--schematic`) gives 0.0114 % FS at ss_hot. `doc/failures/mdac-layout-settling-ss-hot.md` lists what moved the figure and what did not.
+The settling figure is within its limit at every corner. With the bias block drawn too, `signoff run signoff/mdac.toml` judges the row on extracted blocks only and gave 0.0045 % FS at tt, 0.0322 % FS at ss_hot, 0.0035 % FS at ss_cold and 0.0014 % FS at ff_cold in the CI run of commit d11e16e. The schematic figure at ss_hot (0.0114 % FS, `--schematic`) predates the larger common-mode replica and was not rerun. `doc/failures/mdac-layout-settling-ss-hot.md` lists what moved the figure and what did not.
 
 Over four fixed-seed mismatch samples at tt (`--samples 4`), the merged extracted MDAC's output common mode reads -6.6 to +4.0 mV, within the 10 mV of `vocm_mismatch`, since the common-mode replica was made four times larger and a ground column shields the CMFB's vcmfb from a phase-2 gate pin. The per-finger netlist of the first layout read -10.8 to +24.0 mV. `doc/failures/mdac-layout-vocm-mismatch.md` has the figures.
 

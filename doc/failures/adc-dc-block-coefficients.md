@@ -38,4 +38,16 @@ With the MDAC from its extracted layout (fingers merged), `adc_dc` read 2.24 LSB
 | Ten clocks of OTA reset before the first case | 1.99248 / 1.98646 / 1.98859 / 1.98957 | 0.011 / 0.204 / 0.226 / 0.050 | not run |
 | Also the converter's comparators, selectors and wire loads on the outputs | 1.98937 / 1.98725 / 1.98774 / 1.98887 | 0.167 / 0.164 / 0.268 / 0.085 | 1.20 / 1.24 / 1.26 / 1.12 |
 
-The extracted common mode starts 0.4 V low and takes about 400 ns to settle, so the warm-up removes a start-up that the circuit no longer sees (its sequencer waits 16 clocks after PD). With the comparators on the outputs the block sees their strobe kick on the held residue as the converter does, and the held residue still moves by about 0.06 mV/ns at the end of phase 2 at ss_cold, so 0.5 mV of difference between two decks is 0.1 % of gain. The last version is kept, since it meets `dc_levels` at every corner with 0.7 LSB to spare. The row `x2_gain_agreement` stays in `signoff/pending` with its best figure, because the foreground calibration measures Wb through these conversions.
+The extracted common mode starts 0.4 V low and takes about 400 ns to settle, so the warm-up removes a start-up that the circuit no longer sees (its sequencer waits 16 clocks after PD). With the comparators on the outputs the block sees their strobe kick on the held residue as the converter does, and the held residue still moves by about 0.06 mV/ns at the end of phase 2 at ss_cold, so 0.5 mV of difference between two decks is 0.1 % of gain. The clean-clone CI run of commit 32f88c3, on the reworked layout, still read 2.24 LSB at ss_cold (block 1.98704, circuit 1.99278).
+
+A converged run of the first 1.4 us of the ss_cold deck (reltol 1e-4, no bypass) gave the circuit an x2 gain of 1.99263, and converged block runs (trapezoidal with reltol 1e-4, no bypass and 0.2 ns steps, or Gear at reltol 1e-4) gave 1.9858 and 1.9866, so the gap was not the simulator. Laid over each other, the two converged waveforms agreed within 0.1 mV through the amplify phase, and then the block's output fell by 1.3 to 2.4 mV in the last nanosecond before φ1e, where the circuit's did not.
+
+## Cause
+
+The block run stepped VIN to the next case's level half a clock before that case began, which is the end of the previous case's amplify phase. The extracted VIN wiring couples into the MDAC, so the 0.5 V step took 0.3 to 0.5 % from the residue that CH was about to hold. On the schematic there is no such coupling, which is why the block agreed there.
+
+## Fix
+
+The block run now steps VIN a quarter clock into the next case's clock 11, while the OTA is reset and C1 and C2 track VIN. With the same whole-circuit runs (CI run of 32f88c3) and block runs at the same settings, the block's x2 gains became 1.99366 (tt), 1.99329 (ss_hot), 1.99241 (ss_cold) and 1.99250 (ff_cold), 0.006 to 0.063 % from the circuit's, and the DC levels judged again with them lie within 0.45 to 0.57 LSB at the four corners. The warm-up and the converter's comparators on the block's outputs stay.
+
+The coupling itself is a property of the drawn MDAC. In the converter VIN moves while the stage cycles, so a fraction of its change in each amplify phase reaches the held residue. The datasheet gives the figure.
