@@ -2,12 +2,10 @@
 import os
 import sys
 
-import gdstk
-
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import mdac  # noqa: E402
 from mdac import (GAP, LI, LICON, MCON, MET1, MET3, MET4, MIM_GAP, NPC, POLY, POLYRES, PSDM, RPM,  # noqa: E402
-                  Canvas, copy_into, inverter, mim_plate, mim_row, mos, mos_fingers, mos_pair, pin_spans,
+                  Canvas, inverter, mim_plate, mim_row, mos, mos_fingers, mos_pair, pin_spans,
                   place_bridges, route, snap, via1_pin)
 
 PORTS = "pd ib1 ib2 vcmi vdd vss".split()
@@ -154,30 +152,10 @@ def build():
     lower_tracks, lower_bottom = route(lower_canvas.pins, [(b, n) for n, bs in bridges.items() for b in bs],
                                        lower_labels)
 
-    # mirror the passive row under the device row, channels facing and 1 um apart
-    top = gdstk.Cell("bias")
-    mirror_at = snap(upper_bottom - 1.0 + lower_bottom)
-    copy_into(top, upper_canvas.cell, dx)
-    copy_into(top, lower_canvas.cell, 0.0, mirror_at)
-    for net, xs in bridges.items():
-        _, _, ua, ub = upper_tracks[net]
-        _, _, la, lb = lower_tracks[net]
-        yu = (ua + ub) / 2 if ub - ua < 1 else ub - 0.3
-        yl = mirror_at - ((la + lb) / 2 if lb - la < 1 else lb - 0.3)
-        for x in xs:
-            top.add(gdstk.rectangle((snap(x - 0.2), snap(yl - 0.2)), (snap(x + 0.2), snap(yu + 0.2)),
-                                    layer=MET4[0], datatype=MET4[1]))
-            for y in (yu, yl):
-                top.add(gdstk.rectangle((snap(x - 0.1), snap(y - 0.1)), (snap(x + 0.1), snap(y + 0.1)),
-                                        layer=mdac.VIA3[0], datatype=mdac.VIA3[1]))
-    print("bias: %d bridges between the channels" % sum(len(b) for b in bridges.values()))
-
-    lib = gdstk.Library("bias", unit=1e-6, precision=5e-9)
-    lib.add(top)
-    os.makedirs("build/gds", exist_ok=True)
-    lib.write_gds("build/gds/bias.gds")
-    (x0, y0), (x1, y1) = top.bounding_box()
-    print("bias: wrote build/gds/bias.gds, %.1f x %.1f um" % (x1 - x0, y1 - y0))
+    # mirror the passive row under the device row
+    top = mdac.fold("bias", upper_canvas.cell, lower_canvas.cell, dx, bridges, (upper_tracks, upper_bottom),
+                    (lower_tracks, lower_bottom))
+    mdac.write(top)
 
 
 if __name__ == "__main__":

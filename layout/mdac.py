@@ -746,7 +746,7 @@ def place_bridges(upper, lower, upper_pins, lower_pins, centre):
     net takes the mirror image of its P-side twin's where it can."""
     taken = []
     bridges = {}
-    for net in sorted(set(upper) & set(lower), key=lambda n: (upper[n][0] + upper[n][1]) / 2):
+    for net in sorted(set(upper) & set(lower), key=lambda n: ((upper[n][0] + upper[n][1]) / 2, n)):
         lo = max(upper[net][0], lower[net][0])
         hi = min(upper[net][1], lower[net][1])
         if lo > hi:
@@ -823,18 +823,26 @@ def build():
     lower_tracks, lower_bottom = route(ota_canvas.pins, [(b, n) for n, bs in bridges.items() for b in bs],
                                        lower_labels)
 
-    # mirror the OTA row under the switch row, channels facing and 1 um apart
-    top = gdstk.Cell("mdac")
+    # mirror the OTA row under the switch row
+    # Ground bridges land on the lower edge of the switch row's ground track, so that they stay
+    # clear of the top-plate straps over its middle.
+    top = fold("mdac", switch_canvas.cell, ota_canvas.cell, dx, bridges, (upper_tracks, upper_bottom),
+               (lower_tracks, lower_bottom), low_nets=("vss",))
+    write(top)
+
+
+def fold(name, upper, lower, dx, bridges, upper_route, lower_route, low_nets=()):
+    """Top cell with the lower row mirrored under the upper one, channels facing and 1 um apart."""
+    (upper_tracks, upper_bottom), (lower_tracks, lower_bottom) = upper_route, lower_route
+    top = gdstk.Cell(name)
     mirror_at = snap(upper_bottom - 1.0 + lower_bottom)
-    copy_into(top, switch_canvas.cell, dx)
-    copy_into(top, ota_canvas.cell, 0.0, mirror_at)
+    copy_into(top, upper, dx)
+    copy_into(top, lower, 0.0, mirror_at)
     for net, xs in bridges.items():
         _, _, ua, ub = upper_tracks[net]
         _, _, la, lb = lower_tracks[net]
         yu = (ua + ub) / 2 if ub - ua < 1 else ub - 0.3
-        # Ground bridges land on the lower edge of the switch row's ground track, so that they stay
-        # clear of the top-plate straps over its middle.
-        if net == "vss":
+        if net in low_nets:
             yu = ua + 0.3
         yl = mirror_at - ((la + lb) / 2 if lb - la < 1 else lb - 0.3)
         for x in xs:
@@ -843,14 +851,19 @@ def build():
             for y in (yu, yl):
                 top.add(gdstk.rectangle((snap(x - 0.1), snap(y - 0.1)), (snap(x + 0.1), snap(y + 0.1)),
                                         layer=VIA3[0], datatype=VIA3[1]))
-    print("mdac: %d bridges between the channels" % sum(len(b) for b in bridges.values()))
+    print("%s: %d bridges between the channels" % (name, sum(len(b) for b in bridges.values())))
+    return top
 
-    lib = gdstk.Library("mdac", unit=1e-6, precision=5e-9)
+
+def write(top):
+    """Write a top cell to build/gds/NAME.gds."""
+    name = top.name
+    lib = gdstk.Library(name, unit=1e-6, precision=5e-9)
     lib.add(top)
     os.makedirs("build/gds", exist_ok=True)
-    lib.write_gds("build/gds/mdac.gds")
+    lib.write_gds(f"build/gds/{name}.gds")
     (x0, y0), (x1, y1) = top.bounding_box()
-    print("mdac: wrote build/gds/mdac.gds, %.1f x %.1f um" % (x1 - x0, y1 - y0))
+    print("%s: wrote build/gds/%s.gds, %.1f x %.1f um" % (name, name, x1 - x0, y1 - y0))
 
 
 if __name__ == "__main__":
