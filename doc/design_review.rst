@@ -143,7 +143,7 @@ Second review
      - serious
      - ``adc_dc`` converts +Vref/4, -Vref/4, 0 and Vref/2 through the real selectors in their
        modes and counts the estimate errors in ``max_error_lsb``.
-     - ``adc_dc`` (12 conversions, 147 clocks); ``tests/test_adc_dc.py`` crosses the selects and
+     - ``adc_dc`` (12 conversions, 161 clocks); ``tests/test_adc_dc.py`` crosses the selects and
        must fail.
    * - 3
      - One constant efg in the model hides OTA gain that falls from 66 dB to 52 dB across the

@@ -77,11 +77,11 @@ The two plots are from the first landing's run and have not been redrawn (`make 
 
 ## Crossing corners
 
-The four sign-off corners leave out some crossings of process, supply, temperature and passives. `make crossings` runs each block's shortest bench, the residue transfer and `adc_dc` at seven of them, outside CI. The table below is from that run on 2026-12-21 on commit 32f88c3 (`build/signoff/crossings/spec/values.csv`, printed by `tools/results_table.py`). Every bench that instantiates `mdac` simulates its merged extraction, and the other blocks are from their schematics, which is why signoff labels the rows "schematic". All supplies are 1.71 V. Passives are typical where the corner name gives no resistor corner (rlow and rhigh set resistors and capacitors low or high), and the kit's `sf` makes the NMOS faster and the PMOS slower than tt.
+The four sign-off corners leave out some crossings of process, supply, temperature and passives. `make crossings` runs each block's shortest bench, the residue transfer and `adc_dc` at seven of them, outside CI. The table below is from that run on 2026-12-21 on commit 32f88c3 (`build/signoff/crossings/spec/values.csv`, printed by `tools/results_table.py`), except the `dc_levels` and `x2_gain_agreement` rows, which come from `adc_dc` run again at each crossing on commit d11e16e (`signoff sim build/crossings/crossings.toml adc_dc --corner C --samples 0`), after the block run's VIN step was moved. The whole-circuit part of `adc_dc` did not change between the two commits, and `decision_margin` and `logic_gap` read the same in both runs. Every bench that instantiates `mdac` simulates its merged extraction, and the other blocks are from their schematics, which is why signoff labels the rows "schematic". All supplies are 1.71 V. Passives are typical where the corner name gives no resistor corner (rlow and rhigh set resistors and capacitors low or high), and the kit's `sf` makes the NMOS faster and the PMOS slower than tt.
 
 | Row | ss_cold_rlow | ff_hot_lv_rlow | ff_hot_lv_rhigh | sf_cold | sf_hot | fs_cold | fs_hot | Unit | Netlist |
 |---|---|---|---|---|---|---|---|---|---|
-| dc_levels | 1.117 | 0.7567 | 1.262 | 1.189 | 1.213 | 1.187 | 24.21 | LSB | schematic |
+| dc_levels | 0.4945 | 0.4854 | 0.587 | 0.4608 | 0.4443 | 0.5388 | 24.21 | LSB | schematic |
 | residue_settling | 0.00115 | 0.004105 | 0.0188 | 0.01291 | 0.01086 | 0.00437 | 0.00748 | %FS | schematic |
 | phase_margin | 67.67 | 66.61 | 69.63 | 67.43 | 68.6 | 67.47 | 66.79 | deg | schematic |
 | cm_phase_margin | 84.48 | 88.48 | 85.61 | 87.28 | 87.01 | 83.71 | 84.81 | deg | schematic |
@@ -102,13 +102,13 @@ The four sign-off corners leave out some crossings of process, supply, temperatu
 | early_lead | 0.3165 | 0.2103 | 0.2811 | 0.3243 | 0.2781 | 0.2758 | 0.2705 | ns | configured |
 | logic_clock_gap | 7.439 | 6.989 | 9.167 | 8.727 | 8.326 | 9.909 | 9.602 | ns | configured |
 | logic_gap | 9.08 | 8.657 | 7.242 | 8.977 | 9.605 | 7.998 | 8.354 | ns | schematic |
-| x2_gain_agreement | 0.1476 | 0.1249 | 0.1611 | 0.1996 | 0.2159 | 0.2005 | 0.08189 | % | schematic |
+| x2_gain_agreement | 0.01341 | 0.05442 | 0.07504 | 0.02396 | 0.106 | 0.03764 | 0.02193 | % | schematic |
 
 Every block row is met at every crossing. These rows miss:
 
 - `dc_levels` at fs, 85 C (24.2 LSB). In the +0.95 Vref conversion the high comparator's output fell 6 ns into a phase 1, with no strobe, and the DAC level changed in the middle of the amplify phase, so the residue saturated and every later digit was +1. No other conversion at that corner was affected. The cause has not been found.
 - `decision_lead` and `decision_margin` at ss, -40 C with low resistors (1.56 ns and 0.54 ns) and at sf, -40 C (1.73 ns and 0.76 ns), and `decision_lead` at sf, 85 C (1.91 ns). The strobe and the logic clock are both RC delays, and low resistors shorten both while the cold comparator decides no faster. Storing the digits on the logic clock's falling edge, in the next phase 1, would remove this race, and is left for the logic rework.
-- `x2_gain_agreement` (0.08 to 0.22 %), as at the four sign-off corners.
+- `x2_gain_agreement` (0.013 to 0.106 %), as at the four sign-off corners.
 
 The residue transfer now runs within its time-out at every crossing. The three failures of the previous crossing run (ss, -40 C, res low; sf, -40 C; fs, -40 C) were the comparator-to-logic-clock race, the block run read before the common mode had settled, and a calibration that started before the bias had restarted after PD (`doc/failures/comparator-decision-after-logic-clock.md`, `doc/failures/adc-dc-block-coefficients.md`, `doc/failures/sequencer-bias-restart.md`).
 
