@@ -173,7 +173,7 @@ Magic extracts every finger as its own transistor, which made each time point of
 
 The first whole-circuit runs on the extracted MDAC failed at ss_cold (424 to 512 LSB) and gave invalid digit pairs at ff_cold, because the logic clock stored the comparators' outputs about 0.1 ns before they had decided (`doc/failures/comparator-decision-after-logic-clock.md`). With the strobe earlier and the logic clock later, the sequencer's 16 clocks of settling after PD, and the block run's warm-up and comparators, the converter meets `dc_levels` at every corner on the extracted MDAC (Results).
 
-The drawn VIN wiring couples into the MDAC. In the block run of `adc_dc` at ss_cold on the layout of commit 32f88c3, a 0.5 V differential VIN step in the last nanosecond of an amplify phase moved the held residue by 1.5 to 2.4 mV, 0.3 to 0.5 % of the step. The DC levels do not see it, because VIN is constant while the stage cycles. For a moving input, part of the change of VIN during each amplify phase reaches the held residue. That effect has not been estimated yet.
+The drawn VIN wiring couples into the MDAC. In the block run of `adc_dc` at ss_cold on the layout of commit 32f88c3, a 0.5 V differential VIN step at the end of an amplify phase moved the held residue by 1.5 to 2.4 mV, 0.3 to 0.5 % of the step. The DC levels do not see it, because VIN is constant while the stage cycles. For a moving input, part of the change of VIN during each amplify phase reaches the held residue. That effect has not been estimated yet.
 
 ## Bias block layout
 
