@@ -34,7 +34,6 @@ crn vrefn 0 10n
 * bias, calibration DAC and threshold string
 vpd pd 0 0
 xbias pd ib1 ib2 vcmi vdd 0 bias
-rib2 ib2 vdd 10k
 xcal vrefp vrefn 0 0 0 0 calp caln thp thn vcm vdd 0 caldac
 
 * phase edges within a clock, the clock generator's nominal figures

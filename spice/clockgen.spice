@@ -49,8 +49,8 @@ cwire1 feedback1 vss 5f
 cwire2 feedback2 vss 5f
 
 * logic clock delay, 37 kohm and 0.19 pF
-* The rising edge lands 6.7 ns (ff_cold) to 11.3 ns (ss_cold) into phase 2, at least 2.2 ns
-* after the comparators decide. The sequencer's outputs follow 2 ns later, so they stay more
+* The rising edge lands 6.7 ns (ff_cold) to 11.3 ns (ss_cold) into phase 2, 2.2 ns or more
+* after the comparators decide at the four sign-off corners (less at the cold crossings). The sequencer's outputs follow 2 ns later, so they stay more
 * than 5 ns from both ends of phase 2.
 xrcdrive clock_b vss vss vdd vdd rc0 sky130_fd_sc_hd__buf_1
 xrc1 rc0 rc1 vss sky130_fd_pr__res_high_po w=1 l=28

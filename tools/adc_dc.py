@@ -59,10 +59,7 @@ def main():
     work = Path(corner["dir"])
     print(f"adc_dc: corner {corner['name']}, working in {work}", file=sys.stderr)
     netlist = Path(corner["netlist"]).read_text(errors="replace")
-    # With mdac left out of the bench's cells, adc.spice brings in the schematic
-    given = re.search(r"^\s*\.subckt\s+mdac\s", netlist, re.M | re.I)
-    source = mdac_source(netlist) if given else "schematic, from spice/mdac.spice"
-    print(f"adc_dc: MDAC from its {source}", file=sys.stderr)
+    print(f"adc_dc: MDAC from its {mdac_source(netlist)}", file=sys.stderr)
 
     build_sequencer(work)
     gains = block_coefficients(work, corner)
@@ -198,7 +195,6 @@ def block_coefficients(work, corner):
     # residue is part of the gains; D1 is +1 and -1 for the +-Vref/2 cases
     lines.append("xcmp outp outn vinp vinn calp caln thp thn cmpres cmpresb cmpvin cmpvinb cmpcal cmpcalb"
                  " cmpclk qh qhb ql qlb vdd 0 comparators")
-    lines.append("rib2 ib2 vdd 10k")
     probes = ["v(outp)", "v(outn)", "v(vinp)", "v(vinn)", "v(vrefp)", "v(vrefn)", "v(ph1e)", "v(ph2e)"]
     lines.append(".save " + " ".join(probes))
     lines += transient(stop)

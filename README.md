@@ -94,7 +94,7 @@ If you already have the packages, these targets do the parts:
 | `make test` | pytest tests of the Python measurements, the correction and the deck writers | seconds |
 | `make layout` | draws the MDAC core and the bias block into `build/gds/mdac.gds` and `build/gds/bias.gds` with `layout/mdac.py` and `layout/bias.py` | seconds |
 | `make extracted` | extracts the MDAC core with `signoff extract` and merges each device's fingers into `build/extracted/mdac_merged.spice`, the netlist both configurations simulate | about 10 s |
-| `make sim` | converts the eight DC levels at `CORNER` (default tt) and prints the codes | about 9 CPU-min |
+| `make sim` | converts the eight DC levels at `CORNER` (default tt) and prints the codes | about 10 CPU-min alone, 12 to 14 on a loaded machine |
 | `make bench BENCH=ota_loop CORNER=ss_hot` | one bench at one corner, while you design | 0.1 to 4 min |
 | `make signoff` | both configurations, `signoff/cyclic_adc.toml` and `signoff/mdac.toml` | most of CI |
 | `make levels` | sixteen other DC levels at tt, outside CI | about 12 CPU-min |

@@ -4,7 +4,7 @@ The converter samples a 2 Vpp differential input once and resolves it in ten res
 
 ## Operation
 
-Clock high is the amplify phase φ1 and clock low the hold and sample phase φ2. A clock generator makes non-overlapping φ1 and φ2 (0.54 to 0.96 ns apart), early phases φ1e and φ2e that fall 0.18 to 0.43 ns ahead of them, and a logic clock that rises 6.7 ns (ff_cold) to 11.3 ns (ss_cold) into φ2. The comparators strobe about 5.5 ns into φ2 (4.2 ns at ff_cold, 8.1 ns at ss_cold), once C1 has rejoined the output and the residue has settled, and they decide 2.2 to 3.6 ns before the logic clock stores the digit (`dac_timing.decision_lead_ns`).
+Clock high is the amplify phase φ1 and clock low the hold and sample phase φ2. A clock generator makes non-overlapping φ1 and φ2 (0.54 to 0.96 ns apart), early phases φ1e and φ2e that fall 0.18 to 0.43 ns ahead of them, and a logic clock that rises 6.7 ns (ff_cold) to 11.3 ns (ss_cold) into φ2. The comparators strobe about 5.5 ns into φ2 (4.2 ns at ff_cold, 8.1 ns at ss_cold), once C1 has rejoined the output and the residue has settled, and they decide 2.2 to 3.6 ns before the logic clock stores the digit (`dac_timing.decision_lead_ns` in the CI run of commit d11e16e). The edge times come from one `signoff sim` run a corner of `dac_timing` and `comparator_circuit` on 2026-12-21, with the MDAC still from its schematic.
 
 After PD falls, the sequencer holds its reset for 16 clocks (667 ns) while the bias restarts, and its first conversion starts after that. Hold CAL high through PD and those 16 clocks to calibrate from the first conversion, or raise it later for a calibration that starts with the next conversion.
 
