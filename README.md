@@ -33,13 +33,13 @@ The top netlist is `spice/adc.spice` (subcircuit `adc`). Its sequencer presents 
 
 ## Results
 
-All figures are from the clean-clone CI run of `bash .ci/run` on 2026-12-21 on commit d11e16e. `signoff run signoff/cyclic_adc.toml` gave SIGNOFF OPEN, with the MDAC from its merged extraction in every bench that instantiates it, the other blocks from their schematics, and the clock generator's kit cells from their extracted layout. `signoff run signoff/mdac.toml` gave SIGNOFF PASS on the drawn MDAC and bias blocks. "Pending" rows stand in `signoff/pending` with their reason, and the datasheet, `doc/datasheet.md`, has every corner, the crossing corners and the layout.
+All figures are from the clean-clone CI run of `bash .ci/run` on 2026-12-21 on commit 9f9c7b3. `signoff run signoff/cyclic_adc.toml` gave SIGNOFF OPEN, with the MDAC from its merged extraction in every bench that instantiates it, the other blocks from their schematics, and the clock generator's kit cells from their extracted layout. `signoff run signoff/mdac.toml` gave SIGNOFF PASS on the drawn MDAC and bias blocks. "Pending" rows stand in `signoff/pending` with their reason, and the datasheet, `doc/datasheet.md`, has every corner, the crossing corners and the layout.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
 | dc_levels_typical: eight DC levels, corrected error | 2 LSB | 0.45 LSB | tt | met |
-| dc_levels: the same at every corner | 2 LSB | 0.57 LSB | ss_cold (tt 0.45, ss_hot 0.54, ff_cold 0.50) | met |
-| dc_levels_mismatch: 4 fixed-seed samples | 2 LSB | 0.80 LSB | tt | met |
+| dc_levels: the same at every corner | 2 LSB | 0.52 LSB | ss_hot (tt 0.45, ss_cold 0.43, ff_cold 0.50) | met |
+| dc_levels_mismatch: 4 fixed-seed samples | 2 LSB | 0.77 LSB | tt | met |
 | supply_current: VDD current while converting | 3.5 mA | 1.256 mA (1.192 simulated, 0.064 logic estimate) | tt | met |
 | residue_settling: 4 ns before φ1 ends | 0.05 % FS | 0.033 % FS | ss_hot | met |
 | phase_margin: lower of amplify and hold loops | 60 deg | 64.9 deg | ff_cold | met |
@@ -68,10 +68,10 @@ The project adds its own rows. All are met except `x2_gain_agreement`.
 | nonoverlap_min, nonoverlap_max: φ1 to φ2 gap | 0.5 to 1 ns | 0.54 to 0.96 ns | ff_cold, ss_cold |
 | early_lead: φ1e and φ2e ahead of their phases | 0.15 ns | 0.18 ns | ff_cold |
 | logic_clock_gap, logic_gap: logic edges to early-phase edges | 5 ns | 6.77 ns (clock generator), 5.78 ns (whole circuit) | ff_cold, ss_cold |
-| x2_gain_agreement: block against circuit x2 gain | 0.02 % | 0.047 % (tt 0.018, ss_cold 0.023, ff_cold 0.017) | ss_hot, pending |
+| x2_gain_agreement: block against circuit x2 gain | 0.02 % | 0.062 % (ss_hot 0.041, ss_cold 0.039, ff_cold 0.021) | tt, pending |
 | analog_current: simulated blocks | 3.0 mA | 1.192 mA | tt |
 
-`adc_dc` runs 161 clocks and took 684 to 831 s of CPU a corner in that run, with eight runs sharing the machine, over its 480 s budget (pending).
+`adc_dc` runs 161 clocks and took 597 to 678 s of CPU a corner in that run, with eight runs sharing the machine, over its 480 s budget (pending).
 
 ## Tools
 
@@ -85,7 +85,7 @@ Set up a virtual environment, draw the layout, and run the tests and the whole s
 bash .ci/run
 ```
 
-`.ci/run` installs the Python packages into `build/venv`, runs `make build` (the MDAC and bias layouts and the MDAC's merged extraction) and then `make check`, which is `make test`, `make signoff` and `make pending`. On this project's 8-core machine it took 22 minutes of wall time and about 154 CPU-minutes on 2026-12-21 (commit d11e16e). Most of that is the whole-circuit bench `adc_dc`, eight runs of 161 clocks each (four corners and four mismatch samples).
+`.ci/run` installs the Python packages into `build/venv`, runs `make build` (the MDAC and bias layouts and the MDAC's merged extraction) and then `make check`, which is `make test`, `make signoff` and `make pending`. On this project's 8-core machine it took 17 minutes of wall time and about 121 CPU-minutes on 2026-12-21 (commit 9f9c7b3). Most of that is the whole-circuit bench `adc_dc`, eight runs of 161 clocks each (four corners and four mismatch samples).
 
 If you already have the packages, these targets do the parts:
 

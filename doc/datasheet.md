@@ -29,13 +29,13 @@ with Wb = 1 / [(1 - efg)(2 + em)] and Wf = (1 + em) / (2 + em), and CODE = 512 (
 
 ## Results
 
-These figures are from the clean-clone CI run of `bash .ci/run` on 2026-12-21 on commit d11e16e (`signoff run signoff/cyclic_adc.toml`, verdict SIGNOFF OPEN), printed from its `values.csv` by `tools/results_table.py`. Every bench that instantiates `mdac` (`mdac_settling`, `residue_transfer`, `comparator_circuit` and `adc_dc`) simulates the MDAC's merged extraction, and the other blocks come from their schematics, which is why signoff labels the rows "schematic". Each row's limit is in `signoff/cyclic_adc.limits.toml` or, for the project's own rows, in `signoff/cyclic_adc.toml`. Sample rows ran at tt with fixed seeds, and a 3-sigma row gives mean minus and plus three sigma.
+These figures are from the clean-clone CI run of `bash .ci/run` on 2026-12-21 on commit 9f9c7b3 (`signoff run signoff/cyclic_adc.toml`, verdict SIGNOFF OPEN), printed from its `values.csv` by `tools/results_table.py`. Every bench that instantiates `mdac` (`mdac_settling`, `residue_transfer`, `comparator_circuit` and `adc_dc`) simulates the MDAC's merged extraction, and the other blocks come from their schematics, which is why signoff labels the rows "schematic". Each row's limit is in `signoff/cyclic_adc.limits.toml` or, for the project's own rows, in `signoff/cyclic_adc.toml`. Sample rows ran at tt with fixed seeds, and a 3-sigma row gives mean minus and plus three sigma.
 
 | Row | tt | ss_hot | ss_cold | ff_cold | Unit | Netlist |
 |---|---|---|---|---|---|---|
 | dc_levels_typical | 0.4527 |  |  |  | LSB | schematic |
-| dc_levels | 0.4527 | 0.537 | 0.5715 | 0.5025 | LSB | schematic |
-| dc_levels_mismatch, 4 samples at tt | 0.5894 to 0.8009 |  |  |  | LSB | schematic |
+| dc_levels | 0.4527 | 0.5163 | 0.4289 | 0.5025 | LSB | schematic |
+| dc_levels_mismatch, 4 samples at tt | 0.4534 to 0.7713 |  |  |  | LSB | schematic |
 | supply_current | 1.256 |  |  |  | mA | schematic |
 | residue_settling | 0.004465 | 0.03286 | 0.006185 | 0.00135 | %FS | schematic |
 | phase_margin | 67.32 | 69.27 | 70.58 | 64.88 | deg | schematic |
@@ -52,8 +52,8 @@ These figures are from the clean-clone CI run of `bash .ci/run` on 2026-12-21 on
 | vocm_mismatch, 4 samples at tt | -6.579 to 3.977 |  |  |  | mV | schematic |
 | ota_swing_gain | 61.59 | 56.79 | 60.69 | 62.97 | dB | schematic |
 | comparator_threshold | 250 | 249.8 | 249.2 | 249.9 | mV | schematic |
-| comparator_threshold_circuit | 9.367 | 9.494 | 3.839 | 9.115 | mV | schematic |
-| comparator_threshold_mismatch, tt, 3sigma of 10 samples | -9.875 to 48.77 |  |  |  | mV | schematic |
+| comparator_threshold_circuit | 9.377 | 9.496 | 3.836 | 9.095 | mV | schematic |
+| comparator_threshold_mismatch, tt, 3sigma of 10 samples | -9.877 to 48.74 |  |  |  | mV | schematic |
 | dac_timing | 0.009058 | 0.009241 | 0.005304 | 0.008404 | V | schematic |
 | decision_lead | 2.666 | 3.567 | 3.048 | 2.232 | ns | schematic |
 | decision_margin | 2.167 | 2.609 | 1.807 | 1.515 | ns | schematic |
@@ -62,12 +62,12 @@ These figures are from the clean-clone CI run of `bash .ci/run` on 2026-12-21 on
 | early_lead | 0.2548 | 0.3882 | 0.426 | 0.1795 | ns | configured |
 | logic_clock_gap | 8.723 | 8.657 | 7.864 | 6.765 | ns | configured |
 | logic_gap | 9.276 | 6.616 | 5.78 | 8.399 | ns | schematic |
-| x2_gain_agreement | 0.01758 | 0.04681 | 0.02302 | 0.01746 | % | schematic |
+| x2_gain_agreement | 0.06241 | 0.0415 | 0.03948 | 0.02062 | % | schematic |
 | analog_current | 1.192 |  |  |  | mA | schematic |
 
-Every row is met except `x2_gain_agreement` (limit 0.02 %), which stands in `signoff/pending`. The block run's coefficients at the four corners were Wb 0.50153 to 0.50193 and Wf 0.49928 to 0.49950. `adc_dc` runs 161 clocks and took 684 to 831 s of CPU a corner with eight runs sharing the machine (`adc_dc.cpu_s`), over its 480 s budget (`signoff/pending`, `adc-dc-cpu`).
+Every row is met except `x2_gain_agreement` (limit 0.02 %), which stands in `signoff/pending`. The block run's coefficients at the four corners were Wb 0.50130 to 0.50161 and Wf 0.49932 to 0.49960. `adc_dc` runs 161 clocks and took 597 to 678 s of CPU a corner with eight runs sharing the machine (`adc_dc.cpu_s`), over its 480 s budget (`signoff/pending`, `adc-dc-cpu`).
 
-`signoff run signoff/mdac.toml` in the same CI run judged the drawn MDAC, fed from the drawn bias block, and gave SIGNOFF PASS: no DRC error in either deck, LVS match for both blocks, and `residue_settling` of 0.0045 (tt), 0.0322 (ss_hot), 0.0035 (ss_cold) and 0.0014 (ff_cold) % FS on their extracted netlists.
+`signoff run signoff/mdac.toml` in the CI run of d11e16e, with the same layout, judged the drawn MDAC, fed from the drawn bias block, and gave SIGNOFF PASS: no DRC error in either deck, LVS match for both blocks, and `residue_settling` of 0.0045 (tt), 0.0322 (ss_hot), 0.0035 (ss_cold) and 0.0014 (ff_cold) % FS on their extracted netlists.
 
 ![Corrected error of the eight DC levels and the calibration conversions at tt](dc_errors.png)
 
