@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: all build sim levels crossings check test layout extracted layout-picture signoff pending plots bench clean
+.PHONY: all build sim levels crossings check test layout extracted layout-picture signoff pending plots bench flow clean
 
 all: check
 
@@ -26,6 +26,10 @@ crossings: extracted
 # Run one bench at one corner while designing: make bench BENCH=ota_loop CORNER=ss_hot
 bench: extracted
 	signoff sim signoff/cyclic_adc.toml $(BENCH) --corner $(CORNER) --samples 0
+
+# Run the stock OpenROAD flow on rtl/*.sv into build/flow; FLOW_TOP=sequencer picks another top
+flow:
+	$(PYTHON) tools/flow.py --out build/flow
 
 # Build what sign-off reads
 build: extracted
