@@ -15,7 +15,7 @@ module adc_model #(
     parameter real LEVEL_NEG = -0.25,
     parameter real LEVEL_ZERO = 0.0,
     parameter real LEVEL_HALF = 0.5,
-    parameter int CAL_CONVERSIONS = 16400,
+    parameter int CAL_CONVERSIONS = 8192,
     parameter int WB_INIT = 1 << 17,
     parameter int WF_INIT = 1 << 17
 ) (

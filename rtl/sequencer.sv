@@ -2,7 +2,7 @@
 `timescale 1ns/1ps
 
 module sequencer #(
-    parameter int CAL_CONVERSIONS = 16400,
+    parameter int CAL_CONVERSIONS = 8192,
     parameter int PD_HOLDOFF = 2,
     parameter int PD_SETTLE = 16
 ) (
@@ -21,9 +21,14 @@ module sequencer #(
     output logic seln,
     output logic selz,
     output logic selh,
-    output logic valid,
-    output logic cal_done,
-    output logic [21:0] digits
+    output logic reset,
+    output logic clear,
+    output logic cal_start,
+    output logic done,
+    output logic [2:0] done_kind,
+    output logic accept,
+    output logic [21:0] digits,
+    output logic cal_done
 );
 
     // Conversion kinds, calibration kinds in their interleaved order
@@ -33,10 +38,13 @@ module sequencer #(
     localparam logic [2:0] KIND_X2_ZERO = 3'd3;
     localparam logic [2:0] KIND_HALF = 3'd4;
 
-    logic [4:0] settle;
+    localparam int LEFT_BITS = $clog2(CAL_CONVERSIONS + 1);
+    localparam int SETTLE_BITS = $clog2(PD_SETTLE + 1);
+    localparam int HOLDOFF_BITS = $clog2(PD_HOLDOFF + 1);
+
+    logic [SETTLE_BITS-1:0] settle;
     logic [2:0] cal_sync;
     logic [1:0] clear_sync;
-    logic reset;
     logic cal_edge;
 
     logic [3:0] index;
@@ -45,9 +53,10 @@ module sequencer #(
     logic [2:0] kind_next;
     logic [1:0] step_now;
     logic [1:0] cal_step;
-    logic [31:0] cal_left;
-    logic [2:0] holdoff;
+    logic [LEFT_BITS-1:0] cal_left;
+    logic [HOLDOFF_BITS-1:0] holdoff;
     logic keep;
+    logic closing;
     logic x2_now;
     logic cal_finish;
     logic [19:0] shift;
@@ -57,10 +66,10 @@ module sequencer #(
     // about 500 ns before the stage draws its full current again.
     always_ff @(posedge lclk or posedge pd) begin
         if (pd) begin
-            settle <= 5'(PD_SETTLE - 1);
+            settle <= SETTLE_BITS'(PD_SETTLE - 1);
             reset <= 1'b1;
         end else begin
-            if (settle != 0) settle <= settle - 5'd1;
+            if (settle != 0) settle <= settle - 1'b1;
             reset <= settle != 0;
         end
     end
@@ -76,20 +85,33 @@ module sequencer #(
     assign cal_edge = cal_sync[1] & ~cal_sync[2];
 
     // See CAL during PD on a second synchroniser that PD does not clear
+    // This pair and everything it clears start unknown at power-up, so the power-up sequence
+    // holds CAL high for three clocks within PD or its settling.
     always_ff @(posedge lclk) clear_sync <= {clear_sync[0], cal};
+
+    // Clear the calibration while PD or its settling sees CAL
+    always_ff @(posedge lclk) clear <= reset && clear_sync[1];
+
+    // Mark a calibration request for the LMS engine
+    always_ff @(posedge lclk or posedge reset) begin
+        if (reset) cal_start <= 1'b0;
+        else cal_start <= cal_edge;
+    end
 
     // Pick the coming clock and the next conversion's kind
     assign index_next = (index == 4'd11) ? 4'd0 : index + 4'd1;
     assign step_now = cal_edge ? 2'd0 : cal_step;
     assign kind_next = (cal_edge || cal_left != 0) ? KIND_X2_POS + {1'b0, step_now} : KIND_VIN;
     assign x2_now = (kind == KIND_X2_POS) || (kind == KIND_X2_NEG) || (kind == KIND_X2_ZERO);
-    assign cal_finish = !reset && index == 4'd10 && kind != KIND_VIN && cal_left == 0 && !cal_edge;
+    assign cal_finish = index == 4'd10 && kind != KIND_VIN && cal_left == 0 && !cal_edge;
 
-    // Keep CAL_DONE through PD alone; PD with CAL or a new request clears it
+    // Set CAL_DONE once the last calibration conversion has updated the coefficients
+    // The LMS engine applies a conversion's update at the end of the next conversion, so the flag
+    // waits for the first VIN conversion after the calibration to end.
     always_ff @(posedge lclk) begin
         if (reset && clear_sync[1]) cal_done <= 1'b0;
         else if (cal_edge) cal_done <= 1'b0;
-        else if (cal_finish) cal_done <= 1'b1;
+        else if (!reset && closing && index == 4'd10) cal_done <= 1'b1;
     end
 
     // Step the conversion
@@ -99,14 +121,17 @@ module sequencer #(
             kind <= KIND_VIN;
             cal_step <= 2'd0;
             cal_left <= '0;
-            holdoff <= 3'(PD_HOLDOFF);
+            holdoff <= HOLDOFF_BITS'(PD_HOLDOFF);
             keep <= 1'b0;
+            closing <= 1'b0;
             shift <= '0;
             digits <= '0;
-            valid <= 1'b0;
+            done <= 1'b0;
+            done_kind <= KIND_VIN;
+            accept <= 1'b0;
         end else begin
             index <= index_next;
-            valid <= 1'b0;
+            done <= 1'b0;
 
             // Store the digit decided in this clock's phase 2; x2 mode forces D1 to 0
             if (index == 4'd0 && x2_now) shift <= {shift[17:0], 2'b01};
@@ -115,22 +140,26 @@ module sequencer #(
             // Close the conversion after its eleventh digit, and choose the next
             if (index == 4'd10) begin
                 digits <= {shift, dh, dl};
-                valid <= keep && kind == KIND_VIN && !cal_edge;
+                done <= 1'b1;
+                done_kind <= kind;
+                accept <= keep && kind == KIND_VIN && !cal_edge;
                 kind <= kind_next;
+                if (cal_edge) closing <= 1'b0;
+                else if (cal_finish) closing <= 1'b1;
+                else if (closing) closing <= 1'b0;
+                if (holdoff != 0) holdoff <= holdoff - 1'b1;
                 if (kind_next != KIND_VIN) begin
                     cal_step <= step_now + 2'd1;
-                    cal_left <= (cal_edge ? 32'(CAL_CONVERSIONS) : cal_left) - 32'd1;
-                    keep <= 1'b0;
-                end else if (holdoff != 0) begin
-                    holdoff <= holdoff - 3'd1;
+                    cal_left <= (cal_edge ? LEFT_BITS'(CAL_CONVERSIONS) : cal_left) - 1'b1;
                     keep <= 1'b0;
                 end else begin
-                    keep <= 1'b1;
+                    keep <= holdoff == 0;
                 end
             end else if (cal_edge) begin
                 cal_step <= 2'd0;
-                cal_left <= 32'(CAL_CONVERSIONS);
+                cal_left <= LEFT_BITS'(CAL_CONVERSIONS);
                 keep <= 1'b0;
+                closing <= 1'b0;
             end
         end
     end
