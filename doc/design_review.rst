@@ -43,8 +43,10 @@ concerns does not exist yet; the case then also stands in ``signoff/pending``.
      - serious
      - Interleave x2-mode and normal-mode conversions from the first sample; keep stage noise or
        dither.
-     - The sequencer interleaves +Vref/4, -Vref/4, 0 (x2 mode) and Vref/2 (normal mode). The LMS
-       engine and its bench are not built yet.
+     - The sequencer interleaves +Vref/4, -Vref/4, 0 (x2 mode) and Vref/2 (normal mode). The
+       ``lms`` bench runs the engine on the model with stage noise from 1.4e-4 Vref a cycle (rows
+       ``lms_wb``, ``lms_wf``, ``lms_samples``); 1e-4 leaves Wb biased by up to 1.76 x 2^-12
+       (``doc/failures/lms-quantisation-bias.md``).
    * - 5
      - In the hold phase CH alone feeds back (beta about 0.82) into C1 + C2, so a loop with 60
        degrees in the amplify phase has about 54 degrees there.
@@ -102,7 +104,8 @@ concerns does not exist yet; the case then also stands in ``signoff/pending``.
      - Power-down wiped the calibration, and VALID resumed before the bias had recovered.
      - moderate
      - PD resets the sequencer and VALID only; VALID stays low for two conversions after PD.
-     - The logic bench is not built yet; ``bias_startup`` prints ``pd_recovery_ns``.
+     - The ``logic`` bench checks that the coefficients survive PD and when VALID may come back
+       (row ``logic_bench``); ``bias_startup`` prints ``pd_recovery_ns``.
    * - 14
      - A 10 us ramp may start the core by displacement current alone, and a start-up device that
        never turns off still passes.
@@ -136,7 +139,8 @@ Second review
      - serious
      - Update Wb only from x2-mode errors and Wf only from normal-mode errors; run the ``lms``
        bench with efg and em well above 2^-12 and both signs of em.
-     - Not built yet (LMS engine).
+     - ``rtl/lms.sv``; the ``lms`` bench over efg 0.1 to 3 % and em -3 to 3 % (rows ``lms_wb``,
+       ``lms_wf``, ``lms_samples``); the planted fault ``lms_unsigned_update`` fails ``lms_wb``.
    * - 2
      - A crossed select between sequencer and calibration DAC (-Vref/4 delivering +Vref/4) was
        invisible, since only one x2 conversion ran and no row judged it.
@@ -158,7 +162,8 @@ Second review
      - moderate
      - CAL_DONE clears at every CAL edge and sets only when that calibration completes; VALID
        stays low from the CAL edge until the first complete VIN conversion after it.
-     - ``rtl/sequencer.sv``; the logic bench that checks it is not built yet.
+     - ``rtl/sequencer.sv``; the ``logic`` bench checks both through four calibrations, PD and
+       PD with CAL (row ``logic_bench``).
    * - 5
      - The supply-current row compared the simulated blocks alone with 3.5 mA.
      - moderate
@@ -280,3 +285,11 @@ and is covered by a bench or test that would show the case again.
        it on the first clock after.
      - ``adc_dc`` at every corner and at the crossings (``make crossings``);
        ``doc/failures/sequencer-bias-restart.md``.
+   * - 13
+     - The sequencer had no power-on state: CAL_DONE and the synchroniser that clears it had no
+       reset, and the calibration count was 32 bits wide.
+     - serious
+     - A power-up sequence with CAL high during PD clears CAL_DONE and the coefficients; the
+       count is sized from CAL_CONVERSIONS (``doc/failures/sequencer-power-on-state.md``).
+     - The reset test in the ``logic`` bench, on the RTL and on Yosys gates (row
+       ``logic_reset``).

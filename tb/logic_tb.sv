@@ -365,9 +365,9 @@ module logic_tb;
         convert_ramp(30, -0.5, 0.5);
         if (cal_done !== 1'b0) fail("CAL_DONE rose after PD interrupted the calibration");
 
-        // CAL edge in the middle of a conversion, then a complete calibration
-        $display("logic: third calibration, CAL raised mid-conversion");
-        wait_clocks(5);
+        // Raise CAL so that the synchroniser passes it on the clock that ends a VIN conversion
+        $display("logic: third calibration, CAL seen as a conversion ends");
+        while (dut.logic_top.sequencer.index !== 4'd8) wait_clocks(1);
         raise_cal();
         wait_done();
         expect_calibrated("third calibration");
