@@ -190,10 +190,12 @@ module logic_tb;
         end
     end
 
-    // Check that VALID is a one-clock strobe
+    // Check that VALID is a known one-clock strobe
     logic valid_before = 1'b0;
     always @(negedge clk) begin
         if (valid === 1'b1 && valid_before === 1'b1) fail("VALID high for two clocks");
+        if (clock > 1 && valid !== 1'b0 && valid !== 1'b1) fail("VALID unknown");
+        if (valid === 1'b1 && ^code === 1'bx) fail("CODE unknown with VALID");
         valid_before = valid;
     end
 
