@@ -1,4 +1,4 @@
-"""Logic supply current at typical, from the synthesised sequencer and OpenSTA's power report."""
+"""Logic supply current at typical, from the synthesised logic and OpenSTA's power report."""
 
 import os
 import re
@@ -11,16 +11,20 @@ LIBERTY = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky13
 VOLTS = 1.8
 PERIOD_NS = 41.667
 ACTIVITY = 0.1
+TOP = "adc_logic"
 
 
 def estimate(work):
-    """Synthesise rtl/sequencer.sv into work and return the logic's current at 24 MHz."""
+    """Synthesise the whole logic in rtl/ into work and return its current at 24 MHz."""
     work = Path(work)
     if not LIBERTY.is_file():
         raise SystemExit(f"logic_power: no Liberty at {LIBERTY}")
-    netlist = work / "sequencer_synth.v"
-    script = (f"read_slang {ROOT / 'rtl' / 'sequencer.sv'}\n"
-              f"synth -top sequencer -flatten\n"
+    sources = sorted((ROOT / "rtl").glob("*.sv"))
+    if not sources:
+        raise SystemExit("logic_power: no SystemVerilog in rtl/")
+    netlist = work / "logic_synth.v"
+    script = (f"read_slang {' '.join(str(source) for source in sources)} --top {TOP}\n"
+              f"synth -top {TOP} -flatten\n"
               f"dfflibmap -liberty {LIBERTY}\n"
               f"abc -liberty {LIBERTY}\n"
               f"opt_clean\n"
@@ -29,7 +33,7 @@ def estimate(work):
     run(["yosys", "-q", "-s", str(work / "synth.ys")], work / "synth.log")
     sta = (f"read_liberty {LIBERTY}\n"
            f"read_verilog {netlist}\n"
-           f"link_design sequencer\n"
+           f"link_design {TOP}\n"
            f"create_clock -name lclk -period {PERIOD_NS} [get_ports lclk]\n"
            f"set_power_activity -input -activity {ACTIVITY}\n"
            f"set_load 0.01 [all_outputs]\n"
