@@ -2,13 +2,18 @@ import numpy as np
 import pytest
 
 from tests import stage
-from tools import adc_dc
+from tools import adc_dc, correction
 
 EFG, EM, OFFSET = 0.0015, -0.002, 0.003
 
 
-def synthetic_run(efg=EFG, em=EM, swap_cal=False, level_error=0.0):
-    """Conversions as the whole-circuit run reports them, from the behavioural stage."""
+def synthetic_run(efg=EFG, em=EM, swap_cal=False, level_error=0.0, coefficients=None):
+    """Conversions as the whole-circuit run reports them, from the behavioural stage.
+
+    Each level's code is what the logic gives with `coefficients` loaded (the true ones unless
+    given) and the offset of its zero conversion.
+    """
+    wb, wf = coefficients or stage.true_coefficients(efg, em)
     conversions = []
     for kind, level in adc_dc.CAL_KINDS:
         if swap_cal and kind in ("x2_pos", "x2_neg"):
@@ -19,10 +24,12 @@ def synthetic_run(efg=EFG, em=EM, swap_cal=False, level_error=0.0):
         residue = (1 - efg) * (2 + em) * (sampled + OFFSET)
         conversions.append({"kind": kind, "word": stage.word(digits), "vin": 0.0, "sampled": sampled,
                             "residue": residue})
+    offset = correction.estimate(correction.digits_from_word(conversions[2]["word"]), wb, wf)
     for level in adc_dc.LEVELS:
         digits = stage.convert(level, efg, em, OFFSET)
+        code = correction.code(correction.estimate(digits, wb, wf) - offset)
         conversions.append({"kind": "vin", "word": stage.word(digits), "vin": level, "sampled": level,
-                            "residue": 0.0})
+                            "residue": 0.0, "code": code})
     return {"conversions": conversions}
 
 
@@ -44,14 +51,14 @@ def test_x2_gain_divides_by_the_sampled_levels():
 @pytest.mark.xfail(strict=True, reason="with 0.5 % in Wb the DC-level figure reaches only 1.4 to 1.6 LSB")
 def test_half_percent_error_in_wb_fails_the_row():
     wb, wf = stage.true_coefficients(EFG, EM)
-    result = adc_dc.judge(synthetic_run(), wb * 1.005, wf)
+    result = adc_dc.judge(synthetic_run(coefficients=(wb * 1.005, wf)), wb * 1.005, wf)
     assert result["max_error_lsb"] > 2
 
 
 @pytest.mark.parametrize("factor", [1.01, 0.99])
 def test_one_percent_error_in_wb_fails_the_row(factor):
     wb, wf = stage.true_coefficients(EFG, EM)
-    result = adc_dc.judge(synthetic_run(), wb * factor, wf)
+    result = adc_dc.judge(synthetic_run(coefficients=(wb * factor, wf)), wb * factor, wf)
     assert result["max_error_lsb"] > 2
 
 
@@ -221,3 +228,74 @@ def test_decision_margin_late_edge_is_negative():
 def test_decision_margin_without_edges_fails():
     with pytest.raises(ValueError):
         adc_dc.decision_margin([], [10e-9, 51.7e-9])
+
+
+def test_logic_codes_are_the_figure():
+    wb, wf = stage.true_coefficients(EFG, EM)
+    run = synthetic_run()
+    run["conversions"][adc_dc.CAL_CONVERSIONS + 1]["code"] += 3
+    result = adc_dc.judge(run, wb, wf)
+    assert result["level_error_lsb"] > 2.5
+    assert result["code_difference"] == 3
+
+
+def test_a_level_without_a_code_fails():
+    run = synthetic_run()
+    del run["conversions"][-1]["code"]
+    with pytest.raises(SystemExit):
+        adc_dc.judge(run, *stage.true_coefficients(EFG, EM))
+
+
+def test_coefficient_word_in_units_of_2_to_the_18():
+    assert adc_dc.coefficient_word(0.5) == 1 << 17
+    assert adc_dc.coefficient_word(0.50130) == round(0.50130 * 262144)
+    with pytest.raises(ValueError):
+        adc_dc.coefficient_word(1.2)
+
+
+def test_digit_word_reads_the_latches_at_the_last_eleven_edges():
+    vdd = 1.8
+    period = adc_dc.PERIOD
+    edges = [10e-9 + number * period for number in range(14)]
+    time = np.linspace(0, edges[-1] + period, 20001)
+    # D1..D11 = +1, 0, -1, then 0 repeated; qh and ql settle 5 ns before each edge
+    digits = [None, None, 1, 0, -1] + [0] * 8
+    qh = np.zeros_like(time)
+    ql = np.zeros_like(time)
+    for when, decision in zip(edges, digits):
+        if decision is None:
+            continue
+        span = (time > when - 5e-9) & (time < when + 5e-9)
+        qh[span] = vdd if decision == 1 else 0.0
+        ql[span] = vdd if decision >= 0 else 0.0
+    data = {"time": time, "qh": qh, "ql": ql}
+    end = edges[12] + 2.1e-9
+    word = adc_dc.digit_word(data, edges, end, vdd)
+    assert correction.digits_from_word(word) == [1, 0, -1] + [0] * 8
+    word = adc_dc.digit_word(data, edges, end, vdd, x2=True)
+    assert correction.digits_from_word(word) == [0, 0, -1] + [0] * 8
+    with pytest.raises(SystemExit):
+        adc_dc.digit_word(data, edges[:5], end, vdd)
+
+
+def valid_changes(code, garbled=False):
+    changes = {"valid_d": [(0.0, "0"), (100e-9, "1"), (141e-9, "0")]}
+    for bit, name in enumerate(adc_dc.CODE_NODES):
+        level = "1" if code >> (9 - bit) & 1 else "0"
+        changes[name] = [(0.0, "x" if garbled and bit == 4 else "0"), (100e-9, "x" if garbled and bit == 4 else level)]
+    return changes
+
+
+def test_codes_at_valid_known_answer_and_garbled_bit():
+    assert adc_dc.codes_at_valid(valid_changes(0b1000000101)) == [(100e-9, 517)]
+    with pytest.raises(SystemExit):
+        adc_dc.codes_at_valid(valid_changes(517, garbled=True))
+
+
+def test_attach_codes_by_latency():
+    end = 200e-9
+    conversions = [{"kind": "x2_zero", "end": end - 12 * adc_dc.PERIOD}, {"kind": "vin", "end": end}]
+    adc_dc.attach_codes(conversions, [(end + adc_dc.CODE_LATENCY * adc_dc.PERIOD + 2e-9, 600)])
+    assert conversions[1]["code"] == 600 and "code" not in conversions[0]
+    with pytest.raises(SystemExit):
+        adc_dc.attach_codes(conversions, [(end + 2e-9, 600)])

@@ -47,9 +47,14 @@ CAL_KINDS = (("x2_pos", 0.25), ("x2_neg", -0.25), ("x2_zero", 0.0), ("half", 0.5
 # sequencer's 16 clocks of settling after PD have passed
 FIRST_SAMPLE_CLOCK = 17
 
-SEQUENCER_OUTPUTS = ("run_d", "first0_d", "samp0_d", "samp11_d", "rst_d", "calmode_d",
-                     "selp_d", "seln_d", "selz_d", "selh_d", "valid_d", "caldone_d")
-DIGIT_NODES = tuple(f"dig{bit}" for bit in range(21, -1, -1))
+# The correction runs its ten Horner steps in the next conversion, so a code comes out twelve
+# clocks after its last digit
+CODE_LATENCY = 12
+
+LOGIC_OUTPUTS = ("run_d", "first0_d", "samp0_d", "samp11_d", "rst_d", "calmode_d",
+                 "selp_d", "seln_d", "selz_d", "selh_d", "valid_d", "caldone_d")
+CODE_NODES = tuple(f"code{bit}_d" for bit in range(9, -1, -1))
+COEFFICIENT_UNIT = 2 ** -18
 
 
 def main():
@@ -61,10 +66,10 @@ def main():
     netlist = Path(corner["netlist"]).read_text(errors="replace")
     print(f"adc_dc: MDAC from its {mdac_source(netlist)}", file=sys.stderr)
 
-    build_sequencer(work)
     gains = block_coefficients(work, corner)
     wb, wf = correction.coefficients(gains["gain_zero"], gains["gain_dac"])
     print(f"adc_dc: block gains {gains}", file=sys.stderr)
+    build_logic(work, wb, wf)
 
     check_cosim_delay()
     run = whole_circuit(work, corner, levels)
@@ -76,6 +81,7 @@ def main():
         "max_error_lsb": result["max_error_lsb"],
         "level_error_lsb": result["level_error_lsb"],
         "cal_error_lsb": result["cal_error_lsb"],
+        "code_difference": result["code_difference"],
         "offset_lsb": result["offset_lsb"],
         "wb": wb,
         "wf": wf,
@@ -111,10 +117,22 @@ def environment():
     return corner
 
 
-def build_sequencer(work):
-    command = ["iverilog", "-g2012", f"-Psequencer.CAL_CONVERSIONS={CAL_CONVERSIONS}",
-               "-s", "sequencer", "-o", str(work / "sequencer.vvp"), str(ROOT / "rtl" / "sequencer.sv")]
+def build_logic(work, wb, wf):
+    """Build the whole logic for Icarus with the block's coefficients as its reset values."""
+    sources = sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
+    if not sources:
+        raise SystemExit("adc_dc: no SystemVerilog in rtl/")
+    command = ["iverilog", "-g2012", f"-Padc_logic.CAL_CONVERSIONS={CAL_CONVERSIONS}",
+               f"-Padc_logic.WB_INIT={coefficient_word(wb)}", f"-Padc_logic.WF_INIT={coefficient_word(wf)}",
+               "-s", "adc_logic", "-o", str(work / "adc_logic.vvp")] + sources
     subprocess.run(command, check=True)
+
+
+def coefficient_word(value):
+    """A coefficient in the logic's fixed point, units of 2^-18."""
+    if not 0 < value < 1:
+        raise ValueError(f"coefficient out of range: {value}")
+    return round(value / COEFFICIENT_UNIT)
 
 
 def ngspice(work, deck, name):
@@ -238,7 +256,7 @@ def whole_circuit(work, corner, levels):
     vref = corner["vrefp"] - corner["vrefn"]
     vcm = (corner["vrefp"] + corner["vrefn"]) / 2
     vdd = corner["vdd"]
-    stop = FIRST_EDGE + (clock_count(levels) + 0.9) * PERIOD
+    stop = FIRST_EDGE + (clock_count(levels) + CODE_LATENCY + 0.9) * PERIOD
 
     lines = ["* Cyclic ADC DC levels", header(corner), f".include {ROOT / 'spice' / 'adc.spice'}"]
     lines.append(f"vsup vsup 0 {vdd}\nrsup vsup vdd 1")
@@ -259,7 +277,9 @@ def whole_circuit(work, corner, levels):
             points += [(begin, points[-1][1]), (begin + 1e-9, vcm + sign * level * vref / 2)]
         text = " ".join(f"{when:.5e} {value:.6f}" for when, value in points)
         lines.append(f"vin{side} vin{side}_s 0 pwl({text})\nrin{side} vin{side}_s vin{side} 50")
-    lines.append("xadc vinp vinn vrefp vrefn clk pd cal valid caldone vdd 0 adc")
+    pins = " ".join(f"code{bit}" for bit in range(9, -1, -1))
+    lines.append(f"xadc vinp vinn vrefp vrefn clk pd cal {pins} valid caldone vdd 0 adc")
+    lines += [f"ccode{bit} code{bit} 0 10f" for bit in range(10)]
     lines.append("cvalid valid 0 10f\nccaldone caldone 0 10f")
     probes = ["v(xadc.outp)", "v(xadc.outn)", "v(xadc.ph1e)", "v(xadc.ph2e)", "v(vinp)", "v(vinn)",
               "v(vrefp)", "v(vrefn)", "i(vsup)", "v(xadc.qh)", "v(xadc.ql)", "v(xadc.lclk)",
@@ -268,8 +288,8 @@ def whole_circuit(work, corner, levels):
     lines += transient(stop)
     lines.append("rusage totcputime")
     lines.append("wrdata analog.txt " + " ".join(probes))
-    digital = " ".join(f"xadc.{name}" for name in SEQUENCER_OUTPUTS + DIGIT_NODES)
-    lines.append(f"eprvcd {digital} > sequencer.vcd")
+    digital = " ".join(f"xadc.{name}" for name in LOGIC_OUTPUTS + CODE_NODES)
+    lines.append(f"eprvcd {digital} > logic.vcd")
     lines.append(".endc\n.end\n")
     ngspice(work, "\n".join(lines), "adc_dc_run")
 
@@ -280,11 +300,12 @@ def whole_circuit(work, corner, levels):
     for column, name in enumerate(["outp", "outn", "ph1e", "ph2e", "vinp", "vinn", "vrefp", "vrefn", "isup",
                                    "qh", "ql", "lclk", "calp", "caln"]):
         data[name] = table[:, 2 * column + 1]
-    changes = vcd.read(work / "sequencer.vcd")
+    changes = vcd.read(work / "logic.vcd")
     changes = {name.split(".", 1)[1]: events for name, events in changes.items()}
-    for name in SEQUENCER_OUTPUTS + DIGIT_NODES:
+    for name in LOGIC_OUTPUTS + CODE_NODES:
         if name not in changes:
-            raise SystemExit(f"adc_dc: sequencer.vcd has no {name}")
+            raise SystemExit(f"adc_dc: logic.vcd has no {name}")
+    lclk_rises = crossings(data["time"], data["lclk"], vdd / 2, falling=False)
 
     rising = [when for when, level in changes["samp11_d"] if level == "1"]
     if len(rising) < CAL_CONVERSIONS + len(levels) + 1:
@@ -294,12 +315,7 @@ def whole_circuit(work, corner, levels):
     conversions = []
     for start, end in zip(rising, rising[1:]):
         kind = conversion_kind(changes, end - 1e-9)
-        word = 0
-        for name in DIGIT_NODES:
-            bit = vcd.value_at(changes[name], end + 1e-9)
-            if bit not in "01":
-                raise SystemExit(f"adc_dc: digit {name} is {bit} at {end:.4e}")
-            word = 2 * word + int(bit)
+        word = digit_word(data, lclk_rises, end, vdd, x2=kind.startswith("x2"))
         sample_at = [t for t in ph1e_falls if t > start][1]
         hold_at = [t for t in ph2e_falls if t > start][3] - 0.2e-9
         vin = (interp(data, "vinp", sample_at) - interp(data, "vinn", sample_at))
@@ -309,6 +325,7 @@ def whole_circuit(work, corner, levels):
         sampled = vin if kind == "vin" else level
         conversions.append({"kind": kind, "word": word, "vin": vin / vref_pins, "sampled": sampled / vref_pins,
                             "residue": residue / vref_pins, "start": start, "end": end})
+    attach_codes(conversions, codes_at_valid(changes))
 
     first_level = conversions[CAL_CONVERSIONS]["start"]
     last_level = conversions[CAL_CONVERSIONS + len(levels) - 1]["end"]
@@ -320,12 +337,11 @@ def whole_circuit(work, corner, levels):
         crossings(data["time"], data["ph1e"], vdd / 2, falling=False),
         crossings(data["time"], data["ph2e"], vdd / 2, falling=True),
         crossings(data["time"], data["ph2e"], vdd / 2, falling=False)]))
-    logic_edges = [when for name in SEQUENCER_OUTPUTS for when, _ in changes[name][1:]
+    logic_edges = [when for name in LOGIC_OUTPUTS for when, _ in changes[name][1:]
                    if when > 5e-9]
 
     decisions = np.concatenate([crossings(data["time"], data[name], vdd / 2, falling=falling)
                                 for name in ("qh", "ql") for falling in (True, False)])
-    lclk_rises = crossings(data["time"], data["lclk"], vdd / 2, falling=False)
     return {"conversions": conversions, "supply_ma": supply_ma,
             "logic_gap_ns": smallest_gap(logic_edges, phase_edges) * 1e9,
             "decision_margin_ns": decision_margin(decisions[decisions > rising[0]], lclk_rises) * 1e9}
@@ -371,15 +387,60 @@ def chosen_levels(text):
 
 
 def check_cosim_delay():
-    """The sequencer's co-simulation delay must cover the largest transient step."""
+    """The logic's co-simulation delay must cover the largest transient step."""
     text = (ROOT / "spice" / "adc.spice").read_text()
-    found = re.search(r"^\.model sequencer d_cosim .*\bdelay=([0-9.]+)([pn])\b", text, re.M)
+    found = re.search(r"^\.model adc_logic d_cosim .*\bdelay=([0-9.]+)([pn])\b", text, re.M)
     if not found:
-        raise SystemExit("adc_dc: spice/adc.spice sets no d_cosim delay for the sequencer")
+        raise SystemExit("adc_dc: spice/adc.spice sets no d_cosim delay for the logic")
     delay = float(found.group(1)) * {"p": 1e-12, "n": 1e-9}[found.group(2)]
     if delay < MAX_STEP:
         raise SystemExit(f"adc_dc: d_cosim delay {delay:.3g} s is shorter than the {MAX_STEP:.3g} s step")
     return delay
+
+
+def digit_word(data, lclk_rises, end, vdd, x2=False):
+    """The 22-bit digit word as the logic stored it from the comparators' latches.
+
+    The conversion's last digit is stored at the logic clock edge just before samp11 rises behind
+    the co-simulation delay, and D1 ten edges earlier. x2 mode forces D1 to 0, as the logic does.
+    """
+    edges = [when for when in lclk_rises if when < end - 1e-9]
+    if len(edges) < 11:
+        raise SystemExit(f"adc_dc: fewer than eleven logic clock edges before {end:.4e}")
+    word = 0
+    for number, when in enumerate(edges[-11:]):
+        high = interp(data, "qh", when) > vdd / 2
+        low = interp(data, "ql", when) > vdd / 2
+        if number == 0 and x2:
+            high, low = False, True
+        word = 4 * word + 2 * high + low
+    return word
+
+
+def codes_at_valid(changes):
+    """CODE as it stands just after each rising edge of VALID, with the edge's time."""
+    codes = []
+    for when, level in changes["valid_d"]:
+        if level != "1":
+            continue
+        value = 0
+        for name in CODE_NODES:
+            bit = vcd.value_at(changes[name], when + 0.5e-9)
+            if bit not in "01":
+                raise SystemExit(f"adc_dc: {name} is {bit} at VALID {when:.4e}")
+            value = 2 * value + int(bit)
+        codes.append((when, value))
+    return codes
+
+
+def attach_codes(conversions, codes):
+    """Give each VIN conversion the code that VALID strobes CODE_LATENCY clocks after its end."""
+    for when, value in codes:
+        owners = [conversion for conversion in conversions
+                  if abs(when - conversion["end"] - CODE_LATENCY * PERIOD) < PERIOD / 2]
+        if len(owners) != 1 or owners[0]["kind"] != "vin":
+            raise SystemExit(f"adc_dc: VALID at {when:.4e} belongs to no VIN conversion")
+        owners[0]["code"] = value
 
 
 def conversion_kind(changes, when):
@@ -394,7 +455,11 @@ def conversion_kind(changes, when):
 
 
 def judge(run, wb, wf, levels=LEVELS):
-    """Errors of the calibration and DC conversions, with the offset of the zero conversion."""
+    """Errors of the logic's codes for the DC levels, and of the calibration conversions.
+
+    The calibration conversions and a reference code for each level are corrected here from the
+    stored digits with the block's coefficients and the zero conversion's offset.
+    """
     conversions = run["conversions"][:CAL_CONVERSIONS + len(levels)]
     expected = [kind for kind, _ in CAL_KINDS] + ["vin"] * len(levels)
     kinds = [conversion["kind"] for conversion in conversions]
@@ -412,17 +477,23 @@ def judge(run, wb, wf, levels=LEVELS):
         if kind != "x2_zero":
             cal_errors.append(abs(error))
     level_errors = []
+    differences = []
     for conversion in conversions[CAL_CONVERSIONS:]:
-        error = correction.code_error_lsb(conversion["estimate"] - offset, conversion["vin"])
-        rows.append({"kind": "vin", "vin": conversion["vin"], "code": correction.code(conversion["estimate"] - offset),
-                     "error_lsb": error})
+        if "code" not in conversion:
+            raise SystemExit(f"adc_dc: no VALID code for the conversion of {conversion['vin']:.4f} Vref")
+        error = conversion["code"] - correction.CODES / 2 * (1 + conversion["vin"])
+        reference = correction.code(conversion["estimate"] - offset)
+        rows.append({"kind": "vin", "vin": conversion["vin"], "code": conversion["code"],
+                     "reference_code": reference, "error_lsb": error})
         level_errors.append(abs(error))
+        differences.append(abs(conversion["code"] - reference))
     # The calibration DAC's own levels, as sampled, so that its ratio error stays out of the gain
     x2_gain = ((conversions[0]["residue"] - conversions[1]["residue"])
                / (conversions[0]["sampled"] - conversions[1]["sampled"]))
     return {"rows": rows, "max_error_lsb": max(level_errors + cal_errors),
             "level_error_lsb": max(level_errors), "cal_error_lsb": max(cal_errors),
-            "offset_lsb": offset * correction.CODES / 2, "x2_gain_circuit": x2_gain}
+            "offset_lsb": offset * correction.CODES / 2, "x2_gain_circuit": x2_gain,
+            "code_difference": max(differences)}
 
 
 def gain_gap_pct(block, circuit):

@@ -24,7 +24,7 @@ def load(folder):
     data = {"time": table[:, 0]}
     for column, name in enumerate(COLUMNS):
         data[name] = table[:, 2 * column + 1]
-    changes = {name.split(".", 1)[1]: events for name, events in vcd.read(Path(folder) / "sequencer.vcd").items()}
+    changes = {name.split(".", 1)[1]: events for name, events in vcd.read(Path(folder) / "logic.vcd").items()}
     return data, changes
 
 
@@ -71,7 +71,7 @@ def error_plot(rows, path):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("folder", help="an adc_dc run folder holding analog.txt, sequencer.vcd and conversions.json")
+    parser.add_argument("folder", help="an adc_dc run folder holding analog.txt, logic.vcd and conversions.json")
     parser.add_argument("--out", default=str(ROOT / "doc"))
     options = parser.parse_args()
     data, changes = load(options.folder)
