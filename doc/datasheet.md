@@ -1,19 +1,57 @@
 # Cyclic ADC datasheet
 
-The converter samples a 2 Vpp differential input once and resolves it in ten residue cycles of one 1.5-bit MDAC, giving eleven redundant digits D1 to D11 every twelve clocks. At 24 MHz that is 2 MS/s. The figures come from transistor-level simulation in `signoff run` (RUN_NAME). The MDAC core is simulated from its extracted layout wherever a bench instantiates `mdac` (`mdac_settling`, `residue_transfer` and `adc_dc`), and every other block from its schematic with junction areas and estimated wire loads. The clock generator's kit cells are simulated from their own extracted layout.
+The converter samples a 2 Vpp differential input once and resolves it in ten residue cycles of one 1.5-bit MDAC, giving eleven redundant digits D1 to D11 every twelve clocks. At 24 MHz that is 2 MS/s. The logic corrects the digits with two coefficients, Wb for the stage's finite gain and Wf for its capacitor mismatch, and presents a 10-bit offset-binary CODE with a VALID strobe. A foreground calibration measures both coefficients by cycling the same stage on levels from an on-chip resistor-string DAC, in x2 mode for Wb and in normal mode for Wf, with an LMS loop of step 1/128.
+
+Every analog block is transistor-level SPICE on the kit's devices. The MDAC core is drawn and simulated from its extracted layout wherever a bench instantiates it, and the other blocks from their schematics with junction areas and estimated wire loads. The logic (`rtl/`) is synthesisable SystemVerilog that runs inside ngspice through d_cosim in the whole-circuit bench and goes through the kit's OpenROAD flow. Records too long for a transistor run (the spectrum, DNL, INL and the calibration) come from a real-number model (`model/`) whose parameters are simulated at each corner.
 
 ## Operation
 
-Clock high is the amplify phase φ1 and clock low the hold and sample phase φ2. A clock generator makes non-overlapping φ1 and φ2 (0.54 to 0.96 ns apart), early phases φ1e and φ2e that fall 0.18 to 0.43 ns ahead of them, and a logic clock that rises 6.7 ns (ff_cold) to 11.3 ns (ss_cold) into φ2. The comparators strobe about 5.5 ns into φ2 (4.2 ns at ff_cold, 8.1 ns at ss_cold), once C1 has rejoined the output and the residue has settled, and they decide 2.2 to 3.6 ns before the logic clock stores the digit (`dac_timing.decision_lead_ns` in the CI run of commit d11e16e). The edge times come from one `signoff sim` run a corner of `dac_timing` and `comparator_circuit` on 2026-12-21, with the MDAC still from its schematic.
+You supply VDD, VREFP and VREFN, a 24 MHz clock and the differential input. After the power-up sequence below, the converter calibrates and then converts continuously. Each conversion takes twelve clocks. The code of a conversion appears on CODE with a one-clock VALID strobe twelve clocks after its last digit, 23 clocks after the input was sampled.
 
-After PD falls, the sequencer holds its reset for 16 clocks (667 ns) while the bias restarts, and its first conversion starts after that. Hold CAL high through PD and those 16 clocks to calibrate from the first conversion, or raise it later for a calibration that starts with the next conversion.
+Clock high is the amplify phase φ1 and clock low the hold and sample phase φ2. A clock generator makes non-overlapping φ1 and φ2 (0.54 to 0.96 ns apart), early phases φ1e and φ2e that fall 0.18 to 0.43 ns ahead of them, and a logic clock that rises 6.7 ns (ff_cold) to 11.3 ns (ss_cold) into φ2. The comparators strobe about 5.5 ns into φ2 (4.2 ns at ff_cold, 8.1 ns at ss_cold), once C1 has rejoined the output and the residue has settled, and they decide 2.2 to 3.6 ns before the logic clock stores the digit (`dac_timing.decision_lead_ns` in the CI run of commit d11e16e). The edge times come from one `signoff sim` run a corner of `dac_timing` and `comparator_circuit` on 2026-12-21, with the MDAC still from its schematic.
 
 | Clock | φ1 | φ2 |
 |---|---|---|
 | 11 and 0 | OTA reset; C1 and C2 track VIN (or a calibration level) until φ1e of clock 0 | comparators strobe on the input in clock 0 and give D1 |
 | 1 to 10 | C2 in feedback, C1 on the DAC level of D(k), CH tracks the residue until φ1e | CH flips into the feedback path and holds V(k), C1 and C2 sample it, the comparators give D(k+1) |
 
-CH is frozen by φ1e before the DAC and amplify switches open with φ1, so their charge never reaches the held residue. The sequencer reads the digits and updates its mode bits at the logic clock, and its outputs reach the decode 2 ns later, more than 5 ns from every early-phase edge. The decode latches the bits for φ2 while φ1 is high.
+CH is frozen by φ1e before the DAC and amplify switches open with φ1, so their charge never reaches the held residue. The logic reads the digits and updates its mode bits at the logic clock, and its outputs reach the decode 2 ns later, more than 5 ns from every early-phase edge. The decode latches the bits for φ2 while φ1 is high.
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| VINP, VINN | input | 2 Vpp differential full scale about VCM = (VREFP + VREFN)/2 |
+| VREFP, VREFN | input | 1.4 V and 0.4 V, so Vref = 1.0 V differential |
+| CLK | input | 24 MHz, 50 % duty |
+| PD | input | power-down when high; resets the sequencer, the correction and VALID, and keeps the coefficients and CAL_DONE |
+| CAL | input | a rising edge starts a calibration; CAL high during PD or the 16 clocks of settling after it clears Wb, Wf, the offset and CAL_DONE |
+| CODE[9:0] | output | corrected code, offset binary, 1 LSB = 2 V / 1024 = 1.953 mV |
+| VALID | output | one-clock strobe with each new code |
+| CAL_DONE | output | high once a calibration has completed |
+| VDD, VSS | supply | 1.71 to 1.89 V for analog and logic |
+
+The top netlist is `spice/adc.spice` (subcircuit `adc`), and the logic's top is `adc_logic` in `rtl/adc_logic.sv`. `doc/logic.md` describes the logic's registers and parameters.
+
+## Power-up
+
+No register of the logic has a reset value of its own, so you must apply this sequence once the supply is up:
+
+1. Start CLK.
+2. Hold PD high for at least four clocks, with CAL high during those four clocks.
+3. Release PD.
+
+CAL seen during PD clears CAL_DONE, Wb, Wf and the offset. After PD falls, the sequencer holds its reset for 16 clocks (667 ns) while the bias restarts. If CAL is still high when that settling ends, the calibration starts with the first conversion. A PD pulse shorter than a clock works too, provided that CAL rises within it and stays high for at least four clocks of the settling. The reset test of the `logic` bench starts every register unknown, applies this sequence and finds no unknown output (`logic.unknown_outputs`).
+
+## Calibration
+
+A CAL edge starts 8192 calibration conversions (4.1 ms). They run in the order x2 mode at +Vref/4, x2 mode at -Vref/4, x2 mode at 0, and normal mode at +Vref/2, repeated. In x2 mode D1 is forced to 0. For each conversion the LMS engine compares the estimate, less the offset, with the known input and subtracts 1/128 of the error times the sign of the input. Errors of x2-mode conversions update Wb only, and errors of normal-mode conversions update Wf only. The first zero-input conversion loads the offset, and each later one moves it 1/128 of the way towards its estimate.
+
+CAL_DONE falls at every CAL edge and rises when the last calibration conversion's update has landed, at the end of the first VIN conversion after the calibration. VALID stays low from the CAL edge until the code of that first VIN conversion. A second calibration starts from the coefficients in place.
+
+## Power-down
+
+PD high stops the bias and resets the sequencer, the correction and VALID at once. Wb, Wf, the offset and CAL_DONE are kept, so after PD you can convert without calibrating again. PD during a calibration abandons it and leaves CAL_DONE low. After PD falls, the first conversion starts 16 clocks later, and VALID stays low for the first two conversions of any kind.
 
 ## Transfer function and correction
 
@@ -21,11 +59,11 @@ With voltages in units of Vref = VREFP - VREFN, the stage gives
 
 V(k) = (1 - efg) [(2 + em) V(k-1) - (1 + em) D(k)],  D(k) = +1 above +Vref/4, -1 below -Vref/4, else 0.
 
-The input estimate is
+The calibration DAC supplies ±Vref/4, 0 and Vref/2. The logic evaluates V(k-1) = Wb V(k) + Wf D(k) from V(10) = D11/2 down to V(0), with
 
-Vin = Wf · Σ Wb^(k-1) D(k) for k = 1 to 10, plus Wb^10 · D(11) / 2, less the estimate of the zero calibration input,
+Wb = 1 / [(1 - efg)(2 + em)] and Wf = (1 + em) / (2 + em),
 
-with Wb = 1 / [(1 - efg)(2 + em)] and Wf = (1 + em) / (2 + em), and CODE = 512 (1 + Vin), rounded and clipped to 0 to 1023. The calibration DAC supplies +Vref/4, -Vref/4 and 0 for x2-mode conversions (D1 forced to 0) and +Vref/2 for normal-mode conversions.
+subtracts the offset measured at the zero calibration input, and gives CODE = 512 (1 + V(0)), rounded and clipped to 0 to 1023. It uses one 19 by 22 bit multiplier over the ten clocks after a conversion, in units of 2^-18 Vref, so its rounding moves the code by less than 0.004 LSB.
 
 ## Results
 
