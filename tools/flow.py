@@ -32,7 +32,7 @@ def main(argv=None):
 
     run_make("finish", folders, environment)
 
-    progress("typical power")
+    progress("power at tt, 1.8 V, with dh and dl toggling on half the clocks and pd and cal held low")
     run_power(folders, environment)
 
     figures = collect(folders)

@@ -96,7 +96,7 @@ If you already have the packages, these targets do the parts:
 | `make extracted` | extracts the MDAC core with `signoff extract` and merges each device's fingers into `build/extracted/mdac_merged.spice`, the netlist both configurations simulate | about 10 s |
 | `make sim` | converts the eight DC levels at `CORNER` (default tt) and prints the codes | about 10 CPU-min alone, 12 to 14 on a loaded machine |
 | `make bench BENCH=ota_loop CORNER=ss_hot` | one bench at one corner, while you design | 0.1 to 4 min |
-| `make flow` | runs the kit's stock OpenROAD flow on `rtl/*.sv` (top `adc_logic`, or `FLOW_TOP`) into `build/flow` and prints its slacks, violations, power and area | about 10 CPU-min |
+| `make flow` | runs the kit's stock OpenROAD flow on `rtl/*.sv` (top `adc_logic`, or `FLOW_TOP`) into `build/flow` and prints its slacks, violations, power and area | about 9 CPU-min |
 | `make signoff` | both configurations, `signoff/cyclic_adc.toml` and `signoff/mdac.toml` | most of CI |
 | `make levels` | sixteen other DC levels at tt, outside CI | about 12 CPU-min |
 | `make crossings` | the blocks' shortest benches, the residue transfer and `adc_dc` at seven crossing corners, outside CI; the table lands in `build/crossings/table.md` | about 20 minutes on 8 cores |
