@@ -27,7 +27,7 @@ module adc_model #(
     parameter real CAP_MISMATCH = 0.0,
     parameter real THRESHOLD_HIGH_FIRST = THRESHOLD_HIGH,
     parameter real THRESHOLD_LOW_FIRST = THRESHOLD_LOW,
-    parameter int CAL_CONVERSIONS = 16400,
+    parameter int CAL_CONVERSIONS = 8192,
     parameter int WB_INIT = 1 << 17,
     parameter int WF_INIT = 1 << 17
 ) (
