@@ -1,12 +1,9 @@
 // Model bench: calibration, sine and ramp
 `timescale 1ns/1ps
 
-`ifndef WB_VALUE
-`define WB_VALUE dut.logic_top.wb
-`endif
-`ifndef WF_VALUE
-`define WF_VALUE dut.logic_top.wf
-`endif
+// Coefficients of the LMS engine, in units of 2^-18
+`define WB_VALUE (dut.logic_top.wb / 262144.0)
+`define WF_VALUE (dut.logic_top.wf / 262144.0)
 
 module model_bench #(
     parameter real GAIN_IN_FIRST = 2.0,
@@ -34,7 +31,7 @@ module model_bench #(
     parameter real CAP_MISMATCH = 0.0,
     parameter real THRESHOLD_HIGH_FIRST = THRESHOLD_HIGH,
     parameter real THRESHOLD_LOW_FIRST = THRESHOLD_LOW,
-    parameter int CAL_CONVERSIONS = 16400,
+    parameter int CAL_CONVERSIONS = 8192,
 
     // Coherent sine: SINE_CYCLES periods in SINE_SAMPLES conversions
     parameter int SINE_SAMPLES = 4096,
@@ -42,7 +39,7 @@ module model_bench #(
     parameter real SINE_AMPLITUDE = 0.891251,
 
     // Ramps from -RAMP_SPAN to +RAMP_SPAN in units of Vref
-    parameter int RAMP_BEFORE = 16384,
+    parameter int RAMP_BEFORE = 8192,
     parameter int RAMP_AFTER = 32768,
     parameter real RAMP_SPAN = 1.02,
 
@@ -52,6 +49,9 @@ module model_bench #(
 
     localparam real HALF_PERIOD = 1000.0 / 48.0;
     localparam real PI = 3.14159265358979;
+
+    localparam int LIMIT_CONVERSIONS = 2 * SINE_SAMPLES + RAMP_BEFORE + RAMP_AFTER + CAL_CONVERSIONS
+                                       + 8 * GUARD + 1000;
 
     localparam int IDLE = 0;
     localparam int SINE_BEFORE = 1;
@@ -95,6 +95,19 @@ module model_bench #(
         .clk(clk), .pd(pd), .cal(cal), .vin(vin), .code(code), .valid(valid), .cal_done(cal_done)
     );
 
+    // Stage of the same corner without the mismatch draw, for the x2 gain against the transistors
+    stage_model #(
+        .GAIN_IN_FIRST(GAIN_IN_FIRST), .GAIN_DAC_FIRST(GAIN_DAC_FIRST),
+        .GAIN_IN_LATER(GAIN_IN_LATER), .GAIN_DAC_LATER(GAIN_DAC_LATER),
+        .OFFSET(OFFSET), .OFFSET_FIRST(OFFSET_FIRST), .OFFSET_LATER(OFFSET_LATER),
+        .DAC_OFFSET_FIRST(DAC_OFFSET_FIRST), .DAC_OFFSET_LATER(DAC_OFFSET_LATER),
+        .BOW2_FIRST(BOW2_FIRST), .BOW3_FIRST(BOW3_FIRST), .BOW2_LATER(BOW2_LATER), .BOW3_LATER(BOW3_LATER),
+        .SETTLING(SETTLING), .CAP_MISMATCH(0.0)
+    ) probe (
+        .lclk(1'b0), .vin(0.0), .run(1'b0), .first0(1'b0), .samp0(1'b0), .calmode(1'b0),
+        .selp(1'b0), .seln(1'b0), .selz(1'b0), .selh(1'b0), .dh(), .dl()
+    );
+
     always #(HALF_PERIOD) clk = ~clk;
 
     // Input of the conversion that samples on this clock
@@ -136,7 +149,7 @@ module model_bench #(
         end
     endtask
 
-    // Write the model's residue at each input of the gain file, digit 0
+    // Write the probe stage's x2 residue at each input of the gain file
     task automatic residues();
         int in_file, out_file, first, found;
         real x;
@@ -151,12 +164,19 @@ module model_bench #(
                 found = $fscanf(in_file, "%d %f\n", first, x);
                 if (found == 2)
                     $fdisplay(out_file, "%0d %.12f %.12f", first, x,
-                              dut.stage.residue(x, 0, first != 0, first != 0 ? 0.0 : x));
+                              probe.residue(x, 0, first != 0, first != 0 ? 0.0 : x));
             end
             $fclose(in_file);
             $fclose(out_file);
         end
     endtask
+
+    // Stop a run that hangs, such as a calibration that never completes
+    initial begin
+        #(LIMIT_CONVERSIONS * 24.0 * HALF_PERIOD);
+        $display("model_bench: no end after %0d conversions", LIMIT_CONVERSIONS);
+        $fatal(1);
+    end
 
     initial begin
         if (!$value$plusargs("codes=%s", codes_name)) codes_name = "codes.txt";

@@ -28,7 +28,7 @@ X2_LIMIT = 0.45
 
 CAP_UNIT = 7.75
 CAP_UNITS = 4
-SEARCH_STEPS = 10
+SEARCH_STEPS = 9
 SEARCH_SPAN = 0.064
 
 # Threshold searches: name, selector path, comparator output, sign of the threshold
@@ -53,8 +53,11 @@ def header(corner, mismatch=False):
 
 
 def check_plan():
-    """Conversions of the x2 check: D1 = 0, then x2 wherever the residue allows it."""
-    plan = []
+    """Conversions of the x2 check: D1 = 0, then x2 wherever the residue allows it.
+
+    The first conversion only lets the common mode settle, as in the fit's plan.
+    """
+    plan = [(0.0, [0])]
     for level in CHECK_LEVELS:
         digits = [0]
         value = 2 * level
@@ -347,8 +350,8 @@ def noise_deck(corner):
     """.noise of the stage in the amplify and in the hold configuration, from the schematic.
 
     The amplify output is what CH holds, across CH. The hold output is what C1 and C2 sample,
-    averaged. Noiseless resistors of 1 Gohm and a noiseless servo set the operating point of
-    the floating summing nodes and of the common mode, far below the band.
+    averaged. Noiseless resistors of 1 Gohm and a linear servo set the operating point of the
+    floating summing nodes and of the common mode, far below the band.
     """
     # KLU breaks .noise, so the deck asks for the sparse solver.
     lines = ["* MDAC noise in the amplify and hold configurations"] + header(corner) + [
@@ -367,27 +370,68 @@ def noise_deck(corner):
               "xcmfb outp outn vcm vcmref vcmfb ph1 ph2 vdd 0 cmfb",
               "cop outp 0 70f", "con outn 0 70f",
               "rdp sump vcmi 1g noisy=0", "rdn sumn vcmi 1g noisy=0",
-              "bcm cmerr 0 v=(v(outp)+v(outn))/2-v(vcm)", "rcf cmerr cmflt 1g noisy=0", "ccf cmflt 0 1",
-              "bsv srv 0 v=v(vcmref)+100*v(cmflt)", "rsv srv vcmfb 1g noisy=0",
+              "ecmp cmhalf 0 outp vcm 0.5", "ecmn cmerr cmhalf outn vcm 0.5",
+              "rcf cmerr cmflt 1g noisy=0", "ccf cmflt 0 1",
+              "esv srv vcmref cmflt 0 100", "rsv srv vcmfb 1g noisy=0",
               ".ends noise_stage", "",
               "vsup vdd 0 {vdd}",
               "xamp a_outp a_outn vdd noise_stage amp=1 c2out=1 dacz=1 chtrk=1 ph1=1",
               "xhold h_outp h_outn vdd noise_stage c1out=1 c2out=1 chhold=1 tops=1 ph2=1",
-              "bamp amp_held 0 v=v(a_outp)-v(xamp.xarray.chbp)-v(a_outn)+v(xamp.xarray.chbn)",
-              "bhold hold_sampled 0 v=(v(xhold.xarray.c1bp)+v(xhold.xarray.c2bp)-v(xhold.xarray.c1bn)"
-              "-v(xhold.xarray.c2bn))/2-v(xhold.xarray.topp)+v(xhold.xarray.topn)",
+              "* what CH holds, and the mean of what C1 and C2 sample, by linear probes",
+              "eamp1 amp1 0 a_outp xamp.xarray.chbp 1", "eamp amp_held amp1 xamp.xarray.chbn a_outn 1",
+              "ehold1 hold1 0 xhold.xarray.c1bp xhold.xarray.c1bn 0.5",
+              "ehold2 hold2 hold1 xhold.xarray.c2bp xhold.xarray.c2bn 0.5",
+              "ehold hold_sampled hold2 xhold.xarray.topn xhold.xarray.topp 1",
               "vnin nin 0 dc 0 ac 1", "",
-              ".control", "set num_threads=1"]
-    for name, node in (("amp", "amp_held"), ("hold", "hold_sampled")):
-        lines += [f"noise v({node}) vnin dec 20 {NOISE_START:g} {NOISE_STOP:g} 1",
-                  "let poly = 0", "let total = onoise_total"]
-        lines += [f'echo "{name}_total_v = $&total"']
-        lines += [f"print onoise_total > {name}_contributions.txt"]
+              ".control", "set num_threads=1", "set wr_vecnames"]
+    # VCMI is single-ended, so the bias block's poly resistors show there
+    for name, node, stop in (("amp", "amp_held", NOISE_STOP), ("hold", "hold_sampled", NOISE_STOP),
+                             ("bias", "xamp.vcmi", 1e9)):
+        lines += [f"noise v({node}) vnin dec 20 {NOISE_START:g} {stop:g} 1", f"wrdata noise_{name}.txt all"]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
 
-VALUE = re.compile(r"^\s*([A-Za-z_][\w]*)\s*=\s*(\S+)\s*$")
+POLY = re.compile(r"^onoise_total_r\..*\.r(body|head)$")
+DEVICE = re.compile(r"^onoise_total(_r\.[^ ]*[^_]|\.m\.[^ ]*\.msky130_fd_pr__[np]fet_01v8(_lvt)?)$")
+
+
+def read_noise(path):
+    """Integrated noise vectors of a .noise run, from wrdata with vector names."""
+    lines = Path(path).read_text(errors="replace").splitlines()
+    if len(lines) < 2:
+        raise ValueError(f"{path} holds no noise vectors")
+    names, numbers = lines[0].split()[1::2], lines[1].split()[1::2]
+    if not names or len(names) != len(numbers):
+        raise ValueError(f"{path} does not pair its names with values")
+    try:
+        return {name: float(number) for name, number in zip(names, numbers)}
+    except ValueError:
+        raise ValueError(f"{path} holds a value that is not a number") from None
+
+
+def contributions(values):
+    """Integrated output noise of each device, rms, from a .noise run's 'print all'."""
+    return {name: value for name, value in values.items()
+            if DEVICE.match(name) and not name.endswith(("_thermal", "_1overf"))}
+
+
+def poly_share(values):
+    """Share of the output noise power that the poly resistors give."""
+    total = values.get("onoise_total", 0.0)
+    if not total > 0:
+        raise ValueError("no positive onoise_total")
+    poly = sum(value ** 2 for name, value in values.items() if POLY.match(name))
+    return poly / total ** 2
+
+
+def largest_contributors(values, count):
+    """The devices that give the most output noise, largest first."""
+    found = sorted(contributions(values).items(), key=lambda item: -item[1])
+    return [(name.split(".", 1)[1].removeprefix("m."), value) for name, value in found[:count]]
+
+
+VALUE = re.compile(r"^\s*([A-Za-z_][\w.#]*)\s*=\s*(\S+)\s*$")
 
 
 def read_values(text):

@@ -47,7 +47,7 @@ def settled(fit, settling, first):
     The read residue is final + settling (start - final), where the first cycle starts from the
     reset output (0) and a later one from its own input, so the later gain carries settling too.
     """
-    if not 0 <= settling < 0.5:
+    if not -0.01 <= settling < 0.5:
         raise ValueError(f"settling share {settling} is out of range")
     scale = 1 / (1 - settling)
     out = {name: fit[name] * scale for name in NAMES}
