@@ -41,7 +41,7 @@ module model_bench #(
     // Ramps from -RAMP_SPAN to +RAMP_SPAN in units of Vref
     parameter int RAMP_BEFORE = 8192,
     parameter int RAMP_AFTER = 32768,
-    parameter real RAMP_SPAN = 1.02,
+    parameter real RAMP_SPAN = 1.05,
 
     // Conversions of each phase left out at either end, to cover the code latency
     parameter int GUARD = 8

@@ -23,7 +23,7 @@ SINE_CYCLES = 127
 SINE_AMPLITUDE = 10 ** (-1 / 20)
 RAMP_BEFORE = 8192
 RAMP_AFTER = 32768
-RAMP_SPAN = 1.02
+RAMP_SPAN = 1.05
 GUARD = 8
 MODEL_SEED = 1
 
@@ -88,7 +88,8 @@ def main():
     say(f"noise {noise['input_uv']:.1f} uV rms a cycle at the stage input is an estimate from .noise")
     write_curves(work, corner, results, run, noise)
     for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+        if value is not None:
+            print(f"{name} = {value:.6g}")
 
 
 def say(text):
@@ -308,25 +309,32 @@ def phase_codes(codes, name, count=None):
 
 
 def converted(codes, phase):
-    """SNDR, offset and gain from the sine, DNL and INL from the ramp, of one phase."""
+    """SNDR, offset and gain from the sine, DNL and INL from the ramp, of one phase.
+
+    A ramp that misses an end code leaves DNL and INL unmeasured, and they are not printed.
+    """
     sine = phase_codes(codes, f"sine_{phase}", SINE_SAMPLES)
     ramp = phase_codes(codes, f"ramp_{phase}")
     try:
         fit = spectrum.sine_fit(sine, SINE_CYCLES)
-        linearity = spectrum.histogram_linearity(ramp)
         result = {"sndr_db": spectrum.sndr(sine, SINE_CYCLES),
                   "offset_lsb": spectrum.offset_lsb(fit),
                   "gain_error_pct": spectrum.gain_error_pct(fit, SINE_AMPLITUDE),
-                  "dnl_lsb": abs(spectrum.worst(linearity["dnl"])),
-                  "inl_lsb": abs(spectrum.worst(linearity["inl"])),
-                  "missing_codes": linearity["missing"],
-                  "spectrum_db": spectrum.power_spectrum_dbfs(sine),
-                  "dnl": linearity["dnl"], "inl": linearity["inl"]}
+                  "spectrum_db": spectrum.power_spectrum_dbfs(sine)}
     except ValueError as problem:
         raise SystemExit(f"model: {phase} calibration: {problem}") from None
-    say(f"{phase} calibration: SNDR {result['sndr_db']:.2f} dB, DNL {result['dnl_lsb']:.3f} LSB, "
-        f"INL {result['inl_lsb']:.3f} LSB, offset {result['offset_lsb']:+.3f} LSB, "
-        f"gain {result['gain_error_pct']:+.3f} %, {result['missing_codes']} missing codes")
+    say(f"{phase} calibration: SNDR {result['sndr_db']:.2f} dB, offset {result['offset_lsb']:+.3f} LSB, "
+        f"gain {result['gain_error_pct']:+.3f} %")
+    try:
+        linearity = spectrum.histogram_linearity(ramp)
+    except ValueError as problem:
+        say(f"{phase} calibration: DNL and INL not measured, {problem}")
+        return dict(result, dnl_lsb=None, inl_lsb=None, missing_codes=None, dnl=None, inl=None)
+    result.update({"dnl_lsb": abs(spectrum.worst(linearity["dnl"])),
+                   "inl_lsb": abs(spectrum.worst(linearity["inl"])),
+                   "missing_codes": linearity["missing"], "dnl": linearity["dnl"], "inl": linearity["inl"]})
+    say(f"{phase} calibration: DNL {result['dnl_lsb']:.3f} LSB, INL {result['inl_lsb']:.3f} LSB, "
+        f"{result['missing_codes']} missing codes")
     return result
 
 
@@ -356,14 +364,18 @@ def write_curves(work, corner, results, run, noise):
         "source": "real-number model in Icarus, parameters from block simulations at this corner",
         "sine": {"samples": SINE_SAMPLES, "cycles": SINE_CYCLES, "amplitude_dbfs": -1.0},
         "spectrum_dbfs": {phase: np.round(results[phase]["spectrum_db"], 3).tolist() for phase in results},
-        "dnl_lsb": {phase: np.round(results[phase]["dnl"], 4).tolist() for phase in results},
-        "inl_lsb": {phase: np.round(results[phase]["inl"], 4).tolist() for phase in results},
+        "dnl_lsb": {phase: curve(results[phase]["dnl"]) for phase in results},
+        "inl_lsb": {phase: curve(results[phase]["inl"]) for phase in results},
         "calibration": {"conversion": trace[:, 0].astype(int).tolist(),
                         "wb": trace[:, 1].tolist(), "wf": trace[:, 2].tolist()},
         "noise_estimate_from_dot_noise_uv": round(noise["input_uv"], 2),
     }
     (work / "model_curves.json").write_text(json.dumps(curves))
     say(f"curves in {work / 'model_curves.json'}")
+
+
+def curve(values):
+    return None if values is None else np.round(values, 4).tolist()
 
 
 def cpu_seconds():
