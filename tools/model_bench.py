@@ -137,7 +137,7 @@ def transfer_parameters(work, corner):
     ngspice(work, deck, "transfer")
     readings = model_decks.mdac_readings(model_decks.read_waves(work / "transfer.txt", WAVES), conversions)
 
-    # The last conversion's last clock amplifies three times as long
+    # The last conversion's last clock amplifies two clock periods longer
     last = readings[-1]
     share = transfer_fit.settling_share(last["residues"][-2], last["captured"][-1], last["late"])
 
