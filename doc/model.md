@@ -69,3 +69,28 @@ SNDR, offset and gain error come from the sine, and DNL and INL from the ramp's 
 | `cpu_s`, `wall_s` | CPU time of the bench and its simulators, and wall time |
 
 The bench also leaves `model_curves.json` in `$SIGNOFF_DIR` for plots. It holds `spectrum_dbfs` (one-sided power spectrum of the sine in dB of full scale, bins 0 to 2048), `dnl_lsb` and `inl_lsb` (codes 1 to 1022 and transitions 1 to 1023), each with a `before` and an `after` list, `calibration` (`conversion`, `wb` and `wf` at every eighth calibration conversion) and `noise_estimate_from_dot_noise_uv`. A list is `null` where its figure was not measured.
+
+## Results
+
+These figures come from the model, with its parameters from the merged extraction of the MDAC and the schematics of the other blocks, each corner run once with `signoff sim signoff/cyclic_adc.toml model --corner C --samples 0 --out build/sim-model-C` on commit e973b12 (three runs at a time on a machine shared with other jobs). The noise figures are estimates from `.noise`.
+
+| Figure | tt | ss_hot | ss_cold | ff_cold | Limit |
+|---|---|---|---|---|---|
+| SNDR after calibration (dB) | 59.37 | 59.29 | 59.74 | 59.51 | at least 55 |
+| x2 gain, model against transistors (%) | 0.0029 | 0.0079 | 0.0011 | 0.0095 | at most 0.05 |
+| DNL after calibration (LSB) | 0.41 | 0.34 | 0.38 | 0.38 | at most 0.7, stretch |
+| INL after calibration (LSB) | 0.30 | 0.37 | 0.34 | 0.40 | at most 1, stretch |
+| offset after calibration (LSB) | +0.020 | +0.008 | +0.020 | +0.020 | |
+| gain error after calibration (%) | +0.011 | +0.015 | +0.014 | +0.019 | |
+| SNDR before calibration (dB) | 57.82 | 57.75 | 58.10 | 57.82 | |
+| DNL before calibration (LSB) | 0.61 | 0.61 | 0.74 | 0.74 | |
+| INL before calibration (LSB) | 1.25 | 1.22 | 1.22 | 1.14 | |
+| offset before calibration (LSB) | +0.076 | +0.090 | +0.090 | +0.081 | |
+| gain error before calibration (%) | -0.031 | -0.044 | -0.040 | -0.012 | |
+| noise at the stage input, estimate (uV rms) | 294 | 307 | 235 | 272 | |
+| Wb, Wf after calibration | 0.50150, 0.49964 | 0.50143, 0.49974 | 0.50146, 0.49969 | 0.50156, 0.49955 | |
+| CPU time (s) | 199 | 192 | 201 | 257 | |
+
+The ramp after calibration gives 32 conversions a code, and the stage noise moves each code's count, so part of the DNL figure is the spread of the histogram itself.
+
+The planted fault `tests/faults/caldac_segment_finger.patch` leaves one of the ten fingers out of segment 5 of the calibration string. On a patched copy at tt the bench found the +-Vref/4 levels at 0.2603 Vref and Vref/2 at 0.5068 Vref. The calibration settled on Wb = 0.48897 and Wf = 0.4938, and the SNDR fell to 43.50 dB, so the `sndr` row failed. The calibrated codes then reach only about 17 to 1007, and DNL and INL were not measured.
