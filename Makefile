@@ -55,9 +55,9 @@ pending:
 
 check: test signoff pending
 
-# Redraw the datasheet plots from the last whole sign-off run at tt
+# Redraw the datasheet plots from the last whole sign-off run at tt (needs matplotlib)
 plots:
-	$(PYTHON) tools/plots.py build/signoff/cyclic_adc/spec/adc_dc/tt
+	$(PYTHON) tools/plots.py build/signoff/cyclic_adc/spec/adc_dc/tt build/signoff/cyclic_adc/spec/model/tt
 
 clean:
 	rm -rf build

@@ -101,7 +101,7 @@ If you already have the packages, these targets do the parts:
 | `make crossings` | the blocks' shortest benches, the residue transfer and `adc_dc` at seven crossing corners, outside CI; the table lands in `build/crossings/table.md` | about 20 minutes on 8 cores |
 | `make plots`, `make layout-picture` | redraw the datasheet's plots from the last sign-off run, and the layout picture from the GDS | seconds |
 
-`make plots` needs matplotlib (`python3 -m pip install matplotlib`). The converter's configuration simulates the merged extraction of the MDAC in every bench that instantiates it (`mdac_settling`, `residue_transfer`, `comparator_circuit`, `adc_dc`), so run `make extracted` before you run those benches.
+The converter's configuration simulates the merged extraction of the MDAC in every bench that instantiates it (`mdac_settling`, `residue_transfer`, `comparator_circuit`, `adc_dc`), so run `make extracted` before you run those benches.
 
 ## Layout of the project
 
