@@ -3,7 +3,7 @@
 export FLOW_DESIGN_DIR := $(patsubst %/,%,$(dir $(abspath $(lastword $(MAKEFILE_LIST)))))
 
 # Design
-# FLOW_TOP picks another top while the logic is being written; the product top is adc_logic.
+# FLOW_TOP picks another top for a run by hand; the bench builds adc_logic.
 export DESIGN_NAME = $(or $(FLOW_TOP),adc_logic)
 export DESIGN_NICKNAME = logic
 export PLATFORM = sky130hd
