@@ -2,7 +2,7 @@
 
 This is a 10-bit cyclic (algorithmic) ADC for the SKY130 process, built for a data-acquisition chip family. It converts a 2 Vpp differential input at 2 MS/s from a 24 MHz clock. One fully differential 1.5-bit MDAC is reused for every bit. The stage samples the input once and then cycles its own residue ten times, so a conversion takes twelve clocks. The stage's finite-gain error and capacitor mismatch are removed digitally with two coefficients, Wb and Wf. A foreground calibration measures them by cycling the same stage in x2 mode (Wb) and in normal mode (Wf) on levels from an on-chip resistor-string DAC. This is the technique of "Self-calibration method for pipeline AD converters" (foreground self-calibration applying cyclic operation), 28th Silicon Analog RF Workshop, 2012.
 
-Every analog block is hand-written SPICE at transistor level on the kit's devices. The sequencer is synthesisable SystemVerilog and runs inside ngspice through d_cosim with Icarus Verilog.
+Every analog block is hand-written SPICE at transistor level on the kit's devices. The logic (sequencer, LMS calibration engine and digital correction) is synthesisable SystemVerilog. It runs inside ngspice through d_cosim with Icarus Verilog in the whole-circuit bench, around a real-number model of the stage in the model, logic and LMS benches, and through the kit's stock OpenROAD flow. The model takes its parameters from block simulations at each corner and gives the spectrum, DNL, INL and calibration records that are too long for a transistor run.
 
 ## Block diagram
 
@@ -13,7 +13,8 @@ Every analog block is hand-written SPICE at transistor level on the kit's device
                  ±Vref/4, 0, Vref/2 └─ thresholds ±Vref/4 ──► two StrongARM comparators ◄┘
  bias (beta multiplier) ─► OTA current, VCMI                     │ qh, ql
  CLK ─► clockgen ─► φ1, φ2, φ1e, φ2e, lclk ─► switch decode ◄─────┤
- PD, CAL ─► sequencer (Icarus, d_cosim) ─► mode bits, digits D1..D11, VALID, CAL_DONE
+ PD, CAL ─► logic: sequencer ─► digits D1..D11 ─► correction (Wb, Wf, offset) ─► CODE[9:0], VALID
+                    LMS engine ─► Wb, Wf, offset, CAL_DONE
 ```
 
 ## Ports
@@ -23,13 +24,14 @@ Every analog block is hand-written SPICE at transistor level on the kit's device
 | VINP, VINN | input | 2 Vpp differential full scale about VCM = (VREFP + VREFN)/2 |
 | VREFP, VREFN | input | 1.4 V and 0.4 V, so Vref = 1.0 V differential |
 | CLK | input | 24 MHz, 50 % duty |
-| PD | input | power-down when high; resets the sequencer and VALID, keeps the coefficients; the first conversion starts 16 clocks after PD falls, once the bias has restarted |
-| CAL | input | a rising edge starts the foreground calibration at the next conversion; CAL held high through PD and its 16 clocks of settling starts it with the first conversion; PD and CAL high together clear CAL_DONE |
-| VALID | output | one logic-clock strobe with each new conversion of VIN; low for two conversions after PD falls and from a CAL edge until the first VIN conversion after the calibration |
-| CAL_DONE | output | cleared by every CAL edge, set when that calibration completes |
+| PD | input | power-down when high; resets the sequencer, the correction and VALID, and keeps the coefficients and CAL_DONE; the first conversion starts 16 clocks after PD falls, once the bias has restarted |
+| CAL | input | a rising edge starts the foreground calibration; CAL high during PD or its 16 clocks of settling clears Wb, Wf, the offset and CAL_DONE, and starts the calibration with the first conversion |
+| CODE[9:0] | output | corrected code, offset binary, 1 LSB = 1.953 mV |
+| VALID | output | one-clock strobe with each new code; low for two conversions after PD and from a CAL edge until the first VIN conversion after the calibration |
+| CAL_DONE | output | cleared by every CAL edge, set when that calibration's last update has landed |
 | VDD, VSS | supply | 1.71 to 1.89 V for analog and logic |
 
-The top netlist is `spice/adc.spice` (subcircuit `adc`). Its sequencer presents the eleven digits of each conversion as a 22-bit word; the digital correction that turns them into CODE[9:0] runs in Python for now (`tools/correction.py`), because the correction and LMS logic are not built yet.
+The top netlist is `spice/adc.spice` (subcircuit `adc`), and the logic's top is `adc_logic` in `rtl/adc_logic.sv`. After the supply comes up, start CLK and hold PD high for at least four clocks with CAL high during them. The datasheet, `doc/datasheet.md`, gives the power-up sequence, the calibration and the timing.
 
 ## Results
 
@@ -75,7 +77,7 @@ The project adds its own rows. All are met except `x2_gain_agreement`.
 
 ## Tools
 
-You need the sign-off command `signoff` on your PATH. It is the project's sign-off, and the project does not contain it. Only a last line of `SIGNOFF PASS` from `signoff run` is a sign-off. `SIGNOFF OPEN` means that everything that failed is on the pending list in `signoff/pending`, and the current state is OPEN. You also need ngspice with d_cosim and Icarus Verilog (`ivlng`), Icarus Verilog, Yosys with read_slang, OpenSTA (`sta`), Magic, netgen, KLayout and the SKY130 PDK under `$PDK_ROOT`, as on the project's machine image. The Python packages that the project imports (pytest, numpy, gdstk) are pinned in `requirements.txt`.
+You need the sign-off command `signoff` on your PATH. It is the project's sign-off, and the project does not contain it. Only a last line of `SIGNOFF PASS` from `signoff run` is a sign-off. `SIGNOFF OPEN` means that everything that failed is on the pending list in `signoff/pending`, and the current state is OPEN. You also need ngspice with d_cosim and Icarus Verilog (`ivlng`), Icarus Verilog, Yosys with read_slang, OpenSTA (`sta`), Magic, netgen, KLayout and the SKY130 PDK under `$PDK_ROOT`, as on the project's machine image. The Python packages that the project imports (pytest, numpy, gdstk, matplotlib) are pinned in `requirements.txt`.
 
 ## Use
 
@@ -109,11 +111,13 @@ The converter's configuration simulates the merged extraction of the MDAC in eve
 | Folder | Contents |
 |---|---|
 | `spice/` | one block a file: `ota`, `cmfb`, `mdac`, `comparator`, `comparators` (the pair with its selectors), `caldac`, `bias`, `clockgen`, `decode`, and the top `adc` |
-| `rtl/` | `sequencer.sv` |
+| `rtl/` | the logic: `adc_logic.sv` (top), `sequencer.sv`, `correction.sv`, `lms.sv` |
+| `tb/` | the logic's self-checking bench, its reset test and the LMS bench, around the model |
+| `model/` | the real-number model of the stage, comparators and calibration DAC, and the model bench's top |
 | `flow/` | the OpenROAD flow's design files for the logic: `config.mk`, `constraint.sdc` and the flow's Tcl hooks, run by `tools/flow.py` |
 | `layout/` | `mdac.py` and `bias.py`, the gdstk scripts of the MDAC core and the bias block, `picture.py`, and `extract.toml`, the configuration that `make extracted` hands to `signoff extract` |
 | `benches/` | ngspice decks, one a bench; `residue_transfer.sp` is written by `tools/transfer_deck.py` |
-| `tools/` | `adc_dc.py` (the whole-converter bench), `crossings.py`, `merge_fingers.py`, `results_table.py`, the correction, the switch schedule, gm/ID and delay tables, the logic power estimate |
+| `tools/` | the command benches `adc_dc.py` (whole converter), `model_bench.py`, `logic_bench.py`, `lms_bench.py` and `flow.py`; the spectrum and transfer-fit measurements, `crossings.py`, `merge_fingers.py`, `results_table.py`, `plots.py`, the Python reference of the correction, the switch schedule, gm/ID and delay tables, the logic power estimate |
 | `tests/` | pytest tests, and the planted faults in `tests/faults/` |
 | `signoff/` | the two configurations, the locked limits and the pending list |
-| `doc/` | the datasheet, the design review and one note per design failure in `doc/failures/` |
+| `doc/` | the datasheet, the logic and model guides, the design review and one note per design failure in `doc/failures/` |
