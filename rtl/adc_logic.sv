@@ -34,7 +34,9 @@ module adc_logic #(
     logic done;
     logic [2:0] done_kind;
     logic accept;
-    logic [21:0] digits;
+    logic [1:0] digit;
+    logic digit_stored;
+    logic digit_first;
     logic ready;
     logic [2:0] ready_kind;
     logic signed [22:0] estimate;
@@ -49,11 +51,12 @@ module adc_logic #(
     ) sequencer (
         .lclk, .pd, .cal, .dh, .dl,
         .run, .first0, .samp0, .samp11, .rst, .calmode, .selp, .seln, .selz, .selh,
-        .reset, .clear, .cal_start, .done, .done_kind, .accept, .digits, .cal_done
+        .reset, .clear, .cal_start, .done, .done_kind, .accept, .digit, .digit_stored, .digit_first, .cal_done
     );
 
     correction correction (
-        .lclk, .reset, .cal_start, .done, .done_kind, .accept, .digits, .wb, .wf, .offset,
+        .lclk, .reset, .cal_start, .digit, .digit_stored, .digit_first, .done, .done_kind, .accept,
+        .wb, .wf, .offset,
         .ready, .ready_kind, .estimate, .code, .valid
     );
 

@@ -5,10 +5,12 @@ module correction (
     input  logic lclk,
     input  logic reset,
     input  logic cal_start,
+    input  logic [1:0] digit,
+    input  logic digit_stored,
+    input  logic digit_first,
     input  logic done,
     input  logic [2:0] done_kind,
     input  logic accept,
-    input  logic [21:0] digits,
     input  logic [17:0] wb,
     input  logic [17:0] wf,
     input  logic signed [21:0] offset,
@@ -19,90 +21,96 @@ module correction (
     output logic valid
 );
 
-    // Values are signed fixed point in units of 2^-18 of Vref, residues within +-8
-    localparam logic signed [21:0] V_MAX = 22'sh1FFFFF;
-    localparam logic signed [21:0] V_MIN = -22'sh200000;
-    localparam logic signed [21:0] HALF = 22'sd131072;
+    // The weight and the sum carry six guard bits below 2^-18 of Vref
+    // The weight is rounded in each of nine products, and with fewer guard bits its error would
+    // reach the code by more than the final rounding does.
+    localparam int GUARD = 6;
+    localparam int FRACTION = 18 + GUARD;
+    localparam logic signed [FRACTION+4:0] ONE = 1 <<< FRACTION;
+    localparam logic signed [23:0] V_MAX = 24'sh1FFFFF;
+    localparam logic signed [23:0] V_MIN = -24'sh200000;
 
+    // The multiplier takes the sum without its last four bits, as wide as the weight
+    // The sum starts half of those bits high, so that dropping them rounds it.
+    localparam int DROP = 4;
+    localparam logic signed [FRACTION+4:0] DROP_HALF = 1 <<< (DROP - 1);
+    localparam int SUM_FRACTION = 18 + FRACTION - DROP;
+
+    logic [FRACTION-1:0] weight;
+    logic signed [FRACTION+4:0] sum;
+    logic signed [FRACTION:0] factor;
+    logic [17:0] coefficient;
+    logic signed [FRACTION+19:0] product;
+    logic [FRACTION-1:0] weight_next;
+    logic signed [FRACTION+19:0] last_term;
+    logic signed [FRACTION+19:0] total;
+    logic signed [23:0] rounded_total;
     logic signed [21:0] value;
-    logic signed [21:0] start_value;
-    logic signed [21:0] horner_in;
-    logic [1:0] horner_digit;
-    logic signed [40:0] product;
-    logic signed [23:0] horner_sum;
-    logic signed [21:0] horner_out;
-    logic [17:0] pending;
-    logic [3:0] count;
-    logic busy;
     logic kept;
-    logic [2:0] kind;
     logic signed [22:0] shifted;
     logic signed [13:0] rounded;
 
-    // Start from D11/2
+    // Share the one multiplier between Wb^(k-1) Wb on each digit and Wf times the sum at the end
+    assign factor = done ? sum[FRACTION+4:DROP] : $signed({1'b0, weight});
+    assign coefficient = done ? wf : wb;
+    assign product = factor * $signed({1'b0, coefficient});
+    assign weight_next = FRACTION'((product + (1 <<< 17)) >>> 18);
+
+    // Add D11 Wb^10 / 2 to Wf times the sum, round to 2^-18 and keep within the residue range
     always_comb begin
-        case (digits[1:0])
-            2'b11: start_value = HALF;
-            2'b00: start_value = -HALF;
-            default: start_value = '0;
+        case (digit)
+            2'b11: last_term = $signed({7'b0, weight, 13'b0});
+            2'b00: last_term = -$signed({7'b0, weight, 13'b0});
+            default: last_term = '0;
         endcase
+        total = product + last_term + (1 <<< (SUM_FRACTION - 19));
+        rounded_total = 24'(total >>> (SUM_FRACTION - 18));
+        if (rounded_total > V_MAX) value = V_MAX[21:0];
+        else if (rounded_total < V_MIN) value = V_MIN[21:0];
+        else value = rounded_total[21:0];
     end
 
-    // Take one Horner step, V(k-1) = Wb V(k) + Wf D(k), on the one multiplier
-    assign horner_in = done ? start_value : value;
-    assign horner_digit = done ? digits[3:2] : pending[1:0];
-    assign product = $signed({1'b0, wb}) * horner_in;
-
-    always_comb begin
-        horner_sum = 24'(product >>> 18) + 24'(product[17]);
-        case (horner_digit)
-            2'b11: horner_sum = horner_sum + $signed({6'b0, wf});
-            2'b00: horner_sum = horner_sum - $signed({6'b0, wf});
-            default: ;
-        endcase
-        if (horner_sum > V_MAX) horner_out = V_MAX;
-        else if (horner_sum < V_MIN) horner_out = V_MIN;
-        else horner_out = horner_sum[21:0];
-    end
-
-    // Run D10 down to D1 over ten clocks, then remove the offset
-    // A calibration request drops the code in progress, so that VALID stays low from the request.
+    // Accumulate D(k) Wb^(k-1) as each of D1 to D10 is stored
     always_ff @(posedge lclk or posedge reset) begin
         if (reset) begin
-            value <= '0;
-            pending <= '0;
-            count <= '0;
-            busy <= 1'b0;
+            weight <= '0;
+            sum <= '0;
+        end else if (digit_stored && digit_first) begin
+            weight <= {wb, {GUARD{1'b0}}};
+            case (digit)
+                2'b11: sum <= ONE + DROP_HALF;
+                2'b00: sum <= -ONE + DROP_HALF;
+                default: sum <= DROP_HALF;
+            endcase
+        end else if (digit_stored) begin
+            weight <= weight_next;
+            case (digit)
+                2'b11: sum <= sum + $signed({5'b0, weight});
+                2'b00: sum <= sum - $signed({5'b0, weight});
+                default: ;
+            endcase
+        end
+    end
+
+    // Finish the estimate on the clock after D11 and remove the offset
+    always_ff @(posedge lclk or posedge reset) begin
+        if (reset) begin
             kept <= 1'b0;
-            kind <= '0;
             ready <= 1'b0;
             ready_kind <= '0;
             estimate <= '0;
         end else begin
-            ready <= 1'b0;
+            ready <= done;
             if (done) begin
-                value <= horner_out;
-                pending <= digits[21:4];
-                count <= 4'd1;
-                busy <= 1'b1;
                 kept <= accept;
-                kind <= done_kind;
-            end else if (busy && count != 4'd10) begin
-                value <= horner_out;
-                pending <= pending >> 2;
-                count <= count + 4'd1;
-                if (cal_start) kept <= 1'b0;
-            end else if (busy) begin
-                if (cal_start) kept <= 1'b0;
+                ready_kind <= done_kind;
                 estimate <= value - offset;
-                ready <= 1'b1;
-                ready_kind <= kind;
-                busy <= 1'b0;
             end
         end
     end
 
     // Round 512 (1 + Vin) and clip it to the code range
+    // A calibration request in the clock before drops the code, so that VALID stays low from it.
     assign shifted = (estimate + 23'sd256) >>> 9;
     assign rounded = 14'(shifted) + 14'sd512;
 

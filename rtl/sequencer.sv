@@ -27,7 +27,9 @@ module sequencer #(
     output logic done,
     output logic [2:0] done_kind,
     output logic accept,
-    output logic [21:0] digits,
+    output logic [1:0] digit,
+    output logic digit_stored,
+    output logic digit_first,
     output logic cal_done
 );
 
@@ -59,7 +61,6 @@ module sequencer #(
     logic closing;
     logic x2_now;
     logic cal_finish;
-    logic [19:0] shift;
 
     // Hold the reset for PD_SETTLE clocks after PD falls
     // The bias restarts from zero after PD, and at ss, -40 C with the resistors low it takes
@@ -106,12 +107,12 @@ module sequencer #(
     assign cal_finish = index == 4'd10 && kind != KIND_VIN && cal_left == 0 && !cal_edge;
 
     // Set CAL_DONE once the last calibration conversion has updated the coefficients
-    // The LMS engine applies a conversion's update at the end of the next conversion, so the flag
-    // waits for the first VIN conversion after the calibration to end.
+    // The LMS engine applies a conversion's update two clocks after its last digit, on the clock
+    // that stores the next conversion's first digit.
     always_ff @(posedge lclk) begin
         if (reset && clear_sync[1]) cal_done <= 1'b0;
         else if (cal_edge) cal_done <= 1'b0;
-        else if (!reset && closing && index == 4'd10) cal_done <= 1'b1;
+        else if (!reset && closing && index == 4'd0) cal_done <= 1'b1;
     end
 
     // Step the conversion
@@ -124,8 +125,9 @@ module sequencer #(
             holdoff <= HOLDOFF_BITS'(PD_HOLDOFF);
             keep <= 1'b0;
             closing <= 1'b0;
-            shift <= '0;
-            digits <= '0;
+            digit <= 2'b01;
+            digit_stored <= 1'b0;
+            digit_first <= 1'b0;
             done <= 1'b0;
             done_kind <= KIND_VIN;
             accept <= 1'b0;
@@ -134,12 +136,13 @@ module sequencer #(
             done <= 1'b0;
 
             // Store the digit decided in this clock's phase 2; x2 mode forces D1 to 0
-            if (index == 4'd0 && x2_now) shift <= {shift[17:0], 2'b01};
-            else if (index <= 4'd9) shift <= {shift[17:0], dh, dl};
+            if (index == 4'd0 && x2_now) digit <= 2'b01;
+            else if (index <= 4'd10) digit <= {dh, dl};
+            digit_stored <= index <= 4'd9;
+            digit_first <= index == 4'd0;
 
             // Close the conversion after its eleventh digit, and choose the next
             if (index == 4'd10) begin
-                digits <= {shift, dh, dl};
                 done <= 1'b1;
                 done_kind <= kind;
                 accept <= keep && kind == KIND_VIN && !cal_edge;

@@ -17,6 +17,8 @@ module logic_tb;
     localparam int WF_INIT = 1 << 17;
     localparam real CODE_TOLERANCE = 1.5;
     localparam int MAX_CONVERSIONS = 4096;
+    localparam int LATENCY = 2;
+    localparam real ROUNDING_BOUND = 0.95;
 
     logic clk = 1'b0;
     logic pd = 1'b1;
@@ -32,6 +34,8 @@ module logic_tb;
     int checked_inputs = 0;
     real worst_reference = 0.0;
     real worst_input = 0.0;
+    real worst_rounding = 0.0;
+    int checked_estimates = 0;
 
     adc_model #(
         .GAIN_IN_FIRST((1.0 - EFG) * (2.0 + EM)), .GAIN_DAC_FIRST((1.0 - EFG) * (1.0 + EM)),
@@ -69,7 +73,7 @@ module logic_tb;
     int last_pd_fall = -1000;
     int pd_conversions = 0;
     int cal_conversions_seen = 0;
-    int last_cal_sample = -1000;
+    int last_cal_end = -1000;
     bit calibrating = 1'b0;
     bit expect_done = 1'b0;
     int expected_valid[$];
@@ -86,10 +90,7 @@ module logic_tb;
             ended = started;
             started++;
             pd_conversions++;
-            if (dut.calmode) begin
-                cal_conversions_seen++;
-                last_cal_sample = clock;
-            end
+            if (dut.calmode) cal_conversions_seen++;
         end
     end
 
@@ -110,10 +111,11 @@ module logic_tb;
         end
     end
 
-    // Decide whether a finished conversion must give VALID twelve clocks later
+    // Decide whether a finished conversion must give VALID LATENCY clocks later
     function automatic void note_end(int index);
         int slot;
         slot = index % MAX_CONVERSIONS;
+        if (calibration[slot]) last_cal_end = clock;
         if (!calibration[slot]
             && sampled_at[slot] > last_cal_edge + 3
             && sampled_at[slot] > last_pd_fall + PD_SETTLE
@@ -148,7 +150,20 @@ module logic_tb;
         return x < 0.0 ? -x : x;
     endfunction
 
-    // Check every VALID against the conversion that ended twelve clocks before
+    // Check each estimate against the reference, in units of 2^-18, on the clock after the conversion
+    always @(negedge clk) begin : check_estimate
+        real difference;
+        if (!pd && dut.logic_top.ready === 1'b1 && ended > 0 && ended_at[(ended - 1) % MAX_CONVERSIONS] == clock - 1) begin
+            difference = $signed(dut.logic_top.estimate) - estimate(ended - 1) * 262144.0;
+            checked_estimates++;
+            if (magnitude(difference) > worst_rounding) worst_rounding = magnitude(difference);
+            if (magnitude(difference) > ROUNDING_BOUND)
+                fail($sformatf("estimate %0d is %.3f x 2^-18 from the reference of conversion %0d",
+                               $signed(dut.logic_top.estimate), difference, ended - 1));
+        end
+    end
+
+    // Check every VALID against the conversion that ended LATENCY clocks before
     always @(negedge clk) begin : check_valid
         int index;
         real ideal;
@@ -158,9 +173,9 @@ module logic_tb;
         if (valid === 1'b1) begin
             index = -1;
             for (int i = ended - 1; i >= 0 && i >= ended - 4; i--)
-                if (ended_at[i % MAX_CONVERSIONS] == clock - 12) index = i;
+                if (ended_at[i % MAX_CONVERSIONS] == clock - LATENCY) index = i;
             if (index < 0) begin
-                fail("VALID with no conversion ending twelve clocks before");
+                fail($sformatf("VALID with no conversion ending %0d clocks before", LATENCY));
             end else if ((expected_valid.size() == 0 || expected_valid[0] != index)
                          && !(clock <= last_cal_edge + 3 && !calibration[index % MAX_CONVERSIONS])) begin
                 fail($sformatf("VALID for conversion %0d, which must not give one", index));
@@ -183,7 +198,7 @@ module logic_tb;
                 end
             end
         end
-        while (expected_valid.size() > 0 && ended_at[expected_valid[0] % MAX_CONVERSIONS] < clock - 12) begin
+        while (expected_valid.size() > 0 && ended_at[expected_valid[0] % MAX_CONVERSIONS] < clock - LATENCY) begin
             fail($sformatf("no VALID for conversion %0d of input %.4f", expected_valid[0],
                            sampled_vin[expected_valid[0] % MAX_CONVERSIONS]));
             void'(expected_valid.pop_front());
@@ -207,8 +222,9 @@ module logic_tb;
                 fail("CAL_DONE rose with no calibration completing");
             else if (cal_conversions_seen != CAL_CONVERSIONS)
                 fail($sformatf("CAL_DONE rose after %0d calibration conversions", cal_conversions_seen));
-            else if (clock - last_cal_sample != 23)
-                fail($sformatf("CAL_DONE rose %0d clocks after the last calibration sample", clock - last_cal_sample));
+            else if (clock - last_cal_end != LATENCY)
+                fail($sformatf("CAL_DONE rose %0d clocks after the last calibration conversion ended",
+                               clock - last_cal_end));
             expect_done = 1'b0;
             calibrating = 1'b0;
         end
@@ -228,7 +244,7 @@ module logic_tb;
     // synchroniser's three clocks of a request
     function automatic void drop_expected(int after);
         while (expected_valid.size() > 0
-               && ended_at[expected_valid[expected_valid.size() - 1] % MAX_CONVERSIONS] + 12 >= after)
+               && ended_at[expected_valid[expected_valid.size() - 1] % MAX_CONVERSIONS] + LATENCY >= after)
             void'(expected_valid.pop_back());
     endfunction
 
@@ -408,7 +424,10 @@ module logic_tb;
         wait_clocks(30);
         $display("logic: %0d codes checked against the reference (worst %.3f LSB), %0d against the input (worst %.3f LSB)",
                  checked_codes, worst_reference, checked_inputs, worst_input);
+        $display("logic: %0d estimates checked against the reference, worst rounding %.3f x 2^-18",
+                 checked_estimates, worst_rounding);
         if (checked_codes < 500) fail($sformatf("only %0d codes checked", checked_codes));
+        if (checked_estimates < 10000) fail($sformatf("only %0d estimates checked", checked_estimates));
         $display("failures = %0d", failures);
         $finish;
     end

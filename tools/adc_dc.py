@@ -47,9 +47,9 @@ CAL_KINDS = (("x2_pos", 0.25), ("x2_neg", -0.25), ("x2_zero", 0.0), ("half", 0.5
 # sequencer's 16 clocks of settling after PD have passed
 FIRST_SAMPLE_CLOCK = 17
 
-# The correction runs its ten Horner steps in the next conversion, so a code comes out twelve
-# clocks after its last digit
-CODE_LATENCY = 12
+# The correction sums the digits as they are stored and finishes in the clock after the last one,
+# so a code comes out two clocks after its last digit
+CODE_LATENCY = 2
 
 LOGIC_OUTPUTS = ("run_d", "first0_d", "samp0_d", "samp11_d", "rst_d", "calmode_d",
                  "selp_d", "seln_d", "selz_d", "selh_d", "valid_d", "caldone_d")
