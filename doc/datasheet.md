@@ -6,7 +6,7 @@ Every analog block is transistor-level SPICE on the kit's devices. The MDAC core
 
 ## Operation
 
-You supply VDD, VREFP and VREFN, a 24 MHz clock and the differential input. After the power-up sequence below, the converter calibrates and then converts continuously. Each conversion takes twelve clocks. The code of a conversion appears on CODE with a one-clock VALID strobe twelve clocks after its last digit, 23 clocks after the input was sampled.
+You supply VDD, VREFP and VREFN, a 24 MHz clock and the differential input. After the power-up sequence below, the converter calibrates and then converts continuously. Each conversion takes twelve clocks. The code of a conversion appears on CODE with a one-clock VALID strobe two clocks after its last digit, 13 clocks after the input was sampled.
 
 Clock high is the amplify phase φ1 and clock low the hold and sample phase φ2. A clock generator makes non-overlapping φ1 and φ2 (0.54 to 0.96 ns apart), early phases φ1e and φ2e that fall 0.18 to 0.43 ns ahead of them, and a logic clock that rises 6.7 ns (ff_cold) to 11.3 ns (ss_cold) into φ2. The comparators strobe about 5.5 ns into φ2 (4.2 ns at ff_cold, 8.1 ns at ss_cold), once C1 has rejoined the output and the residue has settled, and they decide 2.2 to 3.6 ns before the logic clock stores the digit (`dac_timing.decision_lead_ns` in the CI run of commit d11e16e). The edge times come from one `signoff sim` run a corner of `dac_timing` and `comparator_circuit` on 2026-12-21, with the MDAC still from its schematic.
 
@@ -47,7 +47,7 @@ CAL seen during PD clears CAL_DONE, Wb, Wf and the offset. After PD falls, the s
 
 A CAL edge starts 8192 calibration conversions (4.1 ms). They run in the order x2 mode at +Vref/4, x2 mode at -Vref/4, x2 mode at 0, and normal mode at +Vref/2, repeated. In x2 mode D1 is forced to 0. For each conversion the LMS engine compares the estimate, less the offset, with the known input and subtracts 1/128 of the error times the sign of the input. Errors of x2-mode conversions update Wb only, and errors of normal-mode conversions update Wf only. The first zero-input conversion loads the offset, and each later one moves it 1/128 of the way towards its estimate.
 
-CAL_DONE falls at every CAL edge and rises when the last calibration conversion's update has landed, at the end of the first VIN conversion after the calibration. VALID stays low from the CAL edge until the code of that first VIN conversion. A second calibration starts from the coefficients in place.
+CAL_DONE falls at every CAL edge and rises when the last calibration conversion's update has landed, two clocks after that conversion's last digit. VALID stays low from the CAL edge until the code of that first VIN conversion. A second calibration starts from the coefficients in place.
 
 ## Power-down
 

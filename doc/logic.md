@@ -30,15 +30,23 @@ PD resets the sequencer and the correction at once. CAL seen for three clocks du
 
 ## Conversion and code timing
 
-A conversion takes twelve clocks. The correction runs on the twelve clocks of the next conversion, so the code of a conversion appears with VALID 12 clocks after its last digit, which is 23 clocks after its sample. It evaluates V(k-1) = Wb V(k) + Wf D(k) from V(10) = D11/2 down to V(0) with one 19 by 22 bit multiplier, subtracts the offset, and gives CODE = 512 (1 + Vin) rounded and clipped to 0 to 1023. Values are carried in units of 2^-18 Vref, so rounding in the datapath and the offset register together move the code by less than 0.004 LSB.
+A conversion takes twelve clocks. The correction works while the digits arrive, so the code of a conversion appears with VALID two clocks after its last digit, which is 13 clocks after its sample. It evaluates Vin = Wf (D1 + Wb D2 + Wb^2 D3 + ... + Wb^9 D10) + Wb^10 D11 / 2 on one 25 by 19 bit multiplier. On each clock after the sequencer stores one of D1 to D10, the correction adds or subtracts the weight Wb^(k-1) to a sum and multiplies the weight by Wb. On the clock after D11, when the weight needs no update, it multiplies the sum by Wf, adds D11 Wb^10 / 2, rounds to 2^-18 Vref and subtracts the offset. On the next clock it gives CODE = 512 (1 + Vin) rounded and clipped to 0 to 1023. In x2 mode the sequencer stores D1 as 0.
 
-VALID stays low for the first two conversions after the settling that follows PD, of any kind. It also stays low from a CAL edge until the first VIN conversion after the calibration has completed. Because CAL passes a two-stage synchroniser, VALID can still strobe within three clocks of the CAL edge, for a code whose conversion ended before it.
+| Register | Format | Content |
+|---|---|---|
+| weight | unsigned, 24 bits in units of 2^-24 Vref | Wb^(k-1), loaded with Wb at D1 and rounded in each product |
+| sum | signed, 29 bits in units of 2^-24 Vref | the sum of D(k) Wb^(k-1), within ±16 for any Wb |
+| estimate | signed, 23 bits in units of 2^-18 Vref | Vin less the offset, for the LMS engine and the code |
+
+The multiplier takes the sum without its last four bits, so that it is no wider than the weight. The sum starts with half of those bits set, so dropping them rounds it. For any Wb and Wf below 1, the nine rounded products of the weight move the estimate by at most 0.316 x 2^-18, the dropped bits by 0.125 x 2^-18 and the final rounding by 0.5 x 2^-18, or 0.942 x 2^-18 in all. With the truncation of the offset register, which is less than 2^-18, the code moves by less than 0.0038 LSB. The logic bench checks every estimate against a real-number correction of its digits with the same coefficients, within 0.95 x 2^-18.
+
+VALID stays low for the first two conversions after the settling that follows PD, of any kind. It also stays low from a CAL edge until the first VIN conversion after the calibration. Because CAL passes a two-stage synchroniser, VALID can still strobe within three clocks of the CAL edge, for a code whose conversion ended before it.
 
 ## Calibration
 
 A CAL edge starts CAL_CONVERSIONS calibration conversions in the order x2 mode at +Vref/4, x2 mode at -Vref/4, x2 mode at 0, normal mode at Vref/2, repeated. For each one the LMS engine compares the estimate, less the offset, with the known input and subtracts 1/128 of the error times the sign of the input. Errors of the x2-mode conversions update Wb only, and errors of the normal-mode conversions update Wf only. The zero-input conversion updates neither. The first zero-input conversion after a CAL edge loads the offset directly, and each later one moves it 1/128 of the way towards its estimate. A calibration starts from the coefficients that are in place, so a second calibration converges faster than the first.
 
-Each update lands at the end of the next conversion. CAL_DONE is cleared by every CAL edge and rises when the last calibration conversion's update lands, on the clock that ends the first VIN conversion after the calibration. PD during a calibration abandons it and leaves CAL_DONE low.
+Each update lands two clocks after the conversion's last digit, on the clock that stores the first digit of the next conversion, so that conversion is already corrected with the new coefficients. CAL_DONE is cleared by every CAL edge and rises on the clock that the last calibration conversion's update lands, two clocks after that conversion's last digit and early in the first VIN conversion after the calibration. PD during a calibration, or in those two clocks, abandons it and leaves CAL_DONE low.
 
 | Register | Format | Reset or clear value |
 |---|---|---|
@@ -60,7 +68,7 @@ The transistor-level bench builds the logic with CAL_CONVERSIONS = 4 and its blo
 
 ## Benches
 
-The `logic` bench (`python3 tools/logic_bench.py`) runs `tb/logic_tb.sv` around the real-number model and the reset test `tb/reset_tb.sv`, on the RTL and on a Yosys netlist of generic gates, where an unknown passes through a multiplexer rather than through an `if`. The self-checking bench compares every code with a real-number correction of the digits that the stage produced, and with the input once calibrated. It checks when VALID and CAL_DONE must and must not be high through four calibrations, PD alone, PD during a calibration, a CAL edge on the clock that ends a conversion, PD with CAL, and a short PD pulse with CAL. It prints `failures` and `unknown_outputs`.
+The `logic` bench (`python3 tools/logic_bench.py`) runs `tb/logic_tb.sv` around the real-number model and the reset test `tb/reset_tb.sv`, on the RTL and on a Yosys netlist of generic gates, where an unknown passes through a multiplexer rather than through an `if`. The self-checking bench compares every code with a real-number correction of the digits that the stage produced, and with the input once calibrated. It also checks every estimate within 0.95 x 2^-18 of that correction, and when VALID and CAL_DONE must and must not be high through four calibrations, PD alone, PD during a calibration, a CAL edge on the clock that ends a conversion, PD with CAL, and a short PD pulse with CAL. It prints `failures` and `unknown_outputs`.
 
 The `lms` bench (`python3 tools/lms_bench.py`) runs the engine on the model with an exact calibration DAC, from Wb = Wf = 1/2, for every pair of efg = 0.1, 1 and 3 % and em = -3, -1, -0.2, 0.2, 1 and 3 %. The stage noise is 1.4e-4 Vref a cycle, at the sample and in every cycle, with a fixed seed for each case. The figures are the worst distance of Wb and Wf from 1/[(1 - efg)(2 + em)] and (1 + em)/(2 + em) at the end of the calibration, in units of 2^-12. `samples` counts, for each coefficient, the calibration conversions that update it (x2 mode at ±Vref/4 for Wb, normal mode at Vref/2 for Wf) up to the one after which it stays within 2^-12 to the end, and gives the worst coefficient and case. `conversions` counts every calibration conversion in the same way. A coefficient that ends outside 2^-12 counts as the whole calibration plus one.
 
@@ -70,11 +78,11 @@ These figures come from `signoff sim signoff/cyclic_adc.toml logic` and `lms` at
 |---|---|---|---|
 | logic failures | 0 | 0 | |
 | unknown outputs after power-up | 0 | 0 on the RTL, 0 on the gates | |
-| Wb error | 1 x 2^-12 | 0.87 x 2^-12 | efg 3 %, em -3 % |
+| Wb error | 1 x 2^-12 | 0.88 x 2^-12 | efg 3 %, em -3 % |
 | Wf error | 1 x 2^-12 | 0.41 x 2^-12 | efg 3 %, em -3 % |
 | samples | 4100 | 2554 (Wb) | efg 3 %, em -3 % |
 | conversions | | 5106 | efg 3 %, em -3 % |
 
-The efg 3 %, em -3 % case is marginal. Over twelve seeds its Wb error was -0.62 x 2^-12 on average with a standard deviation of 0.18, and its Wb count reached 4034. With less stage noise the back-end quantisation is not dithered away, and at 1e-4 Vref a cycle the worst Wb error is 1.76 x 2^-12 (`doc/failures/lms-quantisation-bias.md`). You can run the bench at another noise with `python3 tools/lms_bench.py --noise 1e-4`.
+The efg 3 %, em -3 % case is marginal. Over seeds 1 to 12 its Wb error was -0.62 x 2^-12 on average with a standard deviation of 0.18, and its Wb count reached 4033. With less stage noise the back-end quantisation is not dithered away, and at 1e-4 Vref a cycle the worst Wb error is 1.76 x 2^-12 (`doc/failures/lms-quantisation-bias.md`). You can run the bench at another noise with `python3 tools/lms_bench.py --noise 1e-4`.
 
-The logic bench takes about 18 CPU seconds and the lms bench about 75 CPU seconds on three jobs.
+The logic bench takes about 24 CPU seconds and the lms bench about 87 CPU seconds on three jobs.
