@@ -399,7 +399,7 @@ def check_cosim_delay():
 
 
 def digit_word(data, lclk_rises, end, vdd, x2=False):
-    """The 22-bit digit word as the logic stored it from the comparators' latches.
+    """The 22-bit digit word of a conversion, rebuilt from the comparators' latches.
 
     The conversion's last digit is stored at the logic clock edge just before samp11 rises behind
     the co-simulation delay, and D1 ten edges earlier. x2 mode forces D1 to 0, as the logic does.

@@ -59,11 +59,11 @@ With voltages in units of Vref = VREFP - VREFN, the stage gives
 
 V(k) = (1 - efg) [(2 + em) V(k-1) - (1 + em) D(k)],  D(k) = +1 above +Vref/4, -1 below -Vref/4, else 0.
 
-The calibration DAC supplies ±Vref/4, 0 and Vref/2. The logic evaluates V(k-1) = Wb V(k) + Wf D(k) from V(10) = D11/2 down to V(0), with
+The calibration DAC supplies ±Vref/4, 0 and Vref/2. The stage's input is recovered from V(k-1) = Wb V(k) + Wf D(k) with V(10) = D11/2, so
 
-Wb = 1 / [(1 - efg)(2 + em)] and Wf = (1 + em) / (2 + em),
+Vin = Wf (D1 + Wb D2 + Wb^2 D3 + ... + Wb^9 D10) + Wb^10 D11 / 2,  Wb = 1 / [(1 - efg)(2 + em)],  Wf = (1 + em) / (2 + em).
 
-subtracts the offset measured at the zero calibration input, and gives CODE = 512 (1 + V(0)), rounded and clipped to 0 to 1023. It uses one 19 by 22 bit multiplier over the ten clocks after a conversion, in units of 2^-18 Vref, so its rounding moves the code by less than 0.004 LSB.
+The logic sums this while the digits arrive, on one 25 by 19 bit multiplier, subtracts the offset measured at the zero calibration input, and gives CODE = 512 (1 + Vin), rounded and clipped to 0 to 1023. Its rounding moves the code by less than 0.004 LSB.
 
 ## Results
 
