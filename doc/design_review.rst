@@ -112,8 +112,8 @@ concerns does not exist yet; the case then also stands in ``signoff/pending``.
      - moderate
      - ``bias_startup`` runs a 10 us ramp, a 1 ms ramp and a PD release; its figure is the
        smallest reference current and it prints the start-up branch current.
-     - Row ``bias_startup`` and project row ``startup_current``. The planted fault that removes
-       the start-up device is not built yet.
+     - Row ``bias_startup`` and project row ``startup_current``. The planted fault
+       ``bias_kick_gate`` keeps the start-up device off and must fail ``bias_startup``.
    * - 15
      - About 150 CPU-minutes of benches leaves no margin on a 2-core machine.
      - moderate
@@ -169,7 +169,8 @@ Second review
      - moderate
      - Add the logic's current at typical and fail if its estimate is missing.
      - ``adc_dc.supply_ma`` = ``analog_ma`` + ``logic_ma``, the latter from OpenSTA's power
-       report on the synthesised sequencer (the flow is not built yet).
+       report on the whole logic synthesised onto the kit's cells; the ``flow`` bench prints the
+       routed logic's power beside it.
 
 Review of the first landing
 ---------------------------
