@@ -49,3 +49,25 @@ def test_other_columns_fail(tmp_path):
 def test_missing_file_fails(tmp_path):
     with pytest.raises(SystemExit):
         results_table.main(["results_table.py", str(tmp_path / "none.csv")])
+
+
+def test_source_column_from_the_rows_benches(tmp_path):
+    origin = results_table.sources(results_table.ROOT / "signoff" / "cyclic_adc.toml")
+    assert origin["dc_levels"] == "whole circuit, extracted MDAC"
+    assert origin["sndr"].startswith("model")
+    assert origin["switch_ron"] == "schematic"
+    lines = results_table.table(results_table.read(write(tmp_path, VALUES)), origin=origin)
+    assert lines[0].endswith("| Unit | Source |")
+    assert lines[2].endswith("| LSB | whole circuit, extracted MDAC |")
+
+
+def test_row_without_a_source_fails(tmp_path):
+    with pytest.raises(ValueError):
+        results_table.table(results_table.read(write(tmp_path, VALUES)), origin={"dc_levels": "x"})
+
+
+def test_bench_without_a_source_fails(tmp_path):
+    config = tmp_path / "nokit.toml"
+    config.write_text('[[spec]]\nname = "speed"\nfigure = "nobench.speed"\nmax = 1\n')
+    with pytest.raises(ValueError):
+        results_table.sources(config)

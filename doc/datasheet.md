@@ -67,51 +67,102 @@ The logic sums this while the digits arrive, on one 25 by 19 bit multiplier, sub
 
 ## Results
 
-These figures are from the clean-clone CI run of `bash .ci/run` on 2026-12-21 on commit 9f9c7b3 (`signoff run signoff/cyclic_adc.toml`, verdict SIGNOFF OPEN), printed from its `values.csv` by `tools/results_table.py`. Every bench that instantiates `mdac` (`mdac_settling`, `residue_transfer`, `comparator_circuit` and `adc_dc`) simulates the MDAC's merged extraction, and the other blocks come from their schematics, which is why signoff labels the rows "schematic". Each row's limit is in `signoff/cyclic_adc.limits.toml` or, for the project's own rows, in `signoff/cyclic_adc.toml`. Sample rows ran at tt with fixed seeds, and a 3-sigma row gives mean minus and plus three sigma.
+The figures in this section come from the clean-clone CI run of `bash .ci/run` on 2026-12-21 on commit c7a3896, unless a paragraph names another run. `signoff run signoff/cyclic_adc.toml` gave SIGNOFF OPEN, with 40 of its 41 rows met and `x2_gain_agreement` the one row on the pending list, and `signoff run signoff/mdac.toml` gave SIGNOFF PASS. The table is printed from that run's `values.csv` by `tools/results_table.py values.csv "" signoff/cyclic_adc.toml`, whose last column names what each bench simulates. "Extracted MDAC" means the merged extraction of the drawn MDAC core with every other block from its schematic. The model takes its parameters from transistor runs of the extracted MDAC and of the other blocks' schematics at the same corner. Sample rows ran at tt with fixed seeds, and a 3-sigma row gives mean minus and plus three sigma. Each row's limit is in `signoff/cyclic_adc.limits.toml` or, for the project's own rows, in `signoff/cyclic_adc.toml`.
 
-| Row | tt | ss_hot | ss_cold | ff_cold | Unit | Netlist |
+| Row | tt | ss_hot | ss_cold | ff_cold | Unit | Source |
 |---|---|---|---|---|---|---|
-| dc_levels_typical | 0.4527 |  |  |  | LSB | schematic |
-| dc_levels | 0.4527 | 0.5163 | 0.4289 | 0.5025 | LSB | schematic |
-| dc_levels_mismatch, 4 samples at tt | 0.4534 to 0.7713 |  |  |  | LSB | schematic |
-| supply_current | 1.256 |  |  |  | mA | schematic |
-| residue_settling | 0.004465 | 0.03286 | 0.006185 | 0.00135 | %FS | schematic |
+| dc_levels_typical | 0.4531 |  |  |  | LSB | whole circuit, extracted MDAC |
+| dc_levels | 0.4531 | 0.5163 | 0.4291 | 0.5029 | LSB | whole circuit, extracted MDAC |
+| dc_levels_mismatch, 4 samples at tt | 0.4536 to 0.768 |  |  |  | LSB | whole circuit, extracted MDAC |
+| supply_current | 1.584 |  |  |  | mA | whole circuit, extracted MDAC |
+| residue_settling | 0.004465 | 0.03286 | 0.006185 | 0.00135 | %FS | extracted MDAC |
 | phase_margin | 67.32 | 69.27 | 70.58 | 64.88 | deg | schematic |
 | cm_phase_margin | 85.81 | 83.65 | 82.27 | 87.35 | deg | schematic |
 | comparator_decision | 0.4971 | 0.6449 | 0.6207 | 0.3783 | ns | schematic |
 | bias_startup | 21.06 | 19.84 | 14.24 | 22.19 | uA | schematic |
-| switch_ron | 193.4 | 282.5 | 416.5 | 129.1 | ohm | configured |
+| sndr | 59.37 | 59.28 | 59.74 | 59.5 | dB | model, parameters from extracted MDAC and schematics |
+| model_agreement | 0.002884 | 0.007949 | 0.001079 | 0.009459 | % | model, parameters from extracted MDAC and schematics |
+| dnl | 0.4092 | 0.3438 | 0.3764 | 0.3763 | LSB | model, parameters from extracted MDAC and schematics |
+| inl | 0.301 | 0.3728 | 0.3389 | 0.3991 | LSB | model, parameters from extracted MDAC and schematics |
+| lms_wb | 0.7895 |  |  |  | 2^-12 | model and RTL |
+| lms_wf | 0.4222 |  |  |  | 2^-12 | model and RTL |
+| lms_samples | 3229 |  |  |  | samples | model and RTL |
+| logic_bench | 0 |  |  |  |  | model, RTL and gates |
+| logic_reset | 0 |  |  |  |  | model, RTL and gates |
+| flow_setup_slack | 0.9027 |  |  |  | ns | routed layout |
+| flow_hold_slack | 0.1636 |  |  |  | ns | routed layout |
+| flow_violations | 0 |  |  |  |  | routed layout |
+| switch_ron | 193.4 | 282.5 | 416.5 | 129.1 | ohm | schematic |
 | caldac_levels | 0.002185 | 0.003869 | 0.004431 | 0.001251 | % | schematic |
 | caldac_match, tt, 3sigma of 30 samples | -0.01294 to 0.03926 |  |  |  | % | schematic |
 | startup_current | 0.01629 | 0.01526 | 0.0003738 | 0.01414 | uA | schematic |
 | tail_headroom | 353 | 317.7 | 223.4 | 388.2 | mV | schematic |
-| transfer_gain_difference | 0.03631 | 0.04509 | 0.05031 | 0.04339 | % | schematic |
-| transfer_fit_error | 0.02122 | 0.02598 | 0.02278 | 0.02686 | LSB | schematic |
-| vocm_mismatch, 4 samples at tt | -6.579 to 3.977 |  |  |  | mV | schematic |
+| transfer_gain_difference | 0.03631 | 0.04509 | 0.05031 | 0.04339 | % | extracted MDAC |
+| transfer_fit_error | 0.02122 | 0.02598 | 0.02278 | 0.02686 | LSB | extracted MDAC |
+| vocm_mismatch, 4 samples at tt | -6.579 to 3.977 |  |  |  | mV | extracted MDAC |
 | ota_swing_gain | 61.59 | 56.79 | 60.69 | 62.97 | dB | schematic |
 | comparator_threshold | 250 | 249.8 | 249.2 | 249.9 | mV | schematic |
-| comparator_threshold_circuit | 9.377 | 9.496 | 3.836 | 9.095 | mV | schematic |
-| comparator_threshold_mismatch, tt, 3sigma of 10 samples | -9.877 to 48.74 |  |  |  | mV | schematic |
+| comparator_threshold_circuit | 9.377 | 9.496 | 3.836 | 9.095 | mV | extracted MDAC |
+| comparator_threshold_mismatch, tt, 3sigma of 10 samples | -9.877 to 48.74 |  |  |  | mV | extracted MDAC |
 | dac_timing | 0.009058 | 0.009241 | 0.005304 | 0.008404 | V | schematic |
 | decision_lead | 2.666 | 3.567 | 3.048 | 2.232 | ns | schematic |
-| decision_margin | 2.167 | 2.609 | 1.807 | 1.515 | ns | schematic |
-| nonoverlap_min | 0.6595 | 0.8812 | 0.9632 | 0.5369 | ns | configured |
-| nonoverlap_max | 0.6599 | 0.8812 | 0.9637 | 0.5371 | ns | configured |
-| early_lead | 0.2548 | 0.3882 | 0.426 | 0.1795 | ns | configured |
-| logic_clock_gap | 8.723 | 8.657 | 7.864 | 6.765 | ns | configured |
-| logic_gap | 9.276 | 6.616 | 5.78 | 8.399 | ns | schematic |
-| x2_gain_agreement | 0.06241 | 0.0415 | 0.03948 | 0.02062 | % | schematic |
-| analog_current | 1.192 |  |  |  | mA | schematic |
+| decision_margin | 2.168 | 2.582 | 1.761 | 1.522 | ns | whole circuit, extracted MDAC |
+| nonoverlap_min | 0.6595 | 0.8812 | 0.9632 | 0.5369 | ns | schematic, kit cells extracted |
+| nonoverlap_max | 0.6599 | 0.8812 | 0.9637 | 0.5371 | ns | schematic, kit cells extracted |
+| early_lead | 0.2548 | 0.3882 | 0.426 | 0.1795 | ns | schematic, kit cells extracted |
+| logic_clock_gap | 8.723 | 8.657 | 7.864 | 6.765 | ns | schematic, kit cells extracted |
+| logic_gap | 9.276 | 6.61 | 5.763 | 8.398 | ns | whole circuit, extracted MDAC |
+| x2_gain_agreement | 0.06241 | 0.0415 | 0.03948 | 0.02062 | % | whole circuit, extracted MDAC |
+| analog_current | 1.192 |  |  |  | mA | whole circuit, extracted MDAC |
 
-Every row is met except `x2_gain_agreement` (limit 0.02 %), which stands in `signoff/pending`. The block run's coefficients at the four corners were Wb 0.50130 to 0.50161 and Wf 0.49932 to 0.49960. `adc_dc` runs 161 clocks and took 597 to 678 s of CPU a corner with eight runs sharing the machine (`adc_dc.cpu_s`), over its 480 s budget (`signoff/pending`, `adc-dc-cpu`).
+Every row is met except `x2_gain_agreement` (limit 0.02 %), which stays in `signoff/pending` after four recorded attempts. The block run's coefficients at the four corners were Wb 0.50130 to 0.50161 and Wf 0.49932 to 0.49960. In every DC level at every corner the logic's CODE equals the Python reference correction of the same digits (`adc_dc.code_difference` is 0).
 
-`signoff run signoff/mdac.toml` in the CI run of d11e16e, with the same layout, judged the drawn MDAC, fed from the drawn bias block, and gave SIGNOFF PASS: no DRC error in either deck, LVS match for both blocks, and `residue_settling` of 0.0045 (tt), 0.0322 (ss_hot), 0.0035 (ss_cold) and 0.0014 (ff_cold) % FS on their extracted netlists.
+`adc_dc` simulates 163 clocks: the 16 clocks of settling after its PD pulse, four calibration conversions, the eight DC levels and the two clocks until the last code. It took 950 to 1080 s of CPU a run in that CI run, with eight runs sharing the machine, against the plan's 480 s (`signoff/pending`, `adc-dc-cpu`).
 
-![Corrected error of the eight DC levels and the calibration conversions at tt](dc_errors.png)
+![Error of the eight DC levels (CODE from the logic) and of the calibration conversions (corrected from the stored digits), whole circuit at tt](dc_errors.png)
 
-![Differential residue through the first DC-level conversion at tt](residue.png)
+![Differential residue through the first DC-level conversion, whole circuit at tt](residue.png)
 
-The two plots are from the first landing's run and have not been redrawn (`make plots`).
+### Linearity, offset and SNDR
+
+The model converts a -1 dBFS sine of 127 periods in 4096 conversions and a ramp of 32 conversions a code, once with Wb = Wf = 1/2 (before calibration) and once after the foreground calibration. Offset and gain error come from the sine and DNL and INL from the ramp's histogram, with INL against the line through the end transitions.
+
+| Figure (model) | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| SNDR before calibration (dB) | 57.82 | 57.75 | 58.09 | 57.82 |
+| SNDR after calibration (dB) | 59.37 | 59.28 | 59.74 | 59.50 |
+| DNL before / after (LSB) | 0.61 / 0.41 | 0.61 / 0.34 | 0.74 / 0.38 | 0.74 / 0.38 |
+| INL before / after (LSB) | 1.25 / 0.30 | 1.22 / 0.37 | 1.22 / 0.34 | 1.14 / 0.40 |
+| Offset before / after (LSB) | +0.076 / +0.020 | +0.090 / +0.010 | +0.090 / +0.020 | +0.081 / +0.021 |
+| Gain error before / after (%) | -0.031 / +0.011 | -0.044 / +0.015 | -0.040 / +0.014 | -0.012 / +0.019 |
+| Missing codes before / after | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 |
+| Wb, Wf after calibration | 0.50150, 0.49964 | 0.50143, 0.49974 | 0.50146, 0.49969 | 0.50156, 0.49955 |
+| x2 gain, model against transistors (%) | 0.0029 | 0.0079 | 0.0011 | 0.0095 |
+
+Before calibration the stage's gain error of about 0.3 % shows as a sawtooth of about 1.2 LSB in the INL, which the calibration removes. The ramp gives 32 conversions a code, and the stage noise moves each code's count, so part of the DNL after calibration is the histogram's own spread. The model's x2 gain is compared with a separate transistor run of x2-mode cycles at four levels that the fit did not use, first and later cycles, and the larger difference is the `model_agreement` figure. `doc/model.md` gives the model's equations and the decks that set its parameters.
+
+![Spectrum of a -1 dBFS sine after calibration, model at tt](spectrum.png)
+
+![DNL and INL from the ramp before and after calibration, model at tt](linearity.png)
+
+### Calibration convergence
+
+![Wb and Wf through the foreground calibration, model at tt](calibration.png)
+
+Wb and Wf settle within about 3000 calibration conversions of the 8192 at every corner. The `lms` bench runs the engine on the model with an exact calibration DAC for 18 pairs of efg (0.1, 1 and 3 %) and em (±0.2, ±1 and ±3 %), from Wb = Wf = 1/2, with 1.4e-4 Vref of stage noise a cycle, under the `.noise` estimates below. The worst case ended with Wb 0.79 x 2^-12 and Wf 0.42 x 2^-12 from their true values (limit 1 x 2^-12), and the slowest coefficient stayed within 2^-12 after 3229 of its own updates (limit 4100). With only 1e-4 Vref of noise the worst Wb error is 1.76 x 2^-12, because the back-end quantisation is then not dithered away (`doc/failures/lms-quantisation-bias.md`).
+
+### Logic
+
+| Figure | Result | Limit |
+|---|---|---|
+| `logic.failures`, self-checking bench around the model | 0 | 0 |
+| `logic.unknown_outputs`, reset test in Icarus, RTL and gates | 0 | 0 |
+| `flow.setup_slack_ns`, slow and fast corners, 5 % derate | 0.90 | at least 0 |
+| `flow.hold_slack_ns` | 0.16 | at least 0 |
+| `flow.violations`, routing DRC, antenna, slew, capacitance, fanout | 0 | 0 |
+| Cells, area | 3847, 35,148 um² | |
+
+The flow is the kit's stock OpenROAD flow on sky130hd with the slow and fast Liberty, run by `tools/flow.py` on the whole logic (`adc_logic`). `doc/logic.md` describes the logic's benches.
 
 ## Crossing corners
 
@@ -152,21 +203,31 @@ The residue transfer now runs within its time-out at every crossing. The three f
 
 ## Supply current
 
-The whole-circuit run draws VDD current for every transistor-level block. The sequencer runs in Icarus and draws nothing in ngspice, so its current is estimated from OpenSTA's power report on the sequencer synthesised by Yosys onto the kit's standard cells at the typical corner, 24 MHz and an input activity of 0.1 (`tools/logic_power.py`), and added. The place-and-route flow is not built yet, so this is a pre-layout estimate.
+The whole-circuit run draws VDD current for every transistor-level block. The logic runs in Icarus and draws nothing in ngspice, so `adc_dc` adds an estimate: OpenSTA's power report on the whole logic synthesised by Yosys onto the kit's cells at the typical corner, 24 MHz and an input activity of 0.1 (`tools/logic_power.py`). The `flow` bench reports the routed logic's power at the same corner, with its extracted wiring and dh and dl switching on half the clocks. Both are vectorless estimates.
 
-| Part | Current at tt (mA) |
-|---|---|
-| Simulated blocks (`adc_dc.analog_ma`) | 1.192 |
-| Sequencer estimate (`adc_dc.logic_ma`) | 0.064 |
-| Total (`adc_dc.supply_ma`) | 1.256 |
+| Part | Current at tt (mA) | Source |
+|---|---|---|
+| Simulated blocks (`adc_dc.analog_ma`) | 1.192 | whole circuit, transistors |
+| Logic, synthesised (`adc_dc.logic_ma`) | 0.392 | Yosys and OpenSTA, before layout |
+| Total (`adc_dc.supply_ma`, row `supply_current`) | 1.584 | |
+| Logic, routed (`flow.current_ma`) | 1.226 | OpenROAD flow, after layout |
+| Total with the routed logic | 2.418 | |
 
-These are from the CI run of commit d11e16e. The simulated share rose from 1.008 mA in the previous landing, mostly because the OTA's common-mode replica is four times larger (0.11 mA).
+Both totals are within the 3.5 mA of `supply_current`. The logic is over the 0.3 mA that the plan allocated to it, by 0.1 mA before layout and 0.9 mA after. Its 3847 cells are mostly the correction's multiplier and the LMS accumulators, and the routed figure includes the clock tree. The two logic estimates differ because the routed one assumes more switching on the digit inputs and carries the wiring.
 
 The reference pins also carry the two resistor strings' current, which is not part of the VDD figure. It is computed, not simulated here: 1 V across the strings' 4.84 kohm in parallel at tt is about 0.2 mA from VREFP.
 
 ## Noise
 
-Noise has not been estimated yet. ngspice devices are silent in transient, so the whole-circuit figures above contain no noise.
+ngspice devices are silent in transient, so every noise figure here is an estimate from `.noise`. The model bench runs a `.noise` analysis of the schematic MDAC array, OTA, CMFB and bias in the amplify and the hold configurations, integrated from 10 kHz to 100 GHz, so it holds the switches' thermal noise, which is the sampled kT/C. It refers the result to the input of a cycle, and the model adds that much seeded Gaussian noise in every cycle.
+
+| Estimate from `.noise` (uV rms) | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| Across CH at the end of amplifying | 348 | 365 | 288 | 320 |
+| Sampled on C1 and C2 | 237 | 246 | 185 | 219 |
+| At the input of a cycle, as the model applies it | 294 | 307 | 235 | 272 |
+
+The input of a cycle is referred differentially in units of Vref = 1 V, so 294 uV is 0.15 LSB rms. The whole-circuit figures in the results table contain no noise.
 
 ## MDAC core layout
 
@@ -217,6 +278,13 @@ The drawn VIN wiring couples into the MDAC. In the block run of `adc_dc` at ss_c
 
 `layout/bias.py` draws the bias block into `build/gds/bias.gds`, 144.1 x 106.4 um, with its transistors in one row and the start-up pull-ups, the res_high_po resistors and the two stacked VCMI MIM units in a second row under it. `signoff/mdac.toml` feeds the drawn MDAC from this extracted block in `mdac_settling`, so its `residue_settling` row stands on drawn blocks alone. The converter's configuration still simulates the bias schematic, with the output wire estimates in `spice/adc.spice`.
 
-## Not characterised yet
+## Open items
 
-The SNDR, DNL and INL rows belong to the real-number model, and the calibration rows to the LMS engine; neither is built yet. Only the MDAC core and the bias block are drawn, and the converter's configuration simulates the bias block from its schematic. Noise is not estimated. These parts are listed in `signoff/pending`.
+`signoff/pending` lists what is not met, each with its reason and best figure:
+
+- `x2_gain_agreement`, the block run's x2 gain against the whole circuit's (0.021 to 0.062 % against 0.02 %).
+- The CPU time of `adc_dc` and of the `flow` bench, over the plan's budgets.
+- The `decision_lead` and `decision_margin` misses at cold crossings, and the fs, 85 C crossing.
+- A listed miss of the test suite: a 0.5 % error in Wb moves the DC-level figure by only 1.4 to 1.6 LSB.
+
+Only the MDAC core and the bias block are drawn, and the converter's configuration simulates the bias block from its schematic.
