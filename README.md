@@ -35,21 +35,25 @@ The top netlist is `spice/adc.spice` (subcircuit `adc`), and the logic's top is 
 
 ## Results
 
-All figures are from the clean-clone CI run of `bash .ci/run` on 2026-12-21 on commit 9f9c7b3. `signoff run signoff/cyclic_adc.toml` gave SIGNOFF OPEN, with the MDAC from its merged extraction in every bench that instantiates it, the other blocks from their schematics, and the clock generator's kit cells from their extracted layout. `signoff run signoff/mdac.toml` gave SIGNOFF PASS on the drawn MDAC and bias blocks. "Pending" rows stand in `signoff/pending` with their reason, and the datasheet, `doc/datasheet.md`, has every corner, the crossing corners and the layout.
+All figures are from the clean-clone CI run of `bash .ci/run` on 2026-12-21 on commit c7a3896. `signoff run signoff/cyclic_adc.toml` gave SIGNOFF OPEN, with only the pending row `x2_gain_agreement` failing, the MDAC from its merged extraction in every bench that instantiates it, the other blocks from their schematics, and the clock generator's kit cells from their extracted layout. The model rows come from the real-number model with its parameters from those transistor runs at the same corner, and the logic rows from Icarus and the OpenROAD flow. `signoff run signoff/mdac.toml` gave SIGNOFF PASS on the drawn MDAC and bias blocks. "Pending" rows stand in `signoff/pending` with their reason, and the datasheet, `doc/datasheet.md`, has every corner, the crossing corners and the layout.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
 | dc_levels_typical: eight DC levels, corrected error | 2 LSB | 0.45 LSB | tt | met |
 | dc_levels: the same at every corner | 2 LSB | 0.52 LSB | ss_hot (tt 0.45, ss_cold 0.43, ff_cold 0.50) | met |
 | dc_levels_mismatch: 4 fixed-seed samples | 2 LSB | 0.77 LSB | tt | met |
-| supply_current: VDD current while converting | 3.5 mA | 1.256 mA (1.192 simulated, 0.064 logic estimate) | tt | met |
+| supply_current: VDD current while converting | 3.5 mA | 1.584 mA (1.192 simulated, 0.392 logic estimate before layout; 2.418 with the routed logic's 1.226) | tt | met |
 | residue_settling: 4 ns before φ1 ends | 0.05 % FS | 0.033 % FS | ss_hot | met |
 | phase_margin: lower of amplify and hold loops | 60 deg | 64.9 deg | ff_cold | met |
 | cm_phase_margin: CMFB loop | 45 deg | 82.3 deg | ss_cold | met |
 | comparator_decision: 5 mV overdrive | 4 ns | 0.64 ns | ss_hot | met |
 | bias_startup: smallest reference after three start-ups | 5 uA | 14.2 uA | ss_cold | met |
-| sndr, model_agreement, lms_wb, lms_wf, lms_samples, logic_bench, logic_reset, flow rows | see `signoff/cyclic_adc.limits.toml` | not measured | | pending: the model, LMS engine, logic bench and flow are not built |
-| dnl, inl (stretch rows, gate nothing) | 0.7 LSB, 1 LSB | not measured | model | the model is not built |
+| sndr: -1 dBFS sine after calibration, model | 55 dB | 59.28 dB | ss_hot (tt 59.37, ss_cold 59.74, ff_cold 59.50) | met |
+| model_agreement: x2 gain, model against transistors | 0.05 % | 0.0095 % | ff_cold | met |
+| lms_wb, lms_wf, lms_samples: LMS engine on the model, 18 cases | 1, 1 x 2^-12, 4100 | 0.79, 0.42 x 2^-12, 3229 | efg 3 %, em -3 % | met |
+| logic_bench, logic_reset: self-checking bench, unknown outputs after power-up | 0, 0 | 0, 0 | | met |
+| flow_setup_slack, flow_hold_slack, flow_violations: routed logic | 0 ns, 0 ns, 0 | 0.90 ns, 0.16 ns, 0 | slow, fast | met |
+| dnl, inl after calibration (stretch rows, gate nothing) | 0.7 LSB, 1 LSB | 0.41 LSB, 0.40 LSB | tt, ff_cold | met |
 | mdac: residue_settling on the drawn MDAC and bias blocks | 0.05 % FS | 0.032 % FS | ss_hot | met, SIGNOFF PASS |
 
 The project adds its own rows. All are met except `x2_gain_agreement`.
@@ -73,7 +77,7 @@ The project adds its own rows. All are met except `x2_gain_agreement`.
 | x2_gain_agreement: block against circuit x2 gain | 0.02 % | 0.062 % (ss_hot 0.041, ss_cold 0.039, ff_cold 0.021) | tt, pending |
 | analog_current: simulated blocks | 3.0 mA | 1.192 mA | tt |
 
-`adc_dc` runs 161 clocks and took 597 to 678 s of CPU a corner in that run, with eight runs sharing the machine, over its 480 s budget (pending).
+`adc_dc` runs 163 clocks and took 950 to 1080 s of CPU a run in that CI run, with eight runs sharing the machine, over its 480 s budget (pending). The four planted faults (`bias_kick_gate`, `caldac_segment_finger`, `lms_unsigned_update` and the layout fault `mdac_c1_unit_on_c2`) were all caught.
 
 ## Tools
 
@@ -87,7 +91,7 @@ Set up a virtual environment, draw the layout, and run the tests and the whole s
 bash .ci/run
 ```
 
-`.ci/run` installs the Python packages into `build/venv`, runs `make build` (the MDAC and bias layouts and the MDAC's merged extraction) and then `make check`, which is `make test`, `make signoff` and `make pending`. On this project's 8-core machine it took 17 minutes of wall time and about 121 CPU-minutes on 2026-12-21 (commit 9f9c7b3). Most of that is the whole-circuit bench `adc_dc`, eight runs of 161 clocks each (four corners and four mismatch samples).
+`.ci/run` installs the Python packages into `build/venv`, runs `make build` (the MDAC and bias layouts and the MDAC's merged extraction) and then `make check`, which is `make test`, `make signoff` and `make pending`. On this project's 8-core machine it took 40 minutes of wall time and 231 CPU-minutes on 2026-12-21 (commit c7a3896), against the 120 CPU-minutes that the project aims at (pending). More than half of that is the whole-circuit bench `adc_dc`, eight runs of 163 clocks each (four corners and four mismatch samples). The model bench takes about 3 CPU-minutes a corner, and runs four more times for the planted calibration-DAC fault, and the flow bench about 10.
 
 If you already have the packages, these targets do the parts:
 
