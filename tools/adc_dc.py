@@ -3,7 +3,6 @@
 import json
 import os
 import re
-import resource
 import subprocess
 import sys
 import time
@@ -15,6 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from tools import correction, logic_power, schedule, vcd  # noqa: E402
+from tools.usage import cpu_seconds  # noqa: E402
 
 PERIOD = schedule.PERIOD
 FIRST_EDGE = 10e-9
@@ -544,12 +544,6 @@ def decision_margin(decisions, clock_rises):
 
 def interp(data, name, when):
     return float(np.interp(when, data["time"], data[name]))
-
-
-def cpu_seconds():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 if __name__ == "__main__":

@@ -4,7 +4,6 @@ import json
 import math
 import os
 import re
-import resource
 import subprocess
 import sys
 import time
@@ -16,6 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from tools import icarus, model_decks, spectrum, transfer_fit  # noqa: E402
+from tools.usage import cpu_seconds  # noqa: E402
 
 # Conversions of the Icarus run; the sine is -1 dBFS with 127 periods in 4096 samples
 SINE_SAMPLES = 4096
@@ -376,12 +376,6 @@ def write_curves(work, corner, results, run, noise):
 
 def curve(values):
     return None if values is None else np.round(values, 4).tolist()
-
-
-def cpu_seconds():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 if __name__ == "__main__":
