@@ -117,6 +117,7 @@ def lay_out(tmp_path):
     shutil.copy(CASES / "route.log", folders["logs"] / "5_2_route.log")
     shutil.copy(CASES / "final_report.log", folders["logs"] / "6_report.log")
     shutil.copy(CASES / "power.rpt", folders["reports"] / "6_power.rpt")
+    shutil.copy(CASES / "activity.rpt", folders["reports"] / "6_activity.rpt")
     shutil.copy(CASES / "final.def", folders["results"] / "6_final.def")
     return folders
 
@@ -132,7 +133,7 @@ def test_collect_sums_the_violations(tmp_path):
 
 
 @pytest.mark.parametrize("missing", ["reports/6_corners.rpt", "reports/5_route_drc.rpt",
-                                     "logs/6_report.log", "reports/6_power.rpt"])
+                                     "logs/6_report.log", "reports/6_power.rpt", "reports/6_activity.rpt"])
 def test_collect_fails_on_a_missing_report(tmp_path, missing):
     lay_out(tmp_path)
     (tmp_path / missing).unlink()
@@ -174,3 +175,18 @@ def test_total_power_and_current():
 def test_missing_or_garbled_power_fails(old, new):
     with pytest.raises(SystemExit):
         flow.typical_power(case("power.rpt").replace(old, new))
+
+
+ANNOTATION = "vcd         13642\nunannotated     0\n"
+
+
+def test_activity_annotation_counts_the_vcd_pins():
+    assert flow.activity_annotation(ANNOTATION) == 13642
+
+
+@pytest.mark.parametrize("text", ["", "vcd 13642\n", ANNOTATION.replace("13642", "0"),
+                                  ANNOTATION.replace("unannotated     0", "unannotated     12"),
+                                  ANNOTATION.replace("13642", "many")])
+def test_activity_annotation_missing_partial_or_garbled_fails(text):
+    with pytest.raises(SystemExit):
+        flow.activity_annotation(text)

@@ -18,6 +18,9 @@ COUNTS = ("max_slew_violations", "max_capacitance_violations", "max_fanout_viola
           "antenna_violations")
 VOLTS = 1.8
 TYPICAL_LIB = "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
+CELL_MODELS = ("sky130A/libs.ref/sky130_fd_sc_hd/verilog/primitives.v",
+               "sky130A/libs.ref/sky130_fd_sc_hd/verilog/sky130_fd_sc_hd.v")
+ACTIVITY_BENCH = ROOT / "tb" / "activity_tb.sv"
 
 STEP_LINE = re.compile(r"scripts/flow\.sh\s+(\S+)|scripts/synth\.sh\s+\S+\s+\S*?([^/\s]+)\.log")
 
@@ -32,7 +35,9 @@ def main(argv=None):
 
     run_make("finish", folders, environment)
 
-    progress("power at tt, 1.8 V, with dh and dl toggling on half the clocks and pd and cal held low")
+    progress("switching of the routed netlist over 1200 clocks of conversions, in Icarus")
+    record_activity(folders, environment)
+    progress("power at tt, 1.8 V, with that switching")
     run_power(folders, environment)
 
     figures = collect(folders)
@@ -93,18 +98,32 @@ def run_make(target, folders, environment):
     run(command, folders["work"] / f"make_{target}.log", environment, target)
 
 
+def record_activity(folders, environment):
+    """Simulate the routed netlist on the kit's cell models and leave activity.vcd in results."""
+    results = folders["results"]
+    models = [str(Path(environment["PDK_ROOT"]) / model) for model in CELL_MODELS]
+    command = ["iverilog", "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=#1", "-s", "activity_tb",
+               "-o", str(results / "activity.vvp"), str(ACTIVITY_BENCH), str(results / "6_final.v")] + models
+    run(command, folders["logs"] / "6_activity_build.log", environment, "activity build")
+    run(["vvp", "-n", str(results / "activity.vvp")], folders["logs"] / "6_activity.log",
+        dict(environment), "activity run", cwd=results)
+    if not (results / "activity.vcd").is_file():
+        raise SystemExit(f"flow: the activity run left no {results / 'activity.vcd'}")
+
+
 def run_power(folders, environment):
     environment = dict(environment, RESULTS_DIR=str(folders["results"]),
                        REPORTS_DIR=str(folders["reports"]),
+                       ACTIVITY_VCD=str(folders["results"] / "activity.vcd"),
                        FLOW_TYPICAL_LIB=str(Path(environment["PDK_ROOT"]) / TYPICAL_LIB))
     command = ["openroad", "-no_init", "-threads", "1", "-exit", str(DESIGN / "power.tcl")]
     run(command, folders["logs"] / "6_power.log", environment, "typical power")
 
 
-def run(command, log, environment, step):
+def run(command, log, environment, step, cwd=None):
     with open(log, "w") as output:
         process = subprocess.Popen(command, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
-                                   env=environment, text=True, errors="replace")
+                                   env=environment, text=True, errors="replace", cwd=cwd)
         for line in process.stdout:
             output.write(line)
             started = STEP_LINE.search(line)
@@ -124,6 +143,8 @@ def collect(folders):
     routing = route_violations(read(reports / "5_route_drc.rpt"), read(logs / "5_2_route.log"))
     usage = cell_usage(read(logs / "6_report.log"))
     power = typical_power(read(reports / "6_power.rpt"))
+    annotated = activity_annotation(read(reports / "6_activity.rpt"))
+    progress(f"switching annotated on {annotated} pins from the gate-level record")
     design, width, height = die_size(read(results / "6_final.def"))
 
     progress(f"routed {design}, die {width:.2f} x {height:.2f} um")
@@ -234,6 +255,19 @@ def typical_power(text):
     if not math.isfinite(watts) or watts <= 0:
         raise SystemExit(f"flow: total power {match.group(1)} W is not a positive number")
     return {"power_mw": watts * 1e3, "current_ma": watts / VOLTS * 1e3}
+
+
+def activity_annotation(text):
+    """Pins annotated from the VCD; every pin must be, or the power would rest on guesses."""
+    vcd = re.search(r"^vcd\s+(\d+)\s*$", text, re.M)
+    missing = re.search(r"^unannotated\s+(\d+)\s*$", text, re.M)
+    if not (vcd and missing):
+        raise SystemExit("flow: the activity annotation report has no vcd or unannotated count")
+    if int(vcd.group(1)) == 0:
+        raise SystemExit("flow: no pin took its activity from the VCD")
+    if int(missing.group(1)) != 0:
+        raise SystemExit(f"flow: {missing.group(1)} pins have no activity from the VCD")
+    return int(vcd.group(1))
 
 
 def die_size(text):
