@@ -45,7 +45,8 @@ cdz dacz 0 10f
 tran 0.1n 180n 0 0.5n
 let half = {vdd} / 2
 
-* clock 2: phase 1 from 93.3 ns; the new decision lands in its phase 2, ahead of the logic clock
+* clock 2: phase 1 from 93.3 ns; the new decision lands in its phase 2, and the logic clock's
+* falling edge in clock 3's phase 1, from 135 ns, stores it
 meas tran ph1e_fall when v(ph1e)=half fall=1 td=100n
 meas tran ph1_fall when v(ph1)=half fall=1 td=100n
 meas tran ph1_next when v(ph1)=half rise=1 td=120n
@@ -54,7 +55,8 @@ meas tran dacp_fall when v(dacp)=half fall=1 td=100n
 meas tran dacn_rise when v(dacn)=half rise=1 td=100n
 meas tran ph2_rise when v(ph2)=half rise=1 td=110n
 meas tran strobe_rise when v(cmpclk)=half rise=1 td=110n
-meas tran lclk_rise when v(lclk)=half rise=1 td=110n
+meas tran lclk_fall when v(lclk)=half fall=1 td=120n
+meas tran strobe_next when v(cmpclk)=half rise=1 td=150n
 meas tran quiet_n max v(dacn) from=ph1e_fall to=ph1_next
 meas tran quiet_z max v(dacz) from=ph1e_fall to=ph1_next
 let quiet = (quiet_n + quiet_z + abs(quiet_n - quiet_z)) / 2
@@ -62,9 +64,13 @@ let margin = (ph1_fall - dacp_fall) * 1e9
 let decision = (qh_fall - ph1_fall) * 1e9
 let late = (dacn_rise - ph1_next) * 1e9
 let strobe = (strobe_rise - ph2_rise) * 1e9
-let lead = (lclk_rise - qh_fall) * 1e9
+let lead = (lclk_fall - qh_fall) * 1e9
+let capture = (lclk_fall - ph1_next) * 1e9
+let hold = (strobe_next - lclk_fall) * 1e9
 echo "strobe_ns = $&strobe"
 echo "decision_lead_ns = $&lead"
+echo "lclk_fall_into_ph1_ns = $&capture"
+echo "capture_to_next_strobe_ns = $&hold"
 echo "dac_quiet_v = $&quiet"
 echo "dacp_open_before_ph1_ns = $&margin"
 echo "decision_after_ph1_ns = $&decision"

@@ -116,8 +116,9 @@ module stage_model #(
         end
 
         // Decide the next digit on the held voltage
-        dh = held > (first_cycle ? THRESHOLD_HIGH_FIRST : THRESHOLD_HIGH);
-        dl = held > (first_cycle ? THRESHOLD_LOW_FIRST : THRESHOLD_LOW);
+        // Nonblocking, because the logic captures the previous decision on this same edge.
+        dh <= held > (first_cycle ? THRESHOLD_HIGH_FIRST : THRESHOLD_HIGH);
+        dl <= held > (first_cycle ? THRESHOLD_LOW_FIRST : THRESHOLD_LOW);
     end
 
 endmodule

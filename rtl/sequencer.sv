@@ -48,6 +48,7 @@ module sequencer #(
     logic [2:0] cal_sync;
     logic [1:0] clear_sync;
     logic cal_edge;
+    logic cal_seen;
 
     logic [3:0] index;
     logic [3:0] index_next;
@@ -57,6 +58,7 @@ module sequencer #(
     logic [1:0] cal_step;
     logic [LEFT_BITS-1:0] cal_left;
     logic [HOLDOFF_BITS-1:0] holdoff;
+    logic [1:0] decision;
     logic keep;
     logic closing;
     logic x2_now;
@@ -93,10 +95,17 @@ module sequencer #(
     // Clear the calibration while PD or its settling sees CAL
     always_ff @(posedge lclk) clear <= reset && clear_sync[1];
 
-    // Mark a calibration request for the LMS engine
+    // Mark a calibration request for the LMS engine and the correction
+    // Both work a clock behind the conversion, because the digits reach them a clock late, so the
+    // mark comes a clock late too.
     always_ff @(posedge lclk or posedge reset) begin
-        if (reset) cal_start <= 1'b0;
-        else cal_start <= cal_edge;
+        if (reset) begin
+            cal_seen <= 1'b0;
+            cal_start <= 1'b0;
+        end else begin
+            cal_seen <= cal_edge;
+            cal_start <= cal_seen;
+        end
     end
 
     // Pick the coming clock and the next conversion's kind
@@ -107,12 +116,20 @@ module sequencer #(
     assign cal_finish = index == 4'd10 && kind != KIND_VIN && cal_left == 0 && !cal_edge;
 
     // Set CAL_DONE once the last calibration conversion has updated the coefficients
-    // The LMS engine applies a conversion's update two clocks after its last digit, on the clock
-    // that stores the next conversion's first digit.
+    // The LMS engine applies a conversion's update two clocks after its last digit is stored, on
+    // the clock that stores the next conversion's first digit.
     always_ff @(posedge lclk) begin
         if (reset && clear_sync[1]) cal_done <= 1'b0;
         else if (cal_edge) cal_done <= 1'b0;
-        else if (!reset && closing && index == 4'd0) cal_done <= 1'b1;
+        else if (!reset && closing && index == 4'd1) cal_done <= 1'b1;
+    end
+
+    // Capture the comparators' decision on the falling edge, in the phase 1 after their strobe
+    // Their SR latches hold it until the next strobe, in the following phase 2, while the rising
+    // edge can come as little as 0.5 ns after the decision at the cold corners with low resistors.
+    always_ff @(negedge lclk or posedge reset) begin
+        if (reset) decision <= 2'b00;
+        else decision <= {dh, dl};
     end
 
     // Step the conversion
@@ -133,17 +150,17 @@ module sequencer #(
             accept <= 1'b0;
         end else begin
             index <= index_next;
-            done <= 1'b0;
+            done <= index == 4'd11;
 
-            // Store the digit decided in this clock's phase 2; x2 mode forces D1 to 0
-            if (index == 4'd0 && x2_now) digit <= 2'b01;
-            else if (index <= 4'd10) digit <= {dh, dl};
-            digit_stored <= index <= 4'd9;
-            digit_first <= index == 4'd0;
+            // Store the digit captured in this clock's phase 1; x2 mode forces D1 to 0
+            if (index == 4'd1 && x2_now) digit <= 2'b01;
+            else if (index >= 4'd1) digit <= decision;
+            digit_stored <= index >= 4'd1 && index <= 4'd10;
+            digit_first <= index == 4'd1;
 
-            // Close the conversion after its eleventh digit, and choose the next
+            // Close the conversion after its eleventh decision, and choose the next
+            // The correction finishes it a clock later, once the eleventh digit is stored.
             if (index == 4'd10) begin
-                done <= 1'b1;
                 done_kind <= kind;
                 accept <= keep && kind == KIND_VIN && !cal_edge;
                 kind <= kind_next;

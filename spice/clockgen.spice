@@ -49,9 +49,10 @@ cwire1 feedback1 vss 5f
 cwire2 feedback2 vss 5f
 
 * logic clock delay, 37 kohm and 0.19 pF
-* The rising edge lands 6.7 ns (ff_cold) to 11.3 ns (ss_cold) into phase 2, 2.2 ns or more
-* after the comparators decide at the four sign-off corners (less at the cold crossings). The sequencer's outputs follow 2 ns later, so they stay more
-* than 5 ns from both ends of phase 2.
+* The rising edge lands 6.7 ns (ff_cold) to 11.3 ns (ss_cold) into phase 2, and the sequencer's
+* outputs follow 2 ns later, so they stay more than 5 ns from both ends of phase 2. The falling
+* edge lands 5.5 ns (ff_cold) to 9.7 ns (ss_cold) into phase 1 and stores the comparators'
+* decision, 21 ns or more after they decide and 19 ns or more before their next strobe.
 xrcdrive clock_b vss vss vdd vdd rc0 sky130_fd_sc_hd__buf_1
 xrc1 rc0 rc1 vss sky130_fd_pr__res_high_po w=1 l=28
 xrc2 rc1 rc2 vss sky130_fd_pr__res_high_po w=1 l=28

@@ -70,9 +70,9 @@ xfp q g x vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps
 
 * comparator strobe, about 5.5 ns into phase 2
 * The rising edge waits for C1, which rejoins the output as phase 2 starts, to settle on the
-* residue. The RC of res_high_po and MIM tracks the logic clock's own delay over the corners,
-* so the decision leads the logic clock by 2.2 ns or more at the sign-off corners. The falling
-* edge follows ph2.
+* residue. The comparators' SR latches hold the decision until the next strobe, and the logic
+* clock's falling edge in the next phase 1 stores it, 21 ns or more after the decision. The
+* falling edge follows ph2.
 .subckt decode_strobe ph2 cmpclk vdd vss
 xin ph2 ph2b vdd vss decode_inv
 

@@ -27,8 +27,8 @@ module control_tb;
         $display("%0d %b%b%b%b%b%b%b%b%b%b", clock, run, first0, samp0, samp11, rst, calmode, selp, seln, selz,
                  selh);
         lfsr = {lfsr[14:0], lfsr[15] ^ lfsr[13] ^ lfsr[12] ^ lfsr[10]};
-        dl = lfsr[0] | lfsr[1];
-        dh = lfsr[0] & lfsr[1];
+        dl <= lfsr[0] | lfsr[1];
+        dh <= lfsr[0] & lfsr[1];
     end
 
     always @(posedge clk) clock++;

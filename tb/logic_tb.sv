@@ -17,7 +17,7 @@ module logic_tb;
     localparam int WF_INIT = 1 << 17;
     localparam real CODE_TOLERANCE = 1.5;
     localparam int MAX_CONVERSIONS = 4096;
-    localparam int LATENCY = 2;
+    localparam int LATENCY = 3;
     localparam real ROUNDING_BOUND = 0.95;
 
     logic clk = 1'b0;
@@ -123,9 +123,9 @@ module logic_tb;
             expected_valid.push_back(index);
     endfunction
 
-    // Keep the coefficients that the correction of each conversion uses
+    // Keep the coefficients that the correction of each conversion uses, in the clock before its estimate
     always @(negedge clk) begin
-        if (ended > 0 && ended_at[(ended - 1) % MAX_CONVERSIONS] == clock) begin
+        if (ended > 0 && ended_at[(ended - 1) % MAX_CONVERSIONS] == clock - (LATENCY - 2)) begin
             used_wb[(ended - 1) % MAX_CONVERSIONS] = dut.logic_top.lms.wb;
             used_wf[(ended - 1) % MAX_CONVERSIONS] = dut.logic_top.lms.wf;
             used_offset[(ended - 1) % MAX_CONVERSIONS] = $signed(dut.logic_top.lms.offset);
@@ -150,10 +150,10 @@ module logic_tb;
         return x < 0.0 ? -x : x;
     endfunction
 
-    // Check each estimate against the reference, in units of 2^-18, on the clock after the conversion
+    // Check each estimate against the reference, in units of 2^-18, a clock before its VALID
     always @(negedge clk) begin : check_estimate
         real difference;
-        if (!pd && dut.logic_top.ready === 1'b1 && ended > 0 && ended_at[(ended - 1) % MAX_CONVERSIONS] == clock - 1) begin
+        if (!pd && dut.logic_top.ready === 1'b1 && ended > 0 && ended_at[(ended - 1) % MAX_CONVERSIONS] == clock - (LATENCY - 1)) begin
             difference = $signed(dut.logic_top.estimate) - estimate(ended - 1) * 262144.0;
             checked_estimates++;
             if (magnitude(difference) > worst_rounding) worst_rounding = magnitude(difference);
@@ -391,6 +391,14 @@ module logic_tb;
         expect_calibrated("third calibration");
         convert_ramp(50, -0.9, 0.9);
 
+        // Raise CAL so that the synchroniser passes it on the clock after a VIN conversion ends
+        $display("logic: fourth calibration, CAL seen on the clock after a conversion ends");
+        while (dut.logic_top.sequencer.index !== 4'd9) wait_clocks(1);
+        raise_cal();
+        wait_done();
+        expect_calibrated("fourth calibration");
+        convert_ramp(50, -0.9, 0.9);
+
         // PD with CAL clears the coefficients and CAL_DONE
         $display("logic: PD with CAL");
         power_down(8, 1'b1);
@@ -400,7 +408,7 @@ module logic_tb;
         if (cal_done !== 1'b0) fail("CAL_DONE rose with no calibration");
 
         // A short PD pulse between clock edges, with CAL rising inside it, clears and calibrates
-        $display("logic: short PD pulse with CAL, fourth calibration");
+        $display("logic: short PD pulse with CAL, fifth calibration");
         wait_clocks(20);
         drop_expected(clock);
         #10 pd = 1'b1;
@@ -418,7 +426,7 @@ module logic_tb;
         wait_clocks(6);
         cal = 1'b0;
         wait_done();
-        expect_calibrated("fourth calibration");
+        expect_calibrated("fifth calibration");
         convert_ramp(50, -0.9, 0.9);
 
         wait_clocks(30);

@@ -214,20 +214,51 @@ def test_mdac_source_needs_an_mdac():
         adc_dc.mdac_source(".subckt ota a b\n.ends ota\n")
 
 
-def test_decision_margin_known_lead():
-    clock = [10e-9, 51.7e-9, 93.3e-9]
-    assert adc_dc.decision_margin([7e-9, 49e-9], clock) == pytest.approx(2.7e-9)
+# Clocks rise at 10 ns and every PERIOD after; phase 2 starts half a clock later, the logic clock
+# rises 9 ns into phase 2 and falls 9 ns into the next phase 1
+CLOCK_RISES = [10e-9 + number * adc_dc.PERIOD for number in range(4)]
+PHASE2_STARTS = [when + adc_dc.PERIOD / 2 for when in CLOCK_RISES]
+LCLK_RISES = [when + 9e-9 for when in PHASE2_STARTS]
+LCLK_FALLS = [when + 9e-9 for when in CLOCK_RISES]
 
 
-def test_decision_margin_late_edge_is_negative():
-    clock = [10e-9, 51.7e-9, 93.3e-9]
-    assert adc_dc.decision_margin([49e-9, 52.2e-9], clock) == pytest.approx(-0.5e-9)
-    assert adc_dc.decision_margin([52.2e-9, 49e-9], clock) == pytest.approx(-0.5e-9)
+def test_decision_margin_known_lead_over_the_falling_edge():
+    print("decision_margin: decisions 5 and 8 ns into phase 2, stored 9 ns into the next phase 1")
+    decisions = [PHASE2_STARTS[0] + 5e-9, PHASE2_STARTS[1] + 8e-9]
+    lead = adc_dc.PERIOD / 2 + 9e-9 - 8e-9
+    assert adc_dc.decision_margin(decisions, PHASE2_STARTS, LCLK_FALLS) == pytest.approx(lead)
+    assert adc_dc.decision_margin(decisions[::-1], PHASE2_STARTS, LCLK_FALLS) == pytest.approx(lead)
+
+
+def test_decision_margin_against_each_logic_clock_edge():
+    decisions = [PHASE2_STARTS[1] + 8e-9]
+    assert adc_dc.decision_margin(decisions, PHASE2_STARTS, LCLK_RISES) == pytest.approx(1e-9)
+    assert adc_dc.decision_margin(decisions, PHASE2_STARTS, LCLK_FALLS) > 20e-9
+
+
+def test_decision_margin_edges_in_phase_1_either_side_of_the_falling_edge():
+    print("decision_margin: output edges 6 and 10 ns into phase 1, around the 9 ns capture")
+    early = CLOCK_RISES[2] + 6e-9
+    late = CLOCK_RISES[2] + 10e-9
+    assert adc_dc.decision_margin([early], PHASE2_STARTS, LCLK_FALLS) == pytest.approx(3e-9)
+    assert adc_dc.decision_margin([early, late], PHASE2_STARTS, LCLK_FALLS) == pytest.approx(-1e-9)
+    assert adc_dc.decision_margin([late, early], PHASE2_STARTS, LCLK_FALLS) == pytest.approx(-1e-9)
 
 
 def test_decision_margin_without_edges_fails():
     with pytest.raises(ValueError):
-        adc_dc.decision_margin([], [10e-9, 51.7e-9])
+        adc_dc.decision_margin([], PHASE2_STARTS, LCLK_FALLS)
+    with pytest.raises(ValueError):
+        adc_dc.decision_margin([PHASE2_STARTS[1] + 5e-9], [], LCLK_FALLS)
+    with pytest.raises(ValueError):
+        adc_dc.decision_margin([PHASE2_STARTS[1] + 5e-9], PHASE2_STARTS, [])
+
+
+def test_decision_margin_needs_a_phase_2_and_a_storing_edge():
+    with pytest.raises(ValueError):
+        adc_dc.decision_margin([CLOCK_RISES[0] + 2e-9], PHASE2_STARTS, LCLK_FALLS)
+    with pytest.raises(ValueError):
+        adc_dc.decision_margin([PHASE2_STARTS[3] + 5e-9], PHASE2_STARTS, LCLK_FALLS)
 
 
 def test_logic_codes_are_the_figure():
@@ -253,29 +284,49 @@ def test_coefficient_word_in_units_of_2_to_the_18():
         adc_dc.coefficient_word(1.2)
 
 
-def test_digit_word_reads_the_latches_at_the_last_eleven_edges():
-    vdd = 1.8
-    period = adc_dc.PERIOD
-    edges = [10e-9 + number * period for number in range(14)]
-    time = np.linspace(0, edges[-1] + period, 20001)
-    # D1..D11 = +1, 0, -1, then 0 repeated; qh and ql settle 5 ns before each edge
-    digits = [None, None, 1, 0, -1] + [0] * 8
+def latch_waves(vdd, rises, falls, digits):
+    """qh and ql holding each digit around its falling edge and -1 around every rising edge."""
+    time = np.linspace(0, falls[-1] + adc_dc.PERIOD, 40001)
     qh = np.zeros_like(time)
     ql = np.zeros_like(time)
-    for when, decision in zip(edges, digits):
+    for when, decision in zip(falls, digits):
         if decision is None:
             continue
         span = (time > when - 5e-9) & (time < when + 5e-9)
         qh[span] = vdd if decision == 1 else 0.0
         ql[span] = vdd if decision >= 0 else 0.0
-    data = {"time": time, "qh": qh, "ql": ql}
-    end = edges[12] + 2.1e-9
-    word = adc_dc.digit_word(data, edges, end, vdd)
-    assert correction.digits_from_word(word) == [1, 0, -1] + [0] * 8
-    word = adc_dc.digit_word(data, edges, end, vdd, x2=True)
-    assert correction.digits_from_word(word) == [0, 0, -1] + [0] * 8
+    assert not any(np.interp(when, time, ql) > vdd / 2 for when in rises)
+    return {"time": time, "qh": qh, "ql": ql}
+
+
+def test_digit_word_reads_the_latches_at_the_falling_edges():
+    print("digit_word: D1..D11 held around the falling edges, -1 around the rising ones")
+    vdd = 1.8
+    period = adc_dc.PERIOD
+    rises = [10e-9 + number * period for number in range(14)]
+    falls = [when + 21e-9 for when in rises]
+    # samp11 rises 2.1 ns after the rising edge of clock 10; D11 is captured on the next fall
+    digits = [None, None, 1, 0, -1, 1] + [0] * 6 + [1, -1]
+    data = latch_waves(vdd, rises, falls, digits)
+    end = rises[12] + 2.1e-9
+    word = adc_dc.digit_word(data, falls, end, vdd)
+    assert correction.digits_from_word(word) == [1, 0, -1, 1] + [0] * 6 + [1]
+    word = adc_dc.digit_word(data, falls, end, vdd, x2=True)
+    assert correction.digits_from_word(word) == [0, 0, -1, 1] + [0] * 6 + [1]
+    assert correction.digits_from_word(adc_dc.digit_word(data, rises, end, vdd)) != [1, 0, -1, 1] + [0] * 6 + [1]
+
+
+def test_digit_word_without_its_edges_fails():
+    vdd = 1.8
+    rises = [10e-9 + number * adc_dc.PERIOD for number in range(14)]
+    falls = [when + 21e-9 for when in rises]
+    data = latch_waves(vdd, rises, falls, [0] * 14)
     with pytest.raises(SystemExit):
-        adc_dc.digit_word(data, edges[:5], end, vdd)
+        adc_dc.digit_word(data, falls[:12], rises[12] + 2.1e-9, vdd)
+    with pytest.raises(SystemExit):
+        adc_dc.digit_word(data, falls[5:], rises[12] + 2.1e-9, vdd)
+    with pytest.raises(SystemExit):
+        adc_dc.digit_word(data, falls[:12] + falls[13:], rises[12] + 2.1e-9, vdd)
 
 
 def valid_changes(code, garbled=False):
@@ -293,9 +344,12 @@ def test_codes_at_valid_known_answer_and_garbled_bit():
 
 
 def test_attach_codes_by_latency():
+    print("attach_codes: VALID three clocks after the conversion's end")
     end = 200e-9
     conversions = [{"kind": "x2_zero", "end": end - 12 * adc_dc.PERIOD}, {"kind": "vin", "end": end}]
-    adc_dc.attach_codes(conversions, [(end + adc_dc.CODE_LATENCY * adc_dc.PERIOD + 2e-9, 600)])
+    adc_dc.attach_codes(conversions, [(end + 3 * adc_dc.PERIOD + 2e-9, 600)])
     assert conversions[1]["code"] == 600 and "code" not in conversions[0]
+    with pytest.raises(SystemExit):
+        adc_dc.attach_codes(conversions, [(end + 2 * adc_dc.PERIOD + 2e-9, 600)])
     with pytest.raises(SystemExit):
         adc_dc.attach_codes(conversions, [(end + 2e-9, 600)])

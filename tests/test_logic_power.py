@@ -22,3 +22,11 @@ def test_total_power_to_current():
 def test_missing_or_garbled_report_fails(text):
     with pytest.raises(SystemExit):
         logic_power.parse(text)
+
+
+def test_every_net_gets_the_activity():
+    print("logic_power: one activity of 0.1 on every net, none propagated from the inputs")
+    script = logic_power.power_script("logic_synth.v")
+    assert "set_power_activity -global -activity 0.1\n" in script
+    assert "-input" not in script
+    assert "create_clock -name lclk -period 41.667 " in script

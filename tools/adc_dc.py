@@ -47,9 +47,10 @@ CAL_KINDS = (("x2_pos", 0.25), ("x2_neg", -0.25), ("x2_zero", 0.0), ("half", 0.5
 # sequencer's 16 clocks of settling after PD have passed
 FIRST_SAMPLE_CLOCK = 17
 
-# The correction sums the digits as they are stored and finishes in the clock after the last one,
-# so a code comes out two clocks after its last digit
-CODE_LATENCY = 2
+# The logic captures each decision on the falling logic clock edge after it and stores it on the
+# next rising edge. The correction sums the digits as they are stored and finishes in the clock
+# after the last one, so a code comes out three clocks after the conversion's last decision.
+CODE_LATENCY = 3
 
 LOGIC_OUTPUTS = ("run_d", "first0_d", "samp0_d", "samp11_d", "rst_d", "calmode_d",
                  "selp_d", "seln_d", "selz_d", "selh_d", "valid_d", "caldone_d")
@@ -305,7 +306,7 @@ def whole_circuit(work, corner, levels):
     for name in LOGIC_OUTPUTS + CODE_NODES:
         if name not in changes:
             raise SystemExit(f"adc_dc: logic.vcd has no {name}")
-    lclk_rises = crossings(data["time"], data["lclk"], vdd / 2, falling=False)
+    lclk_falls = crossings(data["time"], data["lclk"], vdd / 2, falling=True)
 
     rising = [when for when, level in changes["samp11_d"] if level == "1"]
     if len(rising) < CAL_CONVERSIONS + len(levels) + 1:
@@ -315,7 +316,7 @@ def whole_circuit(work, corner, levels):
     conversions = []
     for start, end in zip(rising, rising[1:]):
         kind = conversion_kind(changes, end - 1e-9)
-        word = digit_word(data, lclk_rises, end, vdd, x2=kind.startswith("x2"))
+        word = digit_word(data, lclk_falls, end, vdd, x2=kind.startswith("x2"))
         sample_at = [t for t in ph1e_falls if t > start][1]
         hold_at = [t for t in ph2e_falls if t > start][3] - 0.2e-9
         vin = (interp(data, "vinp", sample_at) - interp(data, "vinn", sample_at))
@@ -340,11 +341,14 @@ def whole_circuit(work, corner, levels):
     logic_edges = [when for name in LOGIC_OUTPUTS for when, _ in changes[name][1:]
                    if when > 5e-9]
 
+    # Judge the decisions from the first conversion's start to the last one's eleventh capture
     decisions = np.concatenate([crossings(data["time"], data[name], vdd / 2, falling=falling)
                                 for name in ("qh", "ql") for falling in (True, False)])
+    judged = decisions[(decisions > rising[0]) & (decisions < rising[-1] + PERIOD / 2)]
+    ph2e_rises = crossings(data["time"], data["ph2e"], vdd / 2, falling=False)
     return {"conversions": conversions, "supply_ma": supply_ma,
             "logic_gap_ns": smallest_gap(logic_edges, phase_edges) * 1e9,
-            "decision_margin_ns": decision_margin(decisions[decisions > rising[0]], lclk_rises) * 1e9}
+            "decision_margin_ns": decision_margin(judged, ph2e_rises, lclk_falls) * 1e9}
 
 
 def transient(stop):
@@ -398,17 +402,21 @@ def check_cosim_delay():
     return delay
 
 
-def digit_word(data, lclk_rises, end, vdd, x2=False):
+def digit_word(data, lclk_falls, end, vdd, x2=False):
     """The 22-bit digit word of a conversion, rebuilt from the comparators' latches.
 
-    The conversion's last digit is stored at the logic clock edge just before samp11 rises behind
-    the co-simulation delay, and D1 ten edges earlier. x2 mode forces D1 to 0, as the logic does.
+    The logic captures each decision on the falling logic clock edge in the phase 1 after it. The
+    conversion's last decision is captured on the first falling edge after samp11 rises, and D1 ten
+    falling edges earlier. x2 mode forces D1 to 0, as the logic does.
     """
-    edges = [when for when in lclk_rises if when < end - 1e-9]
-    if len(edges) < 11:
-        raise SystemExit(f"adc_dc: fewer than eleven logic clock edges before {end:.4e}")
+    falls = np.sort(np.asarray(lclk_falls, dtype=float))
+    last = int(np.searchsorted(falls, end))
+    if last >= len(falls) or falls[last] - end > PERIOD:
+        raise SystemExit(f"adc_dc: no falling logic clock edge within a clock after {end:.4e}")
+    if last < 10:
+        raise SystemExit(f"adc_dc: fewer than eleven falling logic clock edges up to {falls[last]:.4e}")
     word = 0
-    for number, when in enumerate(edges[-11:]):
+    for number, when in enumerate(falls[last - 10:last + 1]):
         high = interp(data, "qh", when) > vdd / 2
         low = interp(data, "ql", when) > vdd / 2
         if number == 0 and x2:
@@ -526,20 +534,25 @@ def smallest_gap(edges, references):
     return float(gaps.min())
 
 
-def decision_margin(decisions, clock_rises):
-    """Smallest lead of a comparator output edge over the logic clock edge that samples it.
+def decision_margin(decisions, phase_starts, clock_falls):
+    """Smallest lead of a comparator output edge over the falling logic clock edge that stores it.
 
-    An edge is taken by the nearer of the clock edges around it, so one that comes just after a
-    clock edge gives a negative lead.
+    An edge belongs to the phase 2 that began last before it, and the logic captures it on the first
+    falling clock edge after that phase 2 begins. An edge that comes after that clock edge, in the
+    next phase 1, gives a negative lead.
     """
-    if len(decisions) == 0 or len(clock_rises) < 2:
-        raise ValueError("no comparator decisions or logic clock edges to compare")
-    clock_rises = np.sort(np.asarray(clock_rises))
-    decisions = np.asarray(decisions)
-    place = np.clip(np.searchsorted(clock_rises, decisions), 1, len(clock_rises) - 1)
-    ahead = clock_rises[place] - decisions
-    behind = decisions - clock_rises[place - 1]
-    return float(np.where(ahead <= behind, ahead, -behind).min())
+    if len(decisions) == 0 or len(phase_starts) == 0 or len(clock_falls) == 0:
+        raise ValueError("no comparator decisions, phase 2 starts or logic clock edges to compare")
+    starts = np.sort(np.asarray(phase_starts, dtype=float))
+    falls = np.sort(np.asarray(clock_falls, dtype=float))
+    decisions = np.asarray(decisions, dtype=float)
+    owner = np.searchsorted(starts, decisions, side="right") - 1
+    if (owner < 0).any():
+        raise ValueError("a comparator edge comes before the first phase 2")
+    store = np.searchsorted(falls, starts[owner], side="right")
+    if (store >= len(falls)).any():
+        raise ValueError("a comparator edge has no falling logic clock edge after its phase 2")
+    return float((falls[store] - decisions).min())
 
 
 def interp(data, name, when):

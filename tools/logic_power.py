@@ -35,17 +35,26 @@ def estimate(work):
               f"write_verilog -noattr {netlist}\n")
     (work / "synth.ys").write_text(script)
     run(["yosys", "-q", "-s", str(work / "synth.ys")], work / "synth.log")
-    sta = (f"read_liberty {LIBERTY}\n"
-           f"read_verilog {netlist}\n"
-           f"link_design {TOP}\n"
-           f"create_clock -name lclk -period {PERIOD_NS} [get_ports lclk]\n"
-           f"set_power_activity -input -activity {ACTIVITY}\n"
-           f"set_load 0.01 [all_outputs]\n"
-           f"report_power\n"
-           f"exit\n")
-    (work / "power.tcl").write_text(sta)
+    (work / "power.tcl").write_text(power_script(netlist))
     text = run(["sta", "-no_init", "-exit", str(work / "power.tcl")], work / "power.log")
     return parse(text)
+
+
+def power_script(netlist):
+    """OpenSTA commands for the typical power of a netlist, every net at the same activity.
+
+    Give every net ACTIVITY instead of propagating it from the inputs. Propagated through the
+    sequencer's counter, the activity left the counter stuck and picked one operand of the
+    correction's multiplier, whose XOR trees then gave 0.4 mW or 32 mW for equivalent logic.
+    """
+    return (f"read_liberty {LIBERTY}\n"
+            f"read_verilog {netlist}\n"
+            f"link_design {TOP}\n"
+            f"create_clock -name lclk -period {PERIOD_NS} [get_ports lclk]\n"
+            f"set_power_activity -global -activity {ACTIVITY}\n"
+            f"set_load 0.01 [all_outputs]\n"
+            f"report_power\n"
+            f"exit\n")
 
 
 def parse(text):

@@ -6,16 +6,16 @@ Every analog block is transistor-level SPICE on the kit's devices. The MDAC core
 
 ## Operation
 
-You supply VDD, VREFP and VREFN, a 24 MHz clock and the differential input. After the power-up sequence below, the converter calibrates and then converts continuously. Each conversion takes twelve clocks. The code of a conversion appears on CODE with a one-clock VALID strobe two clocks after its last digit, 13 clocks after the input was sampled.
+You supply VDD, VREFP and VREFN, a 24 MHz clock and the differential input. After the power-up sequence below, the converter calibrates and then converts continuously. Each conversion takes twelve clocks. The code of a conversion appears on CODE with a one-clock VALID strobe three clocks after the comparators decide its last digit, 14 clocks after the input was sampled.
 
-Clock high is the amplify phase φ1 and clock low the hold and sample phase φ2. A clock generator makes non-overlapping φ1 and φ2 (0.54 to 0.96 ns apart), early phases φ1e and φ2e that fall 0.18 to 0.43 ns ahead of them, and a logic clock that rises 6.7 ns (ff_cold) to 11.3 ns (ss_cold) into φ2. The comparators strobe about 5.5 ns into φ2 (4.2 ns at ff_cold, 8.1 ns at ss_cold), once C1 has rejoined the output and the residue has settled, and they decide 2.2 to 3.6 ns before the logic clock stores the digit (`dac_timing.decision_lead_ns` in the CI run of commit d11e16e). The edge times come from one `signoff sim` run a corner of `dac_timing` and `comparator_circuit` on 2026-12-21, with the MDAC still from its schematic.
+Clock high is the amplify phase φ1 and clock low the hold and sample phase φ2. A clock generator makes non-overlapping φ1 and φ2 (0.54 to 0.96 ns apart), early phases φ1e and φ2e that fall 0.18 to 0.43 ns ahead of them, and a logic clock that rises 6.7 ns (ff_cold) to 11.3 ns (ss_cold) into φ2 and falls 5.5 to 9.7 ns into the next φ1. The comparators strobe about 5.5 ns into φ2 (4.2 ns at ff_cold, 8.1 ns at ss_cold), once C1 has rejoined the output and the residue has settled, and their SR latches hold each decision until the next strobe. The logic captures the decision on the logic clock's falling edge, 21.2 to 22.4 ns after it is made and 19.0 ns or more before the next strobe, and stores it as a digit on the next rising edge (`dac_timing.decision_lead_ns` and `capture_to_next_strobe_ns`, one `signoff sim` run a corner on 2026-12-21). The edge times come from one `signoff sim` run a corner of `dac_timing` and `comparator_circuit` on 2026-12-21, with the MDAC still from its schematic.
 
 | Clock | φ1 | φ2 |
 |---|---|---|
 | 11 and 0 | OTA reset; C1 and C2 track VIN (or a calibration level) until φ1e of clock 0 | comparators strobe on the input in clock 0 and give D1 |
 | 1 to 10 | C2 in feedback, C1 on the DAC level of D(k), CH tracks the residue until φ1e | CH flips into the feedback path and holds V(k), C1 and C2 sample it, the comparators give D(k+1) |
 
-CH is frozen by φ1e before the DAC and amplify switches open with φ1, so their charge never reaches the held residue. The logic reads the digits and updates its mode bits at the logic clock, and its outputs reach the decode 2 ns later, more than 5 ns from every early-phase edge. The decode latches the bits for φ2 while φ1 is high.
+CH is frozen by φ1e before the DAC and amplify switches open with φ1, so their charge never reaches the held residue. The logic captures the digits on the logic clock's falling edge and updates its mode bits on its rising edge, and its outputs reach the decode 2 ns later, more than 5 ns from every early-phase edge. The decode latches the bits for φ2 while φ1 is high.
 
 ## Ports
 
@@ -47,7 +47,7 @@ CAL seen during PD clears CAL_DONE, Wb, Wf and the offset. After PD falls, the s
 
 A CAL edge starts 8192 calibration conversions (4.1 ms). They run in the order x2 mode at +Vref/4, x2 mode at -Vref/4, x2 mode at 0, and normal mode at +Vref/2, repeated. In x2 mode D1 is forced to 0. For each conversion the LMS engine compares the estimate, less the offset, with the known input and subtracts 1/128 of the error times the sign of the input. Errors of x2-mode conversions update Wb only, and errors of normal-mode conversions update Wf only. The first zero-input conversion loads the offset, and each later one moves it 1/128 of the way towards its estimate.
 
-CAL_DONE falls at every CAL edge and rises when the last calibration conversion's update has landed, two clocks after that conversion's last digit. VALID stays low from the CAL edge until the code of that first VIN conversion. A second calibration starts from the coefficients in place.
+CAL_DONE falls at every CAL edge and rises when the last calibration conversion's update has landed, three clocks after the comparators decide that conversion's last digit. VALID stays low from the CAL edge until the code of that first VIN conversion. A second calibration starts from the coefficients in place.
 
 ## Power-down
 
@@ -103,7 +103,7 @@ These figures are from the clean-clone CI run of `bash .ci/run` on 2026-12-21 on
 | x2_gain_agreement | 0.06241 | 0.0415 | 0.03948 | 0.02062 | % | schematic |
 | analog_current | 1.192 |  |  |  | mA | schematic |
 
-Every row is met except `x2_gain_agreement` (limit 0.02 %), which stands in `signoff/pending`. The block run's coefficients at the four corners were Wb 0.50130 to 0.50161 and Wf 0.49932 to 0.49960. `adc_dc` runs 161 clocks and took 597 to 678 s of CPU a corner with eight runs sharing the machine (`adc_dc.cpu_s`), over its 480 s budget (`signoff/pending`, `adc-dc-cpu`).
+Every row is met except `x2_gain_agreement` (limit 0.02 %), which stands in `signoff/pending`. The `decision_lead` and `decision_margin` rows were measured against the logic clock's rising edge, which stored the digits in that run. Against the falling edge that captures them now, `decision_lead` reads 21.2 to 22.4 ns at the four corners and `decision_margin` 19.9 ns at tt, where the DC levels give the same 0.4527 LSB (`doc/failures/crossing-decision-cold.md`). The block run's coefficients at the four corners were Wb 0.50130 to 0.50161 and Wf 0.49932 to 0.49960. `adc_dc` runs 161 clocks and took 597 to 678 s of CPU a corner with eight runs sharing the machine (`adc_dc.cpu_s`), over its 480 s budget (`signoff/pending`, `adc-dc-cpu`).
 
 `signoff run signoff/mdac.toml` in the CI run of d11e16e, with the same layout, judged the drawn MDAC, fed from the drawn bias block, and gave SIGNOFF PASS: no DRC error in either deck, LVS match for both blocks, and `residue_settling` of 0.0045 (tt), 0.0322 (ss_hot), 0.0035 (ss_cold) and 0.0014 (ff_cold) % FS on their extracted netlists.
 
@@ -145,14 +145,15 @@ The four sign-off corners leave out some crossings of process, supply, temperatu
 Every block row is met at every crossing. These rows miss:
 
 - `dc_levels` at fs, 85 C (24.2 LSB). In the +0.95 Vref conversion the high comparator's output fell 6 ns into a phase 1, with no strobe, and the DAC level changed in the middle of the amplify phase, so the residue saturated and every later digit was +1. No other conversion at that corner was affected. The cause has not been found.
-- `decision_lead` and `decision_margin` at ss, -40 C with low resistors (1.56 ns and 0.54 ns) and at sf, -40 C (1.73 ns and 0.76 ns), and `decision_lead` at sf, 85 C (1.91 ns). The strobe and the logic clock are both RC delays, and low resistors shorten both while the cold comparator decides no faster. Storing the digits on the logic clock's falling edge, in the next phase 1, would remove this race, and is left for the logic rework.
 - `x2_gain_agreement` (0.013 to 0.106 %), as at the four sign-off corners.
+
+In that run `decision_lead` and `decision_margin` also missed at ss, -40 C with low resistors (1.56 ns and 0.54 ns) and at sf, -40 C (1.73 ns and 0.76 ns), and `decision_lead` at sf, 85 C (1.91 ns). The strobe and the logic clock are both RC delays, and low resistors shorten both while the cold comparator decides no faster. The logic now captures the digits on the logic clock's falling edge, in the next phase 1. `decision_lead` then reads 21.3 to 22.4 ns at all seven crossings, and `adc_dc` gives `decision_margin` of 19.4 ns at ss, -40 C with low resistors and 20.3 ns at sf, -40 C, with `dc_levels` of 0.4922 and 0.4608 LSB (`doc/failures/crossing-decision-cold.md`).
 
 The residue transfer now runs within its time-out at every crossing. The three failures of the previous crossing run (ss, -40 C, res low; sf, -40 C; fs, -40 C) were the comparator-to-logic-clock race, the block run read before the common mode had settled, and a calibration that started before the bias had restarted after PD (`doc/failures/comparator-decision-after-logic-clock.md`, `doc/failures/adc-dc-block-coefficients.md`, `doc/failures/sequencer-bias-restart.md`).
 
 ## Supply current
 
-The whole-circuit run draws VDD current for every transistor-level block. The sequencer runs in Icarus and draws nothing in ngspice, so its current is estimated from OpenSTA's power report on the sequencer synthesised by Yosys onto the kit's standard cells at the typical corner, 24 MHz and an input activity of 0.1 (`tools/logic_power.py`), and added. The place-and-route flow is not built yet, so this is a pre-layout estimate.
+The whole-circuit run draws VDD current for every transistor-level block. The sequencer runs in Icarus and draws nothing in ngspice, so its current is estimated from OpenSTA's power report on the logic synthesised by Yosys onto the kit's standard cells at the typical corner, 24 MHz and an activity of 0.1 on every net (`tools/logic_power.py`), and added. This is a pre-layout estimate.
 
 | Part | Current at tt (mA) |
 |---|---|
@@ -160,7 +161,7 @@ The whole-circuit run draws VDD current for every transistor-level block. The se
 | Sequencer estimate (`adc_dc.logic_ma`) | 0.064 |
 | Total (`adc_dc.supply_ma`) | 1.256 |
 
-These are from the CI run of commit d11e16e. The simulated share rose from 1.008 mA in the previous landing, mostly because the OTA's common-mode replica is four times larger (0.11 mA).
+These are from the CI run of commit d11e16e. The simulated share rose from 1.008 mA in the previous landing, mostly because the OTA's common-mode replica is four times larger (0.11 mA). That run propagated an input activity of 0.1 through the netlist, which gave anything from 0.06 to 17.7 mA for equivalent logic (`doc/failures/logic-power-propagated-activity.md`). With every net at 0.1 the estimate for the current logic is 0.233 mA, and the total at tt is 1.425 mA with the 1.192 mA simulated in `signoff sim signoff/cyclic_adc.toml adc_dc --corner tt --samples 0` on 2026-12-21.
 
 The reference pins also carry the two resistor strings' current, which is not part of the VDD figure. It is computed, not simulated here: 1 V across the strings' 4.84 kohm in parallel at tt is about 0.2 mA from VREFP.
 
