@@ -142,12 +142,11 @@ The four sign-off corners leave out some crossings of process, supply, temperatu
 | logic_gap | 9.08 | 8.657 | 7.242 | 8.977 | 9.605 | 7.998 | 8.354 | ns | schematic |
 | x2_gain_agreement | 0.01341 | 0.05442 | 0.07504 | 0.02396 | 0.106 | 0.03764 | 0.02193 | % | schematic |
 
-Every block row is met at every crossing. These rows miss:
-
-- `dc_levels` at fs, 85 C (24.2 LSB). In the +0.95 Vref conversion the high comparator's output fell 6 ns into a phase 1, with no strobe, and the DAC level changed in the middle of the amplify phase, so the residue saturated and every later digit was +1. No other conversion at that corner was affected. The cause has not been found.
-- `x2_gain_agreement` (0.013 to 0.106 %), as at the four sign-off corners.
+Every block row is met at every crossing. `x2_gain_agreement` misses (0.013 to 0.106 %), as at the four sign-off corners.
 
 In that run `decision_lead` and `decision_margin` also missed at ss, -40 C with low resistors (1.56 ns and 0.54 ns) and at sf, -40 C (1.73 ns and 0.76 ns), and `decision_lead` at sf, 85 C (1.91 ns). The strobe and the logic clock are both RC delays, and low resistors shorten both while the cold comparator decides no faster. The logic now captures the digits on the logic clock's falling edge, in the next phase 1. `decision_lead` then reads 21.3 to 22.4 ns at all seven crossings, and `adc_dc` gives `decision_margin` of 19.4 ns at ss, -40 C with low resistors and 20.3 ns at sf, -40 C, with `dc_levels` of 0.4922 and 0.4608 LSB (`doc/failures/crossing-decision-cold.md`).
+
+In that run `dc_levels` also missed at fs, 85 C (24.2 LSB), because the high comparator's output fell 6 ns into a phase 1 with no strobe and the DAC level changed in the middle of the amplify phase. On 2026-12-21 `adc_dc` at that corner gave 0.4451 LSB with the falling-edge capture and 0.4447 LSB on the logic of commit 0174ea6, with no comparator output edge in any phase 1 of the first run, so the change of capture edge is not what removed it. Its cause was not found.
 
 The residue transfer now runs within its time-out at every crossing. The three failures of the previous crossing run (ss, -40 C, res low; sf, -40 C; fs, -40 C) were the comparator-to-logic-clock race, the block run read before the common mode had settled, and a calibration that started before the bias had restarted after PD (`doc/failures/comparator-decision-after-logic-clock.md`, `doc/failures/adc-dc-block-coefficients.md`, `doc/failures/sequencer-bias-restart.md`).
 

@@ -39,8 +39,9 @@ The digits are the same decisions as before, and each analog control line keeps 
 | tt | 0.4527 | 0 | 19.88 | 2.17 | 0.0624 | 959 |
 | ss_cold_rlow | 0.4922 | 0 | 19.42 | 0.58 | 0.112 | 999 |
 | sf_cold | 0.4608 | 0 | 20.31 | 0.77 | 0.0329 | 1064 |
+| fs_hot | 0.4451 | 0 | 19.08 | 3.07 | 0.0035 | 905 |
 
-The DC levels are the same as before within 0.003 LSB, and the logic's codes equal the ones rebuilt from the falling edges. `x2_gain_agreement` moved from 0.013 % to 0.112 % at ss, -40 C with low resistors and from 0.024 % to 0.033 % at sf, -40 C, and stayed at 0.062 % at tt. That row stands in `signoff/pending` for differences of this size.
+At fs, 85 C, where `make crossings` on commit 32f88c3 gave 24.2 LSB, no comparator output changed in any phase 1, and the same run on the logic of commit 0174ea6 gave 0.4447 LSB, so that failure did not recur on either logic. At the cold crossings and at tt the DC levels are the same as before within 0.003 LSB, and at every corner the logic's codes equal the ones rebuilt from the falling edges. `x2_gain_agreement` moved from 0.013 % to 0.112 % at ss, -40 C with low resistors and from 0.024 % to 0.033 % at sf, -40 C, and stayed at 0.062 % at tt. That row stands in `signoff/pending` for differences of this size.
 
 The `logic` bench (`signoff sim signoff/cyclic_adc.toml logic --corner tt --samples 0 --out build/sim-edge-logic`) gives no failure and no unknown output, with a fifth calibration whose CAL edge reaches the sequencer on the clock after a conversion ends. The `lms` bench gives the same figures as before.
 
