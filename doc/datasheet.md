@@ -8,7 +8,7 @@ Every analog block is transistor-level SPICE on the kit's devices. The MDAC core
 
 You supply VDD, VREFP and VREFN, a 24 MHz clock and the differential input. After the power-up sequence below, the converter calibrates and then converts continuously. Each conversion takes twelve clocks. The code of a conversion appears on CODE with a one-clock VALID strobe three clocks after the comparators decide its last digit, 14 clocks after the input was sampled.
 
-Clock high is the amplify phase φ1 and clock low the hold and sample phase φ2. A clock generator makes non-overlapping φ1 and φ2 (0.54 to 0.96 ns apart), early phases φ1e and φ2e that fall 0.18 to 0.43 ns ahead of them, and a logic clock that rises 6.7 ns (ff_cold) to 11.3 ns (ss_cold) into φ2 and falls 5.5 to 9.7 ns into the next φ1. The comparators strobe about 5.5 ns into φ2 (4.2 ns at ff_cold, 8.1 ns at ss_cold), once C1 has rejoined the output and the residue has settled, and their SR latches hold each decision until the next strobe. The logic captures the decision on the logic clock's falling edge, 21.2 to 22.4 ns after it is made and 19.0 ns or more before the next strobe, and stores it as a digit on the next rising edge (`dac_timing.decision_lead_ns` and `capture_to_next_strobe_ns`, one `signoff sim` run a corner on 2026-12-21). The edge times come from one `signoff sim` run a corner of `dac_timing` and `comparator_circuit` on 2026-12-21, with the MDAC still from its schematic.
+Clock high is the amplify phase φ1 and clock low the hold and sample phase φ2. A clock generator makes non-overlapping φ1 and φ2 (0.54 to 0.96 ns apart), early phases φ1e and φ2e that fall 0.18 to 0.43 ns ahead of them, and a logic clock that rises 6.7 ns (ff_cold) to 11.3 ns (ss_cold) into φ2 and falls 5.5 to 9.7 ns into the next φ1. The comparators strobe about 5.5 ns into φ2 (4.2 ns at ff_cold, 8.1 ns at ss_cold), once C1 has rejoined the output and the residue has settled, and their SR latches hold each decision until the next strobe. The logic captures the decision on the logic clock's falling edge, 21.2 to 22.4 ns after it is made and 19.0 ns or more before the next strobe, and stores it as a digit on the next rising edge (`dac_timing.decision_lead_ns` and `capture_to_next_strobe_ns` in the CI run of commit 12c6ab9). The strobe times come from one `signoff sim` run a corner of `comparator_circuit` on 2026-12-21, with the MDAC still from its schematic.
 
 | Clock | φ1 | φ2 |
 |---|---|---|
@@ -67,14 +67,14 @@ The logic sums this while the digits arrive, on one 25 by 19 bit multiplier, sub
 
 ## Results
 
-The figures in this section come from the clean-clone CI run of `bash .ci/run` on 2026-12-21 on commit c7a3896, unless a paragraph names another run. `signoff run signoff/cyclic_adc.toml` gave SIGNOFF OPEN, with 40 of its 41 rows met and `x2_gain_agreement` the one row on the pending list, and `signoff run signoff/mdac.toml` gave SIGNOFF PASS. The table is printed from that run's `values.csv` by `tools/results_table.py values.csv "" signoff/cyclic_adc.toml`, whose last column names what each bench simulates. "Extracted MDAC" means the merged extraction of the drawn MDAC core with every other block from its schematic. The model takes its parameters from transistor runs of the extracted MDAC and of the other blocks' schematics at the same corner. Sample rows ran at tt with fixed seeds, and a 3-sigma row gives mean minus and plus three sigma. Each row's limit is in `signoff/cyclic_adc.limits.toml` or, for the project's own rows, in `signoff/cyclic_adc.toml`.
+The figures in this section come from the clean-clone CI run of `bash .ci/run` on 2026-12-21 on commit 12c6ab9, unless a paragraph names another run. `signoff run signoff/cyclic_adc.toml` gave SIGNOFF OPEN, with 40 of its 41 rows met and `x2_gain_agreement` the one row on the pending list, and `signoff run signoff/mdac.toml` gave SIGNOFF PASS. The table is printed from that run's `values.csv` by `tools/results_table.py values.csv "" signoff/cyclic_adc.toml`, whose last column names what each bench simulates. "Extracted MDAC" means the merged extraction of the drawn MDAC core with every other block from its schematic. The model takes its parameters from transistor runs of the extracted MDAC and of the other blocks' schematics at the same corner. Sample rows ran at tt with fixed seeds, and a 3-sigma row gives mean minus and plus three sigma. Each row's limit is in `signoff/cyclic_adc.limits.toml` or, for the project's own rows, in `signoff/cyclic_adc.toml`.
 
 | Row | tt | ss_hot | ss_cold | ff_cold | Unit | Source |
 |---|---|---|---|---|---|---|
-| dc_levels_typical | 0.4531 |  |  |  | LSB | whole circuit, extracted MDAC |
-| dc_levels | 0.4531 | 0.5163 | 0.4291 | 0.5029 | LSB | whole circuit, extracted MDAC |
-| dc_levels_mismatch, 4 samples at tt | 0.4536 to 0.768 |  |  |  | LSB | whole circuit, extracted MDAC |
-| supply_current | 1.584 |  |  |  | mA | whole circuit, extracted MDAC |
+| dc_levels_typical | 0.4527 |  |  |  | LSB | whole circuit, extracted MDAC |
+| dc_levels | 0.4527 | 0.5163 | 0.4289 | 0.5025 | LSB | whole circuit, extracted MDAC |
+| dc_levels_mismatch, 4 samples at tt | 0.4531 to 0.7706 |  |  |  | LSB | whole circuit, extracted MDAC |
+| supply_current | 1.425 |  |  |  | mA | whole circuit, extracted MDAC |
 | residue_settling | 0.004465 | 0.03286 | 0.006185 | 0.00135 | %FS | extracted MDAC |
 | phase_margin | 67.32 | 69.27 | 70.58 | 64.88 | deg | schematic |
 | cm_phase_margin | 85.81 | 83.65 | 82.27 | 87.35 | deg | schematic |
@@ -89,8 +89,8 @@ The figures in this section come from the clean-clone CI run of `bash .ci/run` o
 | lms_samples | 3229 |  |  |  | samples | model and RTL |
 | logic_bench | 0 |  |  |  |  | model, RTL and gates |
 | logic_reset | 0 |  |  |  |  | model, RTL and gates |
-| flow_setup_slack | 0.9027 |  |  |  | ns | routed layout |
-| flow_hold_slack | 0.1636 |  |  |  | ns | routed layout |
+| flow_setup_slack | 1.125 |  |  |  | ns | routed layout |
+| flow_hold_slack | 0.1193 |  |  |  | ns | routed layout |
 | flow_violations | 0 |  |  |  |  | routed layout |
 | switch_ron | 193.4 | 282.5 | 416.5 | 129.1 | ohm | schematic |
 | caldac_levels | 0.002185 | 0.003869 | 0.004431 | 0.001251 | % | schematic |
@@ -105,19 +105,19 @@ The figures in this section come from the clean-clone CI run of `bash .ci/run` o
 | comparator_threshold_circuit | 9.377 | 9.496 | 3.836 | 9.095 | mV | extracted MDAC |
 | comparator_threshold_mismatch, tt, 3sigma of 10 samples | -9.877 to 48.74 |  |  |  | mV | extracted MDAC |
 | dac_timing | 0.009058 | 0.009241 | 0.005304 | 0.008404 | V | schematic |
-| decision_lead | 2.666 | 3.567 | 3.048 | 2.232 | ns | schematic |
-| decision_margin | 2.168 | 2.582 | 1.761 | 1.522 | ns | whole circuit, extracted MDAC |
+| decision_lead | 21.85 | 21.23 | 22.35 | 21.93 | ns | schematic |
+| decision_margin | 19.88 | 19.26 | 19.35 | 20.19 | ns | whole circuit, extracted MDAC |
 | nonoverlap_min | 0.6595 | 0.8812 | 0.9632 | 0.5369 | ns | schematic, kit cells extracted |
 | nonoverlap_max | 0.6599 | 0.8812 | 0.9637 | 0.5371 | ns | schematic, kit cells extracted |
 | early_lead | 0.2548 | 0.3882 | 0.426 | 0.1795 | ns | schematic, kit cells extracted |
 | logic_clock_gap | 8.723 | 8.657 | 7.864 | 6.765 | ns | schematic, kit cells extracted |
-| logic_gap | 9.276 | 6.61 | 5.763 | 8.398 | ns | whole circuit, extracted MDAC |
+| logic_gap | 9.277 | 6.618 | 5.753 | 8.375 | ns | whole circuit, extracted MDAC |
 | x2_gain_agreement | 0.06241 | 0.0415 | 0.03948 | 0.02062 | % | whole circuit, extracted MDAC |
 | analog_current | 1.192 |  |  |  | mA | whole circuit, extracted MDAC |
 
 Every row is met except `x2_gain_agreement` (limit 0.02 %), which stays in `signoff/pending` after four recorded attempts. The block run's coefficients at the four corners were Wb 0.50130 to 0.50161 and Wf 0.49932 to 0.49960. In every DC level at every corner the logic's CODE equals the Python reference correction of the same digits (`adc_dc.code_difference` is 0).
 
-`adc_dc` simulates 163 clocks: the 16 clocks of settling after its PD pulse, four calibration conversions, the eight DC levels and the two clocks until the last code. It took 950 to 1080 s of CPU a run in that CI run, with eight runs sharing the machine, against the plan's 480 s (`signoff/pending`, `adc-dc-cpu`).
+`adc_dc` simulates 164 clocks: the 16 clocks of settling after its PD pulse, four calibration conversions, the eight DC levels and the three clocks until the last code. It took 920 to 1075 s of CPU a run in that CI run, with eight runs sharing the machine, against the plan's 480 s (`signoff/pending`, `adc-dc-cpu`).
 
 ![Error of the eight DC levels (CODE from the logic) and of the calibration conversions (corrected from the stored digits), whole circuit at tt](dc_errors.png)
 
@@ -157,10 +157,10 @@ Wb and Wf settle within about 3000 calibration conversions of the 8192 at every 
 |---|---|---|
 | `logic.failures`, self-checking bench around the model | 0 | 0 |
 | `logic.unknown_outputs`, reset test in Icarus, RTL and gates | 0 | 0 |
-| `flow.setup_slack_ns`, slow and fast corners, 5 % derate | 0.90 | at least 0 |
-| `flow.hold_slack_ns` | 0.16 | at least 0 |
+| `flow.setup_slack_ns`, slow and fast corners, 5 % derate | 1.12 | at least 0 |
+| `flow.hold_slack_ns` | 0.12 | at least 0 |
 | `flow.violations`, routing DRC, antenna, slew, capacitance, fanout | 0 | 0 |
-| Cells, area | 3847, 35,148 um² | |
+| Cells, area | 3870, 35,330 um² | |
 
 The flow is the kit's stock OpenROAD flow on sky130hd with the slow and fast Liberty, run by `tools/flow.py` on the whole logic (`adc_logic`). `doc/logic.md` describes the logic's benches.
 
@@ -193,7 +193,7 @@ The four sign-off corners leave out some crossings of process, supply, temperatu
 | logic_gap | 9.08 | 8.657 | 7.242 | 8.977 | 9.605 | 7.998 | 8.354 | ns | schematic |
 | x2_gain_agreement | 0.01341 | 0.05442 | 0.07504 | 0.02396 | 0.106 | 0.03764 | 0.02193 | % | schematic |
 
-Every block row is met at every crossing. `x2_gain_agreement` misses (0.013 to 0.106 %), as at the four sign-off corners.
+Every block row is met at every crossing. `x2_gain_agreement` misses (0.013 to 0.106 %), as at the four sign-off corners. With the falling-edge capture, `adc_dc` gave 0.112 % at ss, -40 C with low resistors and 0.033 % at sf, -40 C.
 
 In that run `decision_lead` and `decision_margin` also missed at ss, -40 C with low resistors (1.56 ns and 0.54 ns) and at sf, -40 C (1.73 ns and 0.76 ns), and `decision_lead` at sf, 85 C (1.91 ns). The strobe and the logic clock are both RC delays, and low resistors shorten both while the cold comparator decides no faster. The logic now captures the digits on the logic clock's falling edge, in the next phase 1. `decision_lead` then reads 21.3 to 22.4 ns at all seven crossings, and `adc_dc` gives `decision_margin` of 19.4 ns at ss, -40 C with low resistors and 20.3 ns at sf, -40 C, with `dc_levels` of 0.4922 and 0.4608 LSB (`doc/failures/crossing-decision-cold.md`).
 
@@ -203,17 +203,17 @@ The residue transfer now runs within its time-out at every crossing. The three f
 
 ## Supply current
 
-The whole-circuit run draws VDD current for every transistor-level block. The logic runs in Icarus and draws nothing in ngspice, so `adc_dc` adds an estimate: OpenSTA's power report on the whole logic synthesised by Yosys onto the kit's cells at the typical corner, 24 MHz and an input activity of 0.1 (`tools/logic_power.py`). The `flow` bench reports the routed logic's power at the same corner, with its extracted wiring and dh and dl switching on half the clocks. Both are vectorless estimates.
+The whole-circuit run draws VDD current for every transistor-level block. The logic runs in Icarus and draws nothing in ngspice, so `adc_dc` adds an estimate: OpenSTA's power report on the whole logic synthesised by Yosys onto the kit's cells at the typical corner and 24 MHz, with an activity of 0.1 on every net (`tools/logic_power.py`). The `flow` bench reports the routed logic's power at the same corner with its extracted wiring, with the switching of every pin taken from a gate-level simulation of the routed netlist on the kit's cell models, 1200 clocks of conversions with pseudo-random digits (`tb/activity_tb.sv`).
 
 | Part | Current at tt (mA) | Source |
 |---|---|---|
 | Simulated blocks (`adc_dc.analog_ma`) | 1.192 | whole circuit, transistors |
-| Logic, synthesised (`adc_dc.logic_ma`) | 0.392 | Yosys and OpenSTA, before layout |
-| Total (`adc_dc.supply_ma`, row `supply_current`) | 1.584 | |
-| Logic, routed (`flow.current_ma`) | 1.226 | OpenROAD flow, after layout |
-| Total with the routed logic | 2.418 | |
+| Logic, synthesised (`adc_dc.logic_ma`) | 0.233 | Yosys and OpenSTA, every net at 0.1, before layout |
+| Total (`adc_dc.supply_ma`, row `supply_current`) | 1.425 | |
+| Logic, routed (`flow.current_ma`) | 0.367 | OpenROAD flow, switching from the gate-level record |
+| Total with the routed logic | 1.559 | |
 
-Both totals are within the 3.5 mA of `supply_current`. The logic is over the 0.3 mA that the plan allocated to it, by 0.1 mA before layout and 0.9 mA after. Its 3847 cells are mostly the correction's multiplier and the LMS accumulators, and the routed figure includes the clock tree. The two logic estimates differ because the routed one assumes more switching on the digit inputs and carries the wiring.
+Both totals are within the 3.5 mA of `supply_current`. The routed logic draws 0.07 mA more than the 0.3 mA that the plan allocated to it, mostly in its clock tree and its 235 flip-flops. Activity propagated through the netlist from the inputs gave anything from 0.06 to 17.7 mA for equivalent logic, so neither estimate uses it (`doc/failures/logic-power-propagated-activity.md`).
 
 The reference pins also carry the two resistor strings' current, which is not part of the VDD figure. It is computed, not simulated here: 1 V across the strings' 4.84 kohm in parallel at tt is about 0.2 mA from VREFP.
 
