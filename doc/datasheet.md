@@ -119,6 +119,8 @@ Every row is met except `x2_gain_agreement` (limit 0.02 %), which stays in `sign
 
 `adc_dc` simulates 164 clocks: the 16 clocks of settling after its PD pulse, four calibration conversions, the eight DC levels and the three clocks until the last code. It took 920 to 1075 s of CPU a run in that CI run, with eight runs sharing the machine, against the plan's 480 s (`signoff/pending`, `adc-dc-cpu`).
 
+`make plots` draws the plots below with `tools/plots.py`, here from the runs of `adc_dc` and `model` at tt in the CI run of commit 12c6ab9.
+
 ![Error of the eight DC levels (CODE from the logic) and of the calibration conversions (corrected from the stored digits), whole circuit at tt](dc_errors.png)
 
 ![Differential residue through the first DC-level conversion, whole circuit at tt](residue.png)
