@@ -207,6 +207,8 @@ The residue transfer now runs within its time-out at every crossing. The three f
 
 The whole-circuit run draws VDD current for every transistor-level block. The logic runs in Icarus and draws nothing in ngspice, so `adc_dc` adds an estimate: OpenSTA's power report on the whole logic synthesised by Yosys onto the kit's cells at the typical corner and 24 MHz, with an activity of 0.1 on every net (`tools/logic_power.py`). The `flow` bench reports the routed logic's power at the same corner with its extracted wiring, with the switching of every pin taken from a gate-level simulation of the routed netlist on the kit's cell models, 1200 clocks of conversions with pseudo-random digits (`tb/activity_tb.sv`).
 
+These currents come from the CI run of commit 12c6ab9.
+
 | Part | Current at tt (mA) | Source |
 |---|---|---|
 | Simulated blocks (`adc_dc.analog_ma`) | 1.192 | whole circuit, transistors |
@@ -222,6 +224,8 @@ The reference pins also carry the two resistor strings' current, which is not pa
 ## Noise
 
 ngspice devices are silent in transient, so every noise figure here is an estimate from `.noise`. The model bench runs a `.noise` analysis of the schematic MDAC array, OTA, CMFB and bias in the amplify and the hold configurations, integrated from 10 kHz to 100 GHz, so it holds the switches' thermal noise, which is the sampled kT/C. It refers the result to the input of a cycle, and the model adds that much seeded Gaussian noise in every cycle.
+
+These estimates come from the `model` bench in the CI run of commit 12c6ab9.
 
 | Estimate from `.noise` (uV rms) | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|

@@ -43,7 +43,7 @@ after `make extracted`. `tools/model_bench.py` writes and runs these decks in `$
 | `capacitors` | the 125 fF units of C1 and C2 on both sides | CAP_MISMATCH |
 | `noise` | schematic `mdac_array`, `ota`, `cmfb` and `bias` in the amplify and the hold configuration | NOISE_RMS |
 
-The comparator, calibration DAC and capacitor decks switch on the kit's mismatch, so each corner's model carries one draw from the corner's fixed seed. The MDAC decks run without mismatch. The x2 gain of the model is therefore read from a second stage in `model/model_bench.sv` that has the corner's parameters without CAP_MISMATCH, at the very inputs that the check deck's x2 cycles saw. Because the check uses levels and cycles that the fit did not see, the agreement does not hold by construction.
+The comparator deck drives the strobe from a pulse source through 100 ohm and stands in for the MDAC output with 1 kohm and 1 pF, not the decode and the MDAC of the converter, to stay within the bench's CPU budget; `comparator_circuit` judges the thresholds behind the real MDAC and selectors. The comparator, calibration DAC and capacitor decks switch on the kit's mismatch, so each corner's model carries one draw from the corner's fixed seed. The MDAC decks run without mismatch. The x2 gain of the model is therefore read from a second stage in `model/model_bench.sv` that has the corner's parameters without CAP_MISMATCH, at the very inputs that the check deck's x2 cycles saw. Because the check uses levels and cycles that the fit did not see, the agreement does not hold by construction.
 
 ngspice devices are silent in transient, so every noise figure of the bench is an estimate from `.noise`. The amplify-configuration figure is the noise across CH, which CH holds when it stops tracking. The hold-configuration figure is the mean of what C1 and C2 sample. The noise at the input of a cycle is the square root of the hold figure squared plus the amplify figure over the later-cycle gain, squared. Both are integrated from 10 kHz to 100 GHz, so they hold the switches' thermal noise over the whole band, which is the sampled kT/C of CH and of C1 and C2. The first cycle's sampling of VIN is given the same figure. The kit marks its poly resistors `isnoisy=0`, which ngspice ignores, and the bench checks that `res_high_po` gives part of the noise on VCMI and fails if it gives none.
 
