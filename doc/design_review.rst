@@ -294,3 +294,9 @@ and is covered by a bench or test that would show the case again.
        count is sized from CAL_CONVERSIONS (``doc/failures/sequencer-power-on-state.md``).
      - The reset test in the ``logic`` bench, on the RTL and on Yosys gates (row
        ``logic_reset``).
+   * - 14
+     - Through the real clock generator and decode, a later cycle read 0.124 %FS at ss_hot,
+       from undriven NOR gates on the DAC lines.
+     - serious
+     - NAND3 and driver on each DAC line; OTA currents 1.25 times larger.
+     - ``mdac_settling`` (``residue_settling``, ``settling_steps``).

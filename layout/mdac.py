@@ -650,7 +650,7 @@ def ota_bias(x):
     x = mos(x, "nfet_01v8", w=14.3, l=1, nf=2, d=o + "vbt", g=o + "vbn", s="vss", b="vss") + GAP  # xmb7
     x = mos(x, "nfet_01v8", w=14.3, l=1, nf=2, d=o + "vbn", g=o + "vbn", s="vss", b="vss") + GAP  # xmb3
     x = mos(x, "pfet_01v8", w=60, l=1, nf=4, d=o + "vbn", g="ibias", s="vdd", b="vdd") + GAP  # xmb1
-    x = mos(x, "pfet_01v8", w=60, l=1, nf=4, d="ibias", g="ibias", s="vdd", b="vdd") + GAP  # xmb0
+    x = mos(x, "pfet_01v8", w=48, l=1, nf=4, d="ibias", g="ibias", s="vdd", b="vdd") + GAP  # xmb0
     x = mos(x, "pfet_01v8", w=192, l=1, nf=16, d=o + "rpn", g="ibias", s="vdd", b="vdd") + GAP  # xmr11
     x = mos(x, "pfet_01v8", w=360, l=0.5, nf=24, d="vcmref", g=o + "vbpc", s=o + "rpn", b="vdd") + GAP  # xmr9
     x = mos(x, "nfet_01v8", w=120, l=1, nf=8, d="vcmref", g=o + "vbnc", s=o + "rfn", b="vss") + GAP  # xmr7

@@ -19,21 +19,22 @@ xp1 y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 
 xp2 y b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 .ends decode_nand2
 
+* three series NMOS at 1.26 um pull down as hard as one 0.42 um device
+.subckt decode_nand3 a b c y vdd vss
+xn1 y a m1 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.183 pd=3.1 ps=1.55
+xn2 m1 b m2 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.183 as=0.183 pd=1.55 ps=1.55
+xn3 m2 c vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.183 as=0.365 pd=1.55 ps=3.1
+xp1 y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xp2 y b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xp3 y c vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+.ends decode_nand3
+
 .subckt decode_nor2 a b y vdd vss
 xn1 y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xn2 y b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xp1 mid a vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.244 pd=3.94 ps=1.42
 xp2 y b mid vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.244 as=0.487 pd=1.42 ps=3.94
 .ends decode_nor2
-
-.subckt decode_nor3 a b c y vdd vss
-xn1 y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xn2 y b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xn3 y c vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xp1 m1 a vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.731 as=0.365 pd=5.62 ps=2.9
-xp2 m2 b m1 vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.365 as=0.365 pd=2.9 ps=2.9
-xp3 y c m2 vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.365 as=0.731 pd=2.9 ps=5.62
-.ends decode_nor3
 
 * y = !(a & b | c)
 .subckt decode_aoi21 a b c y vdd vss
@@ -131,11 +132,18 @@ xtops tops_n tops vdd vss decode_drv
 * DAC level of the latched digit, for all of phase 1
 * CH is frozen by the early phase first, so the charge that the DAC gates inject as they open
 * never reaches the held residue. The comparators strobe only in phase 2, after they open.
-xen_n ph1 run dacen_n vdd vss decode_nand2
-xdacp dacen_n qhb first0 dacp vdd vss decode_nor3
-xdacn dacen_n ql first0 dacn vdd vss decode_nor3
+* The digit's selection settles in phase 2, off the timed path. Phase 1 then reaches each DAC
+* line through two stages, as it reaches amp, because a later-cycle step waits for this edge.
+xselp qhb first0 selp vdd vss decode_nor2
+xseln ql first0 seln vdd vss decode_nor2
 xzero_n ql qhb first0 dzero_n vdd vss decode_aoi21
-xdacz dacen_n dzero_n dacz vdd vss decode_nor2
+xselz dzero_n selz vdd vss decode_inv
+xdacp_n ph1 run selp dacp_n vdd vss decode_nand3
+xdacp dacp_n dacp vdd vss decode_drv
+xdacn_n ph1 run seln dacn_n vdd vss decode_nand3
+xdacn dacn_n dacn vdd vss decode_drv
+xdacz_n ph1 run selz dacz_n vdd vss decode_nand3
+xdacz dacz_n dacz vdd vss decode_drv
 
 * comparator inputs and strobe
 * VIN stays on the comparators for all of clock 0, so the strobe's kickback lands on a driven node

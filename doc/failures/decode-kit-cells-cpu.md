@@ -10,4 +10,4 @@ Every transistor is a BSIM4 instance with its own model card, at about 4 us per 
 
 ## Fix
 
-The decode is built from minimum static gates of its own (inverter, NAND2, NOR2, NOR3, AOI21, AOI22, a transmission-gate latch) with 4x drivers on the switch lines, 136 transistors. The phase-1 bits come straight from the sequencer and only the three phase-2 bits are latched, while phase 1 is high.
+The decode is built from minimum static gates of its own (inverter, NAND2, NAND3, NOR2, AOI21, AOI22, a transmission-gate latch) with 4x drivers on the switch lines, 160 transistors with the comparator strobe. The phase-1 bits come straight from the sequencer and only the three phase-2 bits are latched, while phase 1 is high.
