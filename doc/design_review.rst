@@ -298,5 +298,5 @@ and is covered by a bench or test that would show the case again.
      - Through the real clock generator and decode, a later cycle read 0.124 %FS at ss_hot,
        from undriven NOR gates on the DAC lines.
      - serious
-     - NAND3 and driver on each DAC line; OTA tail and sinks 1.2 times larger.
+     - NAND3 and driver on each DAC line; OTA currents 1.25 times larger.
      - ``mdac_settling`` (``residue_settling``, ``settling_steps``).

@@ -640,7 +640,7 @@ def ota_bias(x):
     """Bias diodes, cascode bias, replica branch, resistors and decoupling."""
     o = "xota_"
     x = mim_row(x, [("vcmref", "vss"), ("vcmref", "vss")], 7.75) + GAP  # xcd1, xcd2
-    x = res_high_po(x, 11, o + "pr", "vdd") + GAP  # xrp
+    x = res_high_po(x, 13, o + "pr", "vdd") + GAP  # xrp
     x = mos(x, "pfet_01v8", w=30, l=0.5, nf=2, d=o + "vbpc", g=o + "vbpc", s=o + "pr", b="vdd") + GAP  # xmb6
     x = mos(x, "nfet_01v8", w=14.3, l=1, nf=2, d=o + "vbpc", g=o + "vbn", s="vss", b="vss") + GAP  # xmb5
     x = res_high_po(x, 17, o + "nr", "vss") + GAP  # xrn
@@ -648,9 +648,9 @@ def ota_bias(x):
     x = mos(x, "pfet_01v8", w=60, l=1, nf=4, d=o + "vbnc", g="ibias", s="vdd", b="vdd") + GAP  # xmb2
     x = mos(x, "pfet_01v8", w=30, l=0.5, nf=2, d=o + "vbt", g=o + "vbt", s="vdd", b="vdd") + GAP  # xmb8
     x = mos(x, "nfet_01v8", w=14.3, l=1, nf=2, d=o + "vbt", g=o + "vbn", s="vss", b="vss") + GAP  # xmb7
-    x = mos(x, "nfet_01v8", w=11.9, l=1, nf=2, d=o + "vbn", g=o + "vbn", s="vss", b="vss") + GAP  # xmb3
+    x = mos(x, "nfet_01v8", w=14.3, l=1, nf=2, d=o + "vbn", g=o + "vbn", s="vss", b="vss") + GAP  # xmb3
     x = mos(x, "pfet_01v8", w=60, l=1, nf=4, d=o + "vbn", g="ibias", s="vdd", b="vdd") + GAP  # xmb1
-    x = mos(x, "pfet_01v8", w=60, l=1, nf=4, d="ibias", g="ibias", s="vdd", b="vdd") + GAP  # xmb0
+    x = mos(x, "pfet_01v8", w=48, l=1, nf=4, d="ibias", g="ibias", s="vdd", b="vdd") + GAP  # xmb0
     x = mos(x, "pfet_01v8", w=192, l=1, nf=16, d=o + "rpn", g="ibias", s="vdd", b="vdd") + GAP  # xmr11
     x = mos(x, "pfet_01v8", w=360, l=0.5, nf=24, d="vcmref", g=o + "vbpc", s=o + "rpn", b="vdd") + GAP  # xmr9
     x = mos(x, "nfet_01v8", w=120, l=1, nf=8, d="vcmref", g=o + "vbnc", s=o + "rfn", b="vss") + GAP  # xmr7

@@ -2,30 +2,28 @@
 .subckt ota inp inn outp outn vcmfb vcmref vcmi ibias vdd vss
 
 * bias diode for the 20 uA reference, shared by the loads and the bias copies
-xmb0 ibias ibias vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=1 nf=4 ad=8.7 as=8.7 pd=61.16 ps=61.16
+* It is 0.8 of a copy's width, so each copy carries 25 uA. The extra current settles the
+* residue in time at ss_hot and ss_cold.
+xmb0 ibias ibias vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=1 nf=4 ad=6.96 as=6.96 pd=49.16 ps=49.16
 
-* sink bias, 20 uA into a diode at the sink density
-* The diode is 1.2 times narrower than the unit of its copies, so the sinks, the tail and the
-* PMOS cascode bias run at 1.2 times their ratios while the loads stay at 160 uA. The larger
-* tail settles the residue in time at ss_hot and ss_cold, and larger loads would cost gain at
-* +-0.5 V per side hot at 1.71 V.
+* sink bias, 25 uA into a diode at the sink density
 xmb1 vbn ibias vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=1 nf=4 ad=8.7 as=8.7 pd=61.16 ps=61.16
-xmb3 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=11.9 l=1 nf=2 ad=1.726 as=1.726 pd=12.48 ps=12.48
+xmb3 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=14.3 l=1 nf=2 ad=2.074 as=2.074 pd=14.88 ps=14.88
 
 * tail bias through its own diode, so the tail can use L = 0.5 um while the loads use 1 um
 xmb7 vbt vbn vss vss sky130_fd_pr__nfet_01v8 w=14.3 l=1 nf=2 ad=2.074 as=2.074 pd=14.88 ps=14.88
 xmb8 vbt vbt vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=0.5 nf=2 ad=4.35 as=4.35 pd=30.58 ps=30.58
 
-* NMOS cascode bias, 20 uA x 5.8 kohm under the diode leaves the sinks 60 to 70 mV over Vdsat
+* NMOS cascode bias, 25 uA x 5.8 kohm under the diode leaves the sinks 80 to 105 mV over Vdsat
 xmb2 vbnc ibias vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=1 nf=4 ad=8.7 as=8.7 pd=61.16 ps=61.16
 xmb4 vbnc vbnc nr vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xrn nr vss vss sky130_fd_pr__res_high_po w=1 l=17
 
-* PMOS cascode bias, 25 uA x 3.8 kohm keeps the loads 50 to 80 mV over Vdsat
+* PMOS cascode bias, 25 uA x 4.5 kohm keeps the loads 50 to 80 mV over Vdsat
 * The split gives the cascodes the rest of the 0.31 V above OUTP = 1.4 V at 1.71 V.
 xmb5 vbpc vbn vss vss sky130_fd_pr__nfet_01v8 w=14.3 l=1 nf=2 ad=2.074 as=2.074 pd=14.88 ps=14.88
 xmb6 vbpc vbpc pr vdd sky130_fd_pr__pfet_01v8 w=30 l=0.5 nf=2 ad=4.35 as=4.35 pd=30.58 ps=30.58
-xrp vdd pr vss sky130_fd_pr__res_high_po w=1 l=11
+xrp vdd pr vss sky130_fd_pr__res_high_po w=1 l=13
 
 * tail 22 x 25 uA, Vsd - Vdsat 0.2 V at ss_cold
 xmt tail vbt vdd vdd sky130_fd_pr__pfet_01v8 w=660 l=0.5 nf=40 ad=95.7 as=95.7 pd=671.6 ps=671.6
@@ -36,7 +34,7 @@ xmt tail vbt vdd vdd sky130_fd_pr__pfet_01v8 w=660 l=0.5 nf=40 ad=95.7 as=95.7 p
 xm1 fn inp tail tail sky130_fd_pr__pfet_01v8 w=100 l=0.3 nf=10 ad=14.5 as=14.5 pd=102.9 ps=102.9
 xm2 fp inn tail tail sky130_fd_pr__pfet_01v8 w=100 l=0.3 nf=10 ad=14.5 as=14.5 pd=102.9 ps=102.9
 
-* fixed sinks, 320 uA each
+* fixed sinks, 330 uA each
 xm3 fn vbn vss vss sky130_fd_pr__nfet_01v8 w=197 l=1 nf=20 ad=28.57 as=28.57 pd=202.8 ps=202.8
 xm4 fp vbn vss vss sky130_fd_pr__nfet_01v8 w=197 l=1 nf=20 ad=28.57 as=28.57 pd=202.8 ps=202.8
 
@@ -72,8 +70,8 @@ xm8 outp vbnc fp vss sky130_fd_pr__nfet_01v8 w=300 l=1 nf=30 ad=43.5 as=43.5 pd=
 xm9 outn vbpc pn vdd sky130_fd_pr__pfet_01v8 w=900 l=0.5 nf=60 ad=130.5 as=130.5 pd=917.4 ps=917.4
 xm10 outp vbpc pp vdd sky130_fd_pr__pfet_01v8 w=900 l=0.5 nf=60 ad=130.5 as=130.5 pd=917.4 ps=917.4
 
-* PMOS loads, 8 x 20 uA, L = 1 um at low density for a small Vdsat and a high ro
-* The output branches run at 160 uA, because their output resistance rises as the
+* PMOS loads, 8 x 25 uA, L = 1 um at low density for a small Vdsat and a high ro
+* The output branches run at 200 uA, because their output resistance rises as the
 * current falls, which holds the gain at +-0.5 V per side at 85 C.
 xm11 pn ibias vdd vdd sky130_fd_pr__pfet_01v8 w=480 l=1 nf=40 ad=69.6 as=69.6 pd=491.6 ps=491.6
 xm12 pp ibias vdd vdd sky130_fd_pr__pfet_01v8 w=480 l=1 nf=40 ad=69.6 as=69.6 pd=491.6 ps=491.6

@@ -13,7 +13,7 @@ With OUTP at 1.4 V and a 1.71 V supply, the PMOS load and its cascode share 0.31
 1. Loads and cascodes widened with L = 1 um for the loads (660 um and 300 um), load Vsd set near 0.18 V. This gave the ss_cold swing but not the hot one.
 2. Bias split moved toward the cascodes (`xrn` and `xrp` shortened, widths kept). Every device came into saturation by Vdsat, yet the gain at 85 C rose by 1 to 2 dB only and fell by 3 to 6 dB at tt and ss_cold, because the sinks and loads lost output resistance.
 3. Cascodes widened three times (NMOS 300 um, PMOS 900 um) for a lower Vdsat, with the split moved to them (`xrn` 30 to 17 squares, `xrp` 26 to 13 squares). This met the row at the four corners, but ff at 85 C, 1.71 V and res low read 49.7 dB, and the gain at VOCM fell to 61.4 dB at tt.
-4. Output branches run at 160 uA instead of 220 uA (loads 660 to 480 um, sinks 225 to 197 um, the common-mode replica scaled alike), on top of attempt 3. In moderate inversion gm/gds of each device hardly changes with current, so the output resistance rises as the current falls. This is the design now. The sinks and the tail have since run 1.2 times larger for the residue's settling, with the loads and the branches kept at 160 uA (`doc/failures/mdac-settling-dac-edge.md`).
+4. Output branches run at 160 uA instead of 220 uA (loads 660 to 480 um, sinks 225 to 197 um, the common-mode replica scaled alike), on top of attempt 3. In moderate inversion gm/gds of each device hardly changes with current, so the output resistance rises as the current falls. This was kept until every OTA current was raised by a quarter for the residue's settling (`doc/failures/mdac-settling-dac-edge.md`), which brings the branches to 200 uA and the gain at ss_hot to 54.0 dB.
 
 ## Fix and figures
 
