@@ -35,49 +35,50 @@ The top netlist is `spice/adc.spice` (subcircuit `adc`), and the logic's top is 
 
 ## Results
 
-All figures are from the clean-clone CI run of `bash .ci/run` on 2026-12-21 on commit 12c6ab9. `signoff run signoff/cyclic_adc.toml` gave SIGNOFF OPEN, with only the pending row `x2_gain_agreement` failing, the MDAC from its merged extraction in every bench that instantiates it, the other blocks from their schematics, and the clock generator's kit cells from their extracted layout. The model rows come from the real-number model with its parameters from those transistor runs at the same corner, and the logic rows from Icarus and the OpenROAD flow. `signoff run signoff/mdac.toml` gave SIGNOFF PASS on the drawn MDAC and bias blocks. "Pending" rows stand in `signoff/pending` with their reason, and the datasheet, `doc/datasheet.md`, has every corner, the crossing corners and the layout.
+The converter's figures are from a clean-clone run of `bash .ci/run` on 2026-12-22 on commit 845aea3, which was stopped after the converter's spec group. `signoff run signoff/cyclic_adc.toml` gave its spec group as OPEN there, with only the pending row `x2_gain_agreement` failing, the MDAC from its merged extraction in every bench that instantiates it, the other blocks from their schematics, and the clock generator's kit cells from their extracted layout. The model rows come from the real-number model with its parameters from those transistor runs at the same corner, and the logic rows from Icarus and the OpenROAD flow. `signoff run signoff/mdac.toml --only spec` on the same commit met both of its rows at every corner, on the drawn MDAC and bias blocks with the decode, comparators and calibration DAC from their schematics; because those three are not drawn, signoff counts the rows as met on the schematic, and they stand in `signoff/pending`. "Pending" rows stand in `signoff/pending` with their reason, and the datasheet, `doc/datasheet.md`, has every corner, the crossing corners and the layout.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
 | dc_levels_typical: eight DC levels, corrected error | 2 LSB | 0.45 LSB | tt | met |
-| dc_levels: the same at every corner | 2 LSB | 0.52 LSB | ss_hot (tt 0.45, ss_cold 0.43, ff_cold 0.50) | met |
-| dc_levels_mismatch: 4 fixed-seed samples | 2 LSB | 0.77 LSB | tt | met |
-| supply_current: VDD current while converting | 3.5 mA | 1.425 mA (1.192 simulated, 0.233 logic estimate before layout; 1.559 with the routed logic's 0.367) | tt | met |
-| residue_settling: 4 ns before φ1 ends | 0.05 % FS | 0.033 % FS | ss_hot | met |
-| phase_margin: lower of amplify and hold loops | 60 deg | 64.9 deg | ff_cold | met |
-| cm_phase_margin: CMFB loop | 45 deg | 82.3 deg | ss_cold | met |
+| dc_levels: the same at every corner | 2 LSB | 0.76 LSB | ss_cold (tt 0.45, ss_hot 0.56, ff_cold 0.75) | met |
+| dc_levels_mismatch: 4 fixed-seed samples | 2 LSB | 0.80 LSB | tt | met |
+| supply_current: VDD current while converting | 3.5 mA | 1.650 mA (1.417 simulated, 0.233 logic estimate before layout; 1.784 with the routed logic's 0.367) | tt | met |
+| residue_settling: 4 ns before CH freezes, first and later cycles | 0.05 % FS | 0.026 % FS | ss_hot (ss_cold 0.022) | met |
+| phase_margin: lower of amplify and hold loops | 60 deg | 65.2 deg | ff_cold | met |
+| cm_phase_margin: CMFB loop | 45 deg | 82.0 deg | ss_cold | met |
 | comparator_decision: 5 mV overdrive | 4 ns | 0.64 ns | ss_hot | met |
 | bias_startup: smallest reference after three start-ups | 5 uA | 14.2 uA | ss_cold | met |
-| sndr: -1 dBFS sine after calibration, model | 55 dB | 59.28 dB | ss_hot (tt 59.37, ss_cold 59.74, ff_cold 59.50) | met |
-| model_agreement: x2 gain, model against transistors | 0.05 % | 0.0095 % | ff_cold | met |
+| sndr: -1 dBFS sine after calibration, model | 55 dB | 59.17 dB | tt (ss_hot 59.27, ss_cold 59.73, ff_cold 59.49) | met |
+| model_agreement: x2 gain, model against transistors | 0.05 % | 0.0096 % | ff_cold | met |
 | lms_wb, lms_wf, lms_samples: LMS engine on the model, 18 cases | 1, 1 x 2^-12, 4100 | 0.79, 0.42 x 2^-12, 3229 | efg 3 %, em -3 % | met |
 | logic_bench, logic_reset: self-checking bench, unknown outputs after power-up | 0, 0 | 0, 0 | | met |
 | flow_setup_slack, flow_hold_slack, flow_violations: routed logic | 0 ns, 0 ns, 0 | 1.12 ns, 0.12 ns, 0 | slow, fast | met |
-| dnl, inl after calibration (stretch rows, gate nothing) | 0.7 LSB, 1 LSB | 0.41 LSB, 0.40 LSB | tt, ff_cold | met |
-| mdac: residue_settling on the drawn MDAC and bias blocks | 0.05 % FS | 0.032 % FS | ss_hot | met, SIGNOFF PASS |
+| dnl, inl after calibration (stretch rows, gate nothing) | 0.7 LSB, 1 LSB | 0.44 LSB, 0.41 LSB | tt, ss_hot | met |
+| mdac: residue_settling on the drawn MDAC and bias blocks, with the decode, comparators and calibration DAC from their schematics | 0.05 % FS | 0.025 % FS | ss_hot | met on the schematic, pending |
 
-The project adds its own rows. All are met except `x2_gain_agreement`.
+The project adds its own rows. All are met at the four corners except `x2_gain_agreement`.
 
 | Row | Limit | Worst figure | Where |
 |---|---|---|---|
 | switch_ron: MDAC gate Ron, 0.4 to 1.4 V | 500 ohm | 416 ohm | ss_cold |
 | caldac_levels, caldac_match: calibration levels on 1 pF, and at DC over 30 samples | 0.05 % | 0.0044 %, 3 sigma 0.039 % | ss_cold, tt |
 | startup_current: start-up branch once running | 0.2 uA | 0.016 uA | tt |
-| tail_headroom: OTA tail Vsd - Vdsat | 50 mV | 223 mV | ss_cold |
-| ota_swing_gain: OTA gain at ±0.5 V per side | 52 dB | 56.8 dB | ss_hot |
-| transfer_gain_difference, transfer_fit_error: first against later cycles | 0.1 %, 0.25 LSB | 0.050 %, 0.027 LSB | ss_cold, ff_cold |
-| vocm_mismatch: output common mode over 4 samples | ±10 mV | -6.6 mV | tt |
+| tail_headroom: OTA tail Vsd - Vdsat | 50 mV | 204 mV | ss_cold |
+| ota_swing_gain: OTA gain at ±0.5 V per side | 52 dB | 54.0 dB | ss_hot (three hot crossings miss, pending) |
+| transfer_gain_difference, transfer_fit_error: first against later cycles | 0.1 %, 0.25 LSB | 0.042 %, 0.028 LSB | ff_cold |
+| settling_steps: smaller later-cycle step of the settling bench | at least 0.6 V | 0.716 V | ff_cold |
+| vocm_mismatch: output common mode over 4 samples | ±10 mV | +9.0 mV | tt |
 | comparator_threshold: +Vref/4 threshold in its own bench | 187.5 to 312.5 mV | 249.2 mV | ss_cold |
-| comparator_threshold_circuit, _mismatch: in the circuit, and over 10 samples | 62.5 mV | 9.5 mV, mean + 3 sigma 48.8 mV | ss_hot, tt |
-| dac_timing: DAC gates after a +1 to -1 digit change | 0.1 V | 0.009 V | ss_hot |
-| decision_lead, decision_margin: comparator decision ahead of the logic clock's falling edge that captures it | 2 ns, 1 ns | 21.2 ns, 19.3 ns | ss_hot |
+| comparator_threshold_circuit, _mismatch: in the circuit, and over 10 samples | 62.5 mV | 6.5 mV, mean + 3 sigma 43.9 mV | ss_cold, tt |
+| dac_timing: DAC gates after a +1 to -1 digit change | 0.1 V | 0.0008 V | tt |
+| decision_lead, decision_margin: comparator decision ahead of the logic clock's falling edge that captures it | 2 ns, 1 ns | 21.2 ns, 19.0 ns | ss_hot |
 | nonoverlap_min, nonoverlap_max: φ1 to φ2 gap | 0.5 to 1 ns | 0.54 to 0.96 ns | ff_cold, ss_cold |
 | early_lead: φ1e and φ2e ahead of their phases | 0.15 ns | 0.18 ns | ff_cold |
-| logic_clock_gap, logic_gap: logic edges to early-phase edges | 5 ns | 6.77 ns (clock generator), 5.75 ns (whole circuit) | ff_cold, ss_cold |
-| x2_gain_agreement: block against circuit x2 gain | 0.02 % | 0.062 % (ss_hot 0.041, ss_cold 0.039, ff_cold 0.021) | tt, pending |
-| analog_current: simulated blocks | 3.0 mA | 1.192 mA | tt |
+| logic_clock_gap, logic_gap: logic edges to early-phase edges | 5 ns | 6.77 ns (clock generator), 5.77 ns (whole circuit) | ff_cold, ss_cold |
+| x2_gain_agreement: block against circuit x2 gain | 0.02 % | 0.073 % (ss_hot 0.054, ss_cold 0.045, ff_cold 0.020) | tt, pending |
+| analog_current: simulated blocks | 3.0 mA | 1.417 mA | tt |
 
-`adc_dc` runs 164 clocks and took 920 to 1075 s of CPU a run in that CI run, with eight runs sharing the machine, over its 480 s budget (pending). The four planted faults (`bias_kick_gate`, `caldac_segment_finger`, `lms_unsigned_update` and the layout fault `mdac_c1_unit_on_c2`) were all caught.
+`adc_dc` runs 164 clocks and took 820 to 965 s of CPU a run in that CI run, with eight runs sharing the machine, over its 480 s budget (pending). In another clean-clone CI run of commit 845aea3, which ran to the end, the four planted faults (`bias_kick_gate`, `caldac_segment_finger`, `lms_unsigned_update` and the layout fault `mdac_c1_unit_on_c2`) were all caught.
 
 ## Tools
 
@@ -91,7 +92,7 @@ Set up a virtual environment, draw the layout, and run the tests and the whole s
 bash .ci/run
 ```
 
-`.ci/run` installs the Python packages into `build/venv`, runs `make build` (the MDAC and bias layouts and the MDAC's merged extraction) and then `make check`, which is `make test`, `make signoff` and `make pending`. On this project's 8-core machine it took 39 minutes of wall time and 229 CPU-minutes on 2026-12-21 (commit 12c6ab9), against the 120 CPU-minutes that the project aims at (pending). More than half of that is the whole-circuit bench `adc_dc`, eight runs of 164 clocks each (four corners and four mismatch samples). The model bench takes about 3.5 CPU-minutes a corner, and runs four more times for the planted calibration-DAC fault, and the flow bench about 11.
+`.ci/run` installs the Python packages into `build/venv`, runs `make build` (the MDAC and bias layouts and the MDAC's merged extraction) and then `make check`, which is `make test`, `make signoff` and `make pending`. On this project's 8-core machine it took 37 minutes of wall time on 2026-12-22 (commit 845aea3); the last CPU count, 242 CPU-minutes, is from the run of commit e9cdeda, a variant with other OTA currents, against the 120 CPU-minutes that the project aims at (pending). More than half of that is the whole-circuit bench `adc_dc`, eight runs of 164 clocks each (four corners and four mismatch samples). In the run of commit 845aea3 the model bench took about 2.5 CPU-minutes a corner, and it runs four more times for the planted calibration-DAC fault, and the flow bench took about 9.
 
 If you already have the packages, these targets do the parts:
 
