@@ -35,7 +35,7 @@ The top netlist is `spice/adc.spice` (subcircuit `adc`), and the logic's top is 
 
 ## Results
 
-The converter's figures are from a clean-clone run of `bash .ci/run` on 2026-12-22 on commit 845aea3, which was stopped after the converter's spec group. `signoff run signoff/cyclic_adc.toml` gave its spec group as OPEN there, with only the pending row `x2_gain_agreement` failing, the MDAC from its merged extraction in every bench that instantiates it, the other blocks from their schematics, and the clock generator's kit cells from their extracted layout. The model rows come from the real-number model with its parameters from those transistor runs at the same corner, and the logic rows from Icarus and the OpenROAD flow. `signoff run signoff/mdac.toml --only spec` on the same commit met both of its rows at every corner, on the drawn MDAC and bias blocks with the decode, comparators and calibration DAC from their schematics; because those three are not drawn, signoff counts the rows as met on the schematic, and they stand in `signoff/pending`. "Pending" rows stand in `signoff/pending` with their reason, and the datasheet, `doc/datasheet.md`, has every corner, the crossing corners and the layout.
+All figures are from the clean-clone CI run of `bash .ci/run` on 2026-12-22 on commit 29e1b5e. `signoff run signoff/cyclic_adc.toml` gave SIGNOFF OPEN, with only the pending row `x2_gain_agreement` failing, the MDAC from its merged extraction in every bench that instantiates it, the other blocks from their schematics, and the clock generator's kit cells from their extracted layout. The model rows come from the real-number model with its parameters from those transistor runs at the same corner, and the logic rows from Icarus and the OpenROAD flow. `signoff run signoff/mdac.toml` gave SIGNOFF OPEN: both of its rows are met at every corner, on the drawn MDAC and bias blocks with the decode, comparators and calibration DAC from their schematics, and because those three are not drawn, signoff counts the rows as met on the schematic, so they stand in `signoff/pending`. "Pending" rows stand in `signoff/pending` with their reason, and the datasheet, `doc/datasheet.md`, has every corner, the crossing corners and the layout.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
@@ -78,7 +78,7 @@ The project adds its own rows. All are met at the four corners except `x2_gain_a
 | x2_gain_agreement: block against circuit x2 gain | 0.02 % | 0.073 % (ss_hot 0.054, ss_cold 0.045, ff_cold 0.020) | tt, pending |
 | analog_current: simulated blocks | 3.0 mA | 1.417 mA | tt |
 
-`adc_dc` runs 164 clocks and took 820 to 965 s of CPU a run in that CI run, with eight runs sharing the machine, over its 480 s budget (pending). In another clean-clone CI run of commit 845aea3, which ran to the end, the four planted faults (`bias_kick_gate`, `caldac_segment_finger`, `lms_unsigned_update` and the layout fault `mdac_c1_unit_on_c2`) were all caught.
+`adc_dc` runs 164 clocks and took 971 to 1165 s of CPU a run in that CI run, with eight runs sharing the machine, over its 480 s budget (pending). The four planted faults (`bias_kick_gate`, `caldac_segment_finger`, `lms_unsigned_update` and the layout fault `mdac_c1_unit_on_c2`) were all caught.
 
 ## Tools
 
@@ -92,7 +92,7 @@ Set up a virtual environment, draw the layout, and run the tests and the whole s
 bash .ci/run
 ```
 
-`.ci/run` installs the Python packages into `build/venv`, runs `make build` (the MDAC and bias layouts and the MDAC's merged extraction) and then `make check`, which is `make test`, `make signoff` and `make pending`. On this project's 8-core machine it took 37 minutes of wall time on 2026-12-22 (commit 845aea3); the last CPU count, 242 CPU-minutes, is from the run of commit e9cdeda, a variant with other OTA currents, against the 120 CPU-minutes that the project aims at (pending). More than half of that is the whole-circuit bench `adc_dc`, eight runs of 164 clocks each (four corners and four mismatch samples). In the run of commit 845aea3 the model bench took about 2.5 CPU-minutes a corner, and it runs four more times for the planted calibration-DAC fault, and the flow bench took about 9.
+`.ci/run` installs the Python packages into `build/venv`, runs `make build` (the MDAC and bias layouts and the MDAC's merged extraction) and then `make check`, which is `make test`, `make signoff` and `make pending`. On this project's 8-core machine it took 41 minutes of wall time and 257 CPU-minutes on 2026-12-22 (commit 29e1b5e), against the 120 CPU-minutes that the project aims at (pending). More than half of that is the whole-circuit bench `adc_dc`, eight runs of 164 clocks each (four corners and four mismatch samples). In that run the model bench took about 3 CPU-minutes a corner, and it runs four more times for the planted calibration-DAC fault, and the flow bench took about 9.
 
 If you already have the packages, these targets do the parts:
 

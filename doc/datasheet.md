@@ -8,7 +8,7 @@ Every analog block is transistor-level SPICE on the kit's devices. The MDAC core
 
 You supply VDD, VREFP and VREFN, a 24 MHz clock and the differential input. After the power-up sequence below, the converter calibrates and then converts continuously. Each conversion takes twelve clocks. The code of a conversion appears on CODE with a one-clock VALID strobe three clocks after the comparators decide its last digit, 14 clocks after the input was sampled.
 
-Clock high is the amplify phase φ1 and clock low the hold and sample phase φ2. A clock generator makes non-overlapping φ1 and φ2 (0.54 to 0.96 ns apart), early phases φ1e and φ2e that fall 0.18 to 0.43 ns ahead of them, and a logic clock that rises 6.7 ns (ff_cold) to 11.3 ns (ss_cold) into φ2 and falls 5.5 to 9.7 ns into the next φ1. The comparators strobe about 5.5 ns into φ2 (4.2 ns at ff_cold, 8.1 ns at ss_cold), once C1 has rejoined the output and the residue has settled, and their SR latches hold each decision until the next strobe. The logic captures the decision on the logic clock's falling edge, 21.2 to 22.4 ns after it is made and 19.0 ns or more before the next strobe, and stores it as a digit on the next rising edge (`dac_timing.decision_lead_ns` and `capture_to_next_strobe_ns` in the CI run of commit 845aea3). The strobe times come from one `signoff sim` run a corner of `comparator_circuit` on 2026-12-21, with the MDAC still from its schematic.
+Clock high is the amplify phase φ1 and clock low the hold and sample phase φ2. A clock generator makes non-overlapping φ1 and φ2 (0.54 to 0.96 ns apart), early phases φ1e and φ2e that fall 0.18 to 0.43 ns ahead of them, and a logic clock that rises 6.7 ns (ff_cold) to 11.3 ns (ss_cold) into φ2 and falls 5.5 to 9.7 ns into the next φ1. The comparators strobe about 5.5 ns into φ2 (4.2 ns at ff_cold, 8.1 ns at ss_cold), once C1 has rejoined the output and the residue has settled, and their SR latches hold each decision until the next strobe. The logic captures the decision on the logic clock's falling edge, 21.2 to 22.4 ns after it is made and 19.0 ns or more before the next strobe, and stores it as a digit on the next rising edge (`dac_timing.decision_lead_ns` and `capture_to_next_strobe_ns` in the CI run of commit 29e1b5e). The strobe times come from one `signoff sim` run a corner of `comparator_circuit` on 2026-12-21, with the MDAC still from its schematic.
 
 | Clock | φ1 | φ2 |
 |---|---|---|
@@ -67,7 +67,7 @@ The logic sums this while the digits arrive, on one 25 by 19 bit multiplier, sub
 
 ## Results
 
-The figures in this section come from a clean-clone run of `bash .ci/run` on 2026-12-22 on commit 845aea3, stopped after the converter's spec group, unless a paragraph names another run. In that group of `signoff run signoff/cyclic_adc.toml` every row was met except `x2_gain_agreement`, the one row of the converter on the pending list. `signoff run signoff/mdac.toml` is in the MDAC core layout section below. The table is printed from that run's `values.csv` by `tools/results_table.py values.csv "" signoff/cyclic_adc.toml`, whose last column names what each bench simulates. "Extracted MDAC" means the merged extraction of the drawn MDAC core with every other block from its schematic. Benches with the clock generator (`clockgen`, `mdac_settling`, `adc_dc`) take its kit cells from their extracted layout. The model takes its parameters from transistor runs of the extracted MDAC and of the other blocks' schematics at the same corner. Sample rows ran at tt with fixed seeds, and a 3-sigma row gives mean minus and plus three sigma. Each row's limit is in `signoff/cyclic_adc.limits.toml` or, for the project's own rows, in `signoff/cyclic_adc.toml`.
+The figures in this section come from the clean-clone CI run of `bash .ci/run` on 2026-12-22 on commit 29e1b5e, unless a paragraph names another run. `signoff run signoff/cyclic_adc.toml` gave SIGNOFF OPEN, with every row met except `x2_gain_agreement`, the one row of the converter on the pending list. `signoff run signoff/mdac.toml` gave SIGNOFF OPEN, as the MDAC core layout section below explains. The table is printed from that run's `values.csv` by `tools/results_table.py values.csv "" signoff/cyclic_adc.toml`, whose last column names what each bench simulates. "Extracted MDAC" means the merged extraction of the drawn MDAC core with every other block from its schematic. Benches with the clock generator (`clockgen`, `mdac_settling`, `adc_dc`) take its kit cells from their extracted layout. The model takes its parameters from transistor runs of the extracted MDAC and of the other blocks' schematics at the same corner. Sample rows ran at tt with fixed seeds, and a 3-sigma row gives mean minus and plus three sigma. Each row's limit is in `signoff/cyclic_adc.limits.toml` or, for the project's own rows, in `signoff/cyclic_adc.toml`.
 
 | Row | tt | ss_hot | ss_cold | ff_cold | Unit | Source |
 |---|---|---|---|---|---|---|
@@ -118,9 +118,9 @@ The figures in this section come from a clean-clone run of `bash .ci/run` on 202
 
 Every row is met except `x2_gain_agreement` (limit 0.02 %), which stays in `signoff/pending` after four recorded attempts. The block run's coefficients at the four corners were Wb 0.50075 to 0.50126 and Wf 0.49912 to 0.49970. In every DC level at every corner the logic's CODE equals the Python reference correction of the same digits (`adc_dc.code_difference` is 0).
 
-`adc_dc` simulates 164 clocks: the 16 clocks of settling after its PD pulse, four calibration conversions, the eight DC levels and the three clocks until the last code. It took 820 to 965 s of CPU a run in that CI run, with eight runs sharing the machine, against the plan's 480 s (`signoff/pending`, `adc-dc-cpu`).
+`adc_dc` simulates 164 clocks: the 16 clocks of settling after its PD pulse, four calibration conversions, the eight DC levels and the three clocks until the last code. It took 971 to 1165 s of CPU a run in that CI run, with eight runs sharing the machine, against the plan's 480 s (`signoff/pending`, `adc-dc-cpu`).
 
-`make plots` draws the plots below with `tools/plots.py`, here from the runs of `adc_dc` and `model` at tt in the CI run of commit 845aea3.
+`make plots` draws the plots below with `tools/plots.py`, here from the runs of `adc_dc` and `model` at tt in the CI run of commit 29e1b5e.
 
 ![Error of the eight DC levels (CODE from the logic) and of the calibration conversions (corrected from the stored digits), whole circuit at tt](dc_errors.png)
 
@@ -205,7 +205,7 @@ An earlier crossing run, on commit 32f88c3, gave 24.2 LSB at fs, 85 C, where the
 
 The whole-circuit run draws VDD current for every transistor-level block. The logic runs in Icarus and draws nothing in ngspice, so `adc_dc` adds an estimate: OpenSTA's power report on the whole logic synthesised by Yosys onto the kit's cells at the typical corner and 24 MHz, with an activity of 0.1 on every net (`tools/logic_power.py`). The `flow` bench reports the routed logic's power at the same corner with its extracted wiring, with the switching of every pin taken from a gate-level simulation of the routed netlist on the kit's cell models, 1200 clocks of conversions with pseudo-random digits (`tb/activity_tb.sv`).
 
-These currents come from the CI run of commit 845aea3.
+These currents come from the CI run of commit 29e1b5e.
 
 | Part | Current at tt (mA) | Source |
 |---|---|---|
@@ -223,7 +223,7 @@ The reference pins also carry the two resistor strings' current, which is not pa
 
 ngspice devices are silent in transient, so every noise figure here is an estimate from `.noise`. The model bench runs a `.noise` analysis of the schematic MDAC array, OTA, CMFB and bias in the amplify and the hold configurations, integrated from 10 kHz to 100 GHz, so it holds the switches' thermal noise, which is the sampled kT/C. It refers the result to the input of a cycle, and the model adds that much seeded Gaussian noise in every cycle.
 
-These estimates come from the `model` bench in the CI run of commit 845aea3.
+These estimates come from the `model` bench in the CI run of commit 29e1b5e.
 
 | Estimate from `.noise` (uV rms) | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
@@ -253,7 +253,7 @@ Each channel runs the supplies nearest its row, then the analog nets in rows wit
 | Output common mode at the end of the long φ1 (mV from VCM) | -3.5 | -3.6 | -4.5 | -2.2 | |
 | Hold transfer error, held output against the residue (% FS) | 0.088 | 0.078 | 0.076 | 0.100 | |
 
-`mdac_settling` drives the extracted MDAC as the converter does: through the clock generator (its kit cells from their extracted layout), the decode, the two comparators with their selectors and the calibration DAC's thresholds and VCM, fed by the bias block, with the top level's wire estimates. CLK comes through 50 ohm with 1 ns edges, the references through 2 ohm, and the sequencer's lines change 11 ns after CLK falls. Four conversions each end in a phase 1 stretched by half a clock: two step the first cycle from reset with ±0.97 Vref, and two amplify a held residue of ±0.28 Vref, 30 mV past a threshold, to ∓0.44 Vref with D = ±1. The residue is read 4 ns before CH freezes in a normal clock (about 22 ns after CLK rises at ss_hot) and compared with its value 4 ns before the end of the stretched phase; the worst of the four steps is `residue_settling`. The figures come from the converter's configuration in the CI run of commit 845aea3, with the bias block from its schematic. A run at ss_hot took 3.5 CPU-minutes on a loaded machine (`signoff sim signoff/mdac.toml mdac_settling --corner ss_hot`).
+`mdac_settling` drives the extracted MDAC as the converter does: through the clock generator (its kit cells from their extracted layout), the decode, the two comparators with their selectors and the calibration DAC's thresholds and VCM, fed by the bias block, with the top level's wire estimates. CLK comes through 50 ohm with 1 ns edges, the references through 2 ohm, and the sequencer's lines change 11 ns after CLK falls. Four conversions each end in a phase 1 stretched by half a clock: two step the first cycle from reset with ±0.97 Vref, and two amplify a held residue of ±0.28 Vref, 30 mV past a threshold, to ∓0.44 Vref with D = ±1. The residue is read 4 ns before CH freezes in a normal clock (about 22 ns after CLK rises at ss_hot) and compared with its value 4 ns before the end of the stretched phase; the worst of the four steps is `residue_settling`. The figures come from the converter's configuration in the CI run of commit 29e1b5e, with the bias block from its schematic. A run at ss_hot took 3.5 CPU-minutes on a loaded machine (`signoff sim signoff/mdac.toml mdac_settling --corner ss_hot`).
 
 | Check | Result |
 |---|---|
@@ -270,11 +270,11 @@ Each channel runs the supplies nearest its row, then the analog nets in rows wit
 | C2 bottom plates (c2bp, c2bn) | 129, 129 | 45, 45 |
 | vcmfb | 136 | 97 |
 
-The settling figure is within its limit at every corner. `signoff run signoff/mdac.toml --only spec` on commit 845aea3, with the bias block from its extracted layout, gave 0.0051 % FS at tt, 0.0252 % FS at ss_hot, 0.0204 % FS at ss_cold and 0.0054 % FS at ff_cold, and later-cycle steps of 0.715 to 0.717 V. The decode, comparators and calibration DAC in that bench have no layout, so signoff counts both rows there as met on the schematic, and `signoff/pending` lists them. The DAC lines' late edge and the OTA currents that this bench brought out are in `doc/failures/mdac-settling-dac-edge.md`, and the earlier layout work in `doc/failures/mdac-layout-settling-ss-hot.md`.
+The settling figure is within its limit at every corner. In the same CI run `signoff run signoff/mdac.toml`, with the bias block from its extracted layout, gave 0.0051 % FS at tt, 0.0252 % FS at ss_hot, 0.0204 % FS at ss_cold and 0.0054 % FS at ff_cold, and later-cycle steps of 0.715 to 0.717 V. The decode, comparators and calibration DAC in that bench have no layout, so signoff counts both rows there as met on the schematic, and `signoff/pending` lists them. The DAC lines' late edge and the OTA currents that this bench brought out are in `doc/failures/mdac-settling-dac-edge.md`, and the earlier layout work in `doc/failures/mdac-layout-settling-ss-hot.md`.
 
-Over four fixed-seed mismatch samples at tt (`--samples 4`), the merged extracted MDAC's output common mode reads -4.4 to +9.0 mV in the CI run of commit 845aea3, within the 10 mV of `vocm_mismatch`. Over eight samples it spreads by 4 to 6 mV (one sigma), so these four sit close to the limit. The figure holds since the common-mode replica was made four times larger and a ground column shields the CMFB's vcmfb from a phase-2 gate pin. The per-finger netlist of the first layout read -10.8 to +24.0 mV. `doc/failures/mdac-layout-vocm-mismatch.md` has the figures.
+Over four fixed-seed mismatch samples at tt (`--samples 4`), the merged extracted MDAC's output common mode reads -4.4 to +9.0 mV in the CI run of commit 29e1b5e, within the 10 mV of `vocm_mismatch`. Over eight samples it spreads by 4 to 6 mV (one sigma), so these four sit close to the limit. The figure holds since the common-mode replica was made four times larger and a ground column shields the CMFB's vcmfb from a phase-2 gate pin. The per-finger netlist of the first layout read -10.8 to +24.0 mV. `doc/failures/mdac-layout-vocm-mismatch.md` has the figures.
 
-`residue_transfer` instantiates `mdac`, so it runs on the merged extracted netlist too. Its gain difference between the first and the later cycles is 0.035 % at tt, 0.041 % at ss_hot, 0.033 % at ss_cold and 0.042 % at ff_cold against 0.1 % in the CI run of commit 845aea3; the schematic gave 0.008 to 0.028 % with the former OTA currents, and was not rerun. Its fit error stays under 0.03 LSB. The first layout gave 0.092 to 0.106 %, because its top plates and summing nodes coupled to the outputs. `doc/failures/mdac-layout-later-cycle-gain.md` has the figures.
+`residue_transfer` instantiates `mdac`, so it runs on the merged extracted netlist too. Its gain difference between the first and the later cycles is 0.035 % at tt, 0.041 % at ss_hot, 0.033 % at ss_cold and 0.042 % at ff_cold against 0.1 % in the CI run of commit 29e1b5e; the schematic gave 0.008 to 0.028 % with the former OTA currents, and was not rerun. Its fit error stays under 0.03 LSB. The first layout gave 0.092 to 0.106 %, because its top plates and summing nodes coupled to the outputs. `doc/failures/mdac-layout-later-cycle-gain.md` has the figures.
 
 Magic extracts every finger as its own transistor, which made each time point of `adc_dc` 2.6 times as costly as on the schematic. `make extracted` therefore merges each device's parallel fingers into one transistor with `nf` fingers and their summed widths and junction areas (`tools/merge_fingers.py`), keeping every extracted capacitor, and both configurations simulate that netlist through the cell's `extracted` key. The MDAC's 605 fingers become 129 transistors.
 
