@@ -197,7 +197,7 @@ The four sign-off corners leave out some crossings of process, supply, temperatu
 | logic_gap | 9.119 | 8.652 | 7.227 | 8.963 | 9.593 | 7.997 | 8.354 | ns | schematic |
 | x2_gain_agreement | 0.02598 | 0.04271 | 0.023 | 0.03858 | 0.0899 | 0.03811 | 0.03475 | % | schematic |
 
-Two rows miss. `ota_swing_gain` misses at the three crossings hot at 1.71 V with fast NMOS or PMOS: 46.8 dB at ff with low resistors, 51.9 dB at sf and 50.7 dB at fs, against 52 dB. There the bias block already gives about 1.4 times its typical current, and every OTA current rose by a quarter so that the residue settles in the later cycles (`signoff/pending`, `crossing-ota-swing-hot`; `doc/failures/mdac-settling-dac-edge.md`). `x2_gain_agreement` misses at all seven (0.023 to 0.090 %), as at the four sign-off corners. Every other row is met, and the DC levels stay within 1.19 LSB.
+Two rows miss. `ota_swing_gain` misses at the three crossings hot at 1.71 V with fast NMOS or PMOS: 46.8 dB at ff with low resistors, 51.9 dB at sf and 50.7 dB at fs, against 52 dB. There the bias block gives 1.1 to 1.4 times its current at tt (`bias_startup`, 23.1 to 29.4 uA against 21.1 uA), and every OTA current rose by a quarter so that the residue settles in the later cycles (`signoff/pending`, `crossing-ota-swing-hot`; `doc/failures/mdac-settling-dac-edge.md`). `x2_gain_agreement` misses at all seven (0.023 to 0.090 %), as at the four sign-off corners. Every other row is met, and the DC levels stay within 1.19 LSB.
 
 An earlier crossing run, on commit 32f88c3, gave 24.2 LSB at fs, 85 C, where the high comparator's output fell 6 ns into a phase 1 with no strobe. It did not recur at that corner once the logic captured the digits on the logic clock's falling edge, nor on the logic of the commit before that change, and its cause was not found. Earlier runs also found the comparator-to-logic-clock race at the cold crossings, a block run read before the common mode had settled, and a calibration that started before the bias had restarted after PD (`doc/failures/crossing-decision-cold.md`, `doc/failures/comparator-decision-after-logic-clock.md`, `doc/failures/adc-dc-block-coefficients.md`, `doc/failures/sequencer-bias-restart.md`).
 
@@ -272,9 +272,9 @@ Each channel runs the supplies nearest its row, then the analog nets in rows wit
 
 The settling figure is within its limit at every corner. In the same CI run `signoff run signoff/mdac.toml`, with the bias block from its extracted layout, gave 0.0051 % FS at tt, 0.0252 % FS at ss_hot, 0.0204 % FS at ss_cold and 0.0054 % FS at ff_cold, and later-cycle steps of 0.715 to 0.717 V. The decode, comparators and calibration DAC in that bench have no layout, so signoff counts both rows there as met on the schematic, and `signoff/pending` lists them. The DAC lines' late edge and the OTA currents that this bench brought out are in `doc/failures/mdac-settling-dac-edge.md`, and the earlier layout work in `doc/failures/mdac-layout-settling-ss-hot.md`.
 
-Over four fixed-seed mismatch samples at tt (`--samples 4`), the merged extracted MDAC's output common mode reads -4.4 to +9.0 mV in the CI run of commit 29e1b5e, within the 10 mV of `vocm_mismatch`. Over eight samples it spreads by 4 to 6 mV (one sigma), so these four sit close to the limit. The figure holds since the common-mode replica was made four times larger and a ground column shields the CMFB's vcmfb from a phase-2 gate pin. The per-finger netlist of the first layout read -10.8 to +24.0 mV. `doc/failures/mdac-layout-vocm-mismatch.md` has the figures.
+Over four fixed-seed mismatch samples at tt (`--samples 4`), the merged extracted MDAC's output common mode reads -4.4 to +9.0 mV in the CI run of commit 29e1b5e, within the 10 mV of `vocm_mismatch`. Eight samples (`signoff sim signoff/cyclic_adc.toml mdac_settling --corner tt --samples 8` on commit e0ccecd, the first four the same as CI's) read -4.6 to +9.0 mV, with a mean of -1.2 mV and one sigma of 4.4 mV, so the limit lies only 2 to 2.5 sigma from the mean. The figure holds since the common-mode replica was made four times larger and a ground column shields the CMFB's vcmfb from a phase-2 gate pin. The per-finger netlist of the first layout read -10.8 to +24.0 mV. `doc/failures/mdac-layout-vocm-mismatch.md` has the figures.
 
-`residue_transfer` instantiates `mdac`, so it runs on the merged extracted netlist too. Its gain difference between the first and the later cycles is 0.035 % at tt, 0.041 % at ss_hot, 0.033 % at ss_cold and 0.042 % at ff_cold against 0.1 % in the CI run of commit 29e1b5e; the schematic gave 0.008 to 0.028 % with the former OTA currents, and was not rerun. Its fit error stays under 0.03 LSB. The first layout gave 0.092 to 0.106 %, because its top plates and summing nodes coupled to the outputs. `doc/failures/mdac-layout-later-cycle-gain.md` has the figures.
+`residue_transfer` instantiates `mdac`, so it runs on the merged extracted netlist too. Its gain difference between the first and the later cycles is 0.035 % at tt, 0.041 % at ss_hot, 0.033 % at ss_cold and 0.042 % at ff_cold against 0.1 % in the CI run of commit 29e1b5e. Its fit error stays under 0.03 LSB. The first layout gave 0.092 to 0.106 %, because its top plates and summing nodes coupled to the outputs. `doc/failures/mdac-layout-later-cycle-gain.md` has the figures.
 
 Magic extracts every finger as its own transistor, which made each time point of `adc_dc` 2.6 times as costly as on the schematic. `make extracted` therefore merges each device's parallel fingers into one transistor with `nf` fingers and their summed widths and junction areas (`tools/merge_fingers.py`), keeping every extracted capacitor, and both configurations simulate that netlist through the cell's `extracted` key. The MDAC's 605 fingers become 129 transistors.
 

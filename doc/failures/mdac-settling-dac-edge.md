@@ -41,7 +41,7 @@ The first four rows come from `signoff sim signoff/cyclic_adc.toml mdac_settling
 
 The wider control inverters gave little once the OTA was faster and were not kept.
 
-Raising every OTA current costs gain at ±0.5 V per side at the crossings hot at 1.71 V, where the bias block already gives about 1.4 times its typical current: 46.8 dB at ff with low resistors, 51.9 dB at sf and 50.7 dB at fs, against 52 dB (`ota_loop`, schematic). The ff case had 53.0 dB before. Moving the cascode bias splits (`xrp` 9 to 11 squares, `xrn` 13 to 15 squares) gave 49.0 to 50.1 dB there, PMOS cascodes a quarter wider 46.7 to 47.9 dB, and loads 1.11 times larger with the tail and sinks 1.2 times larger 50.0 dB. These crossings stand on the pending list.
+Raising every OTA current costs gain at ±0.5 V per side at the crossings hot at 1.71 V, where the bias block gives 1.1 to 1.4 times its current at tt: 46.8 dB at ff with low resistors, 51.9 dB at sf and 50.7 dB at fs, against 52 dB (`ota_loop`, schematic). The ff case had 53.0 dB before. Moving the cascode bias splits (`xrp` 9 to 11 squares, `xrn` 13 to 15 squares) gave 49.0 to 50.1 dB there, PMOS cascodes a quarter wider 46.7 to 47.9 dB, and loads 1.11 times larger with the tail and sinks 1.2 times larger 50.0 dB. These crossings stand on the pending list.
 
 Raising only the tail and the sinks keeps the gain at those crossings (52.7, 55.9 and 55.3 dB), but it was not kept, for two reasons. First, the pair then steers more current than the sinks can take while the later cycle slews, and at ss_cold the N-side fold node rose 0.24 V and the residue overshot by 26 mV before it settled back with a time constant of about 1.2 ns. The reading then sat on that tail and moved from 0.039 to 0.048 %FS when only the finger count of one bias diode changed. Second, its drawn core changed Magic's device order, so every fixed-seed mismatch sample became another die, and one of the four samples of `vocm_mismatch` read -14.0 mV. With every current scaled by 1.25 the order stays, and the four samples read -4.2, +9.0, -0.9 and -4.4 mV, against -4.5, +8.4, -1.2 and -4.6 mV with the former currents. Over eight samples the output common mode spreads by 4 to 6 mV (one sigma) in every variant tried, so these four samples sit close to their 10 mV limit. Larger common-mode sinks on the tail-and-sinks variant did not narrow it: 4.8/1.0 um units centred the offset but slowed the first cycle at ss_cold to 0.043 %FS, 2.4/1.0 um slowed it at ss_hot to 0.045 %FS, and 3.4/0.7 and 3.4/0.5 um each left one of the four samples at -13.1 and -11.6 mV.
 
