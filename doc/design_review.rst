@@ -300,3 +300,9 @@ and is covered by a bench or test that would show the case again.
      - serious
      - NAND3 and driver on each DAC line; OTA currents 1.25 times larger.
      - ``mdac_settling`` (``residue_settling``, ``settling_steps``).
+   * - 15
+     - Three documents said the bias had restarted within the 16 clocks after PD; at slow
+       corners it is still settling in the next conversions.
+     - minor
+     - Wording corrected; it names the two conversions without VALID.
+     - No bench times this restart.

@@ -65,8 +65,8 @@ module sequencer #(
     logic cal_finish;
 
     // Hold the reset for PD_SETTLE clocks after PD falls
-    // The bias restarts from zero after PD, and at ss, -40 C with the resistors low it takes
-    // about 500 ns before the stage draws its full current again.
+    // The bias restarts from zero after PD and at the slow corners is still settling after
+    // these clocks; the PD_HOLDOFF conversions without VALID cover that.
     always_ff @(posedge lclk or posedge pd) begin
         if (pd) begin
             settle <= SETTLE_BITS'(PD_SETTLE - 1);

@@ -24,8 +24,8 @@ Every analog block is hand-written SPICE at transistor level on the kit's device
 | VINP, VINN | input | 2 Vpp differential full scale about VCM = (VREFP + VREFN)/2 |
 | VREFP, VREFN | input | 1.4 V and 0.4 V, so Vref = 1.0 V differential |
 | CLK | input | 24 MHz, 50 % duty |
-| PD | input | power-down when high; resets the sequencer, the correction and VALID, and keeps the coefficients and CAL_DONE; the first conversion starts 16 clocks after PD falls, once the bias has restarted |
-| CAL | input | a rising edge starts the foreground calibration; CAL high during PD or its 16 clocks of settling clears Wb, Wf, the offset and CAL_DONE, and starts the calibration with the first conversion |
+| PD | input | power-down when high; resets the sequencer, the correction and VALID, and keeps the coefficients and CAL_DONE; the first conversion starts 16 clocks after PD falls; at the slow corners the bias is still settling then, and the two conversions without VALID cover it |
+| CAL | input | a rising edge starts the foreground calibration; CAL high during PD or the 16 clocks after it clears Wb, Wf, the offset and CAL_DONE, and starts the calibration with the first conversion |
 | CODE[9:0] | output | corrected code, offset binary, 1 LSB = 1.953 mV |
 | VALID | output | one-clock strobe with each new code; low for two conversions after PD and from a CAL edge until the first VIN conversion after the calibration |
 | CAL_DONE | output | cleared by every CAL edge, set when that calibration's last update has landed |

@@ -25,7 +25,7 @@ CH is frozen by φ1e before the DAC and amplify switches open with φ1, so their
 | VREFP, VREFN | input | 1.4 V and 0.4 V, so Vref = 1.0 V differential |
 | CLK | input | 24 MHz, 50 % duty |
 | PD | input | power-down when high; resets the sequencer, the correction and VALID, and keeps the coefficients and CAL_DONE |
-| CAL | input | a rising edge starts a calibration; CAL high during PD or the 16 clocks of settling after it clears Wb, Wf, the offset and CAL_DONE |
+| CAL | input | a rising edge starts a calibration; CAL high during PD or the 16 clocks after it clears Wb, Wf, the offset and CAL_DONE |
 | CODE[9:0] | output | corrected code, offset binary, 1 LSB = 2 V / 1024 = 1.953 mV |
 | VALID | output | one-clock strobe with each new code |
 | CAL_DONE | output | high once a calibration has completed |
@@ -41,7 +41,7 @@ No register of the logic has a reset value of its own, so you must apply this se
 2. Hold PD high for at least four clocks, with CAL high during those four clocks.
 3. Release PD.
 
-CAL seen during PD clears CAL_DONE, Wb, Wf and the offset. After PD falls, the sequencer holds its reset for 16 clocks (667 ns) while the bias restarts. If CAL is still high when that settling ends, the calibration starts with the first conversion. A PD pulse shorter than a clock works too, provided that CAL rises within it and stays high for at least four clocks of the settling. The reset test of the `logic` bench starts every register unknown, applies this sequence and finds no unknown output (`logic.unknown_outputs`).
+CAL seen during PD clears CAL_DONE, Wb, Wf and the offset. After PD falls, the sequencer holds its reset for 16 clocks (667 ns). At the slow corners the bias is still settling during the conversions that follow; VALID stays low for the first two of them, which covers this. If CAL is still high when the 16 clocks end, the calibration starts with the first conversion. A PD pulse shorter than a clock works too, provided that CAL rises within it and stays high for at least four of the 16 clocks. The reset test of the `logic` bench starts every register unknown, applies this sequence and finds no unknown output (`logic.unknown_outputs`).
 
 ## Calibration
 
@@ -118,7 +118,7 @@ The figures in this section come from the clean-clone CI run of `bash .ci/run` o
 
 Every row is met except `x2_gain_agreement` (limit 0.02 %), which stays in `signoff/pending` after four recorded attempts. The block run's coefficients at the four corners were Wb 0.50075 to 0.50126 and Wf 0.49912 to 0.49970. In every DC level at every corner the logic's CODE equals the Python reference correction of the same digits (`adc_dc.code_difference` is 0).
 
-`adc_dc` simulates 164 clocks: the 16 clocks of settling after its PD pulse, four calibration conversions, the eight DC levels and the three clocks until the last code. It took 971 to 1165 s of CPU a run in that CI run, with eight runs sharing the machine, against the plan's 480 s (`signoff/pending`, `adc-dc-cpu`).
+`adc_dc` simulates 164 clocks: the 16 clocks after its PD pulse, four calibration conversions, the eight DC levels and the three clocks until the last code. It took 971 to 1165 s of CPU a run in that CI run, with eight runs sharing the machine, against the plan's 480 s (`signoff/pending`, `adc-dc-cpu`).
 
 `make plots` draws the plots below with `tools/plots.py`, here from the runs of `adc_dc` and `model` at tt in the CI run of commit 29e1b5e.
 

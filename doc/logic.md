@@ -8,7 +8,7 @@ The logic is synthesisable SystemVerilog under one top, `adc_logic` in `rtl/adc_
 |---|---|---|
 | lclk | input | logic clock, one cycle a bench clock; the rising edge runs the logic and the falling edge captures dh and dl |
 | pd | input | power-down, asynchronous; resets the sequencer, the correction and VALID, and keeps the coefficients |
-| cal | input | a rising edge starts a calibration; CAL high during PD or the settling after it clears the coefficients and CAL_DONE |
+| cal | input | a rising edge starts a calibration; CAL high during PD or the 16 clocks after it clears the coefficients and CAL_DONE |
 | dh, dl | input | comparator outputs, thermometer coded (11 is +1, 01 is 0, 00 is -1), captured on the falling edge of lclk |
 | run, first0, samp0, samp11, rst | output | conversion phase lines for the switch decode |
 | calmode, selp, seln, selz, selh | output | calibration mode and calibration level select |
@@ -26,7 +26,7 @@ No register has an initial value, so you must apply this sequence after the supp
 2. Hold PD high for at least four clocks, with CAL high during those four clocks.
 3. Release PD.
 
-PD resets the sequencer and the correction at once. CAL seen for three clocks during PD clears CAL_DONE, Wb, Wf and the offset. The sequencer then holds its reset for 16 clocks after PD falls, because the bias takes up to 500 ns to restart. If CAL is still high when that settling ends, the calibration starts with the first conversion. If CAL has fallen, the converter runs with the WB_INIT and WF_INIT coefficients and CAL_DONE low. A PD pulse shorter than a clock works too, provided that CAL rises within it and stays high for at least four clocks of the settling.
+PD resets the sequencer and the correction at once. CAL seen for three clocks during PD clears CAL_DONE, Wb, Wf and the offset. The sequencer then holds its reset for 16 clocks after PD falls while the bias restarts. At the slow corners the bias is still settling during the first conversions after those 16 clocks; the PD_HOLDOFF conversions without VALID cover this, so keep PD_HOLDOFF at 2 or more. If CAL is still high when the 16 clocks end, the calibration starts with the first conversion. If CAL has fallen, the converter runs with the WB_INIT and WF_INIT coefficients and CAL_DONE low. A PD pulse shorter than a clock works too, provided that CAL rises within it and stays high for at least four of the 16 clocks.
 
 ## Conversion and code timing
 
@@ -40,7 +40,7 @@ A conversion takes twelve clocks. The comparators decide each digit in phase 2 a
 
 The multiplier takes the sum without its last four bits, so that it is no wider than the weight. The sum starts with half of those bits set, so dropping them rounds it. For any Wb and Wf below 1, the nine rounded products of the weight move the estimate by at most 0.316 x 2^-18, the dropped bits by 0.125 x 2^-18 and the final rounding by 0.5 x 2^-18, or 0.942 x 2^-18 in all. With the truncation of the offset register, which is less than 2^-18, the code moves by less than 0.0038 LSB. The logic bench checks every estimate against a real-number correction of its digits with the same coefficients, within 0.95 x 2^-18.
 
-VALID stays low for the first two conversions after the settling that follows PD, of any kind. It also stays low from a CAL edge until the first VIN conversion after the calibration. Because CAL passes a two-stage synchroniser, VALID can still strobe within three clocks of the CAL edge, for a code whose conversion ended before it.
+VALID stays low for the first two conversions after the 16 clocks that follow PD, of any kind. It also stays low from a CAL edge until the first VIN conversion after the calibration. Because CAL passes a two-stage synchroniser, VALID can still strobe within three clocks of the CAL edge, for a code whose conversion ended before it.
 
 ## Calibration
 
@@ -62,7 +62,7 @@ PD alone keeps all three registers and CAL_DONE.
 | CAL_CONVERSIONS | 8192 | calibration conversions after a CAL edge (4.1 ms at 2 MS/s) |
 | WB_INIT, WF_INIT | 131072 (one half) | coefficients after a clear; a bench can load block-bench values this way |
 | PD_SETTLE | 16 | clocks of reset after PD falls |
-| PD_HOLDOFF | 2 | conversions without VALID after the settling |
+| PD_HOLDOFF | 2 | conversions without VALID after the 16 clocks that follow PD |
 
 The transistor-level bench builds the logic with CAL_CONVERSIONS = 4 and its block coefficients in WB_INIT and WF_INIT. These are build parameters, not pins of the product.
 
