@@ -51,7 +51,7 @@ CAL_DONE falls at every CAL edge and rises when the last calibration conversion'
 
 ## Power-down
 
-PD high stops the bias and resets the sequencer, the correction and VALID at once. Wb, Wf, the offset and CAL_DONE are kept, so after PD you can convert without calibrating again. PD during a calibration abandons it and leaves CAL_DONE low. After PD falls, the first conversion starts 16 clocks later, and VALID stays low for the first two conversions of any kind.
+PD high stops the bias and resets the sequencer, the correction and VALID at once. Wb, Wf, the offset and CAL_DONE are kept, so after PD you can convert without calibrating again. PD during a calibration abandons it and leaves CAL_DONE low. After PD falls, the first conversion starts 16 clocks later, and VALID stays low for the first two conversions of any kind. No sign-off bench converts after a full power-down: the PD pulse of `adc_dc` is 0.3 ns, which the bias rides through, and `bias_startup` times the restart of the reference current with stand-in loads, not the loads of the top level.
 
 ## Transfer function and correction
 
